@@ -1,0 +1,36 @@
+"""current: supply current of the macro, AVDD, VREF and IBIAS together, averaged over a
+transient with the 10 MHz clock running, SENSE quiet, code 16 (string, comparator and its
+clock buffer included). The average is taken over 2 to 6 us, after the first clock cycles.
+Figures: total_ua, avdd_ua, vref_ua, ibias_ua.
+"""
+import sys
+
+import howrip_tb as tb
+from meas import wave
+
+IBIAS = 1e-6
+
+
+def main():
+    hdr = tb.header()
+    t, w = tb.wave_run("current", dict(title="current", hdr=hdr, code=16, tstop=6e-6),
+                       ("iavdd", "ivref"))
+    # SPICE gives a source's current flowing into its + node: a supply shows negative
+    i_avdd = -wave.average(t, w["iavdd"], 2e-6, 6e-6)
+    i_vref = -wave.average(t, w["ivref"], 2e-6, 6e-6)
+    if i_avdd <= 0:
+        raise tb.BenchError(f"AVDD current {i_avdd:.3g} A is not drawn from the supply")
+    total = i_avdd + abs(i_vref) + IBIAS
+    print(f"total_ua = {total * 1e6:.4g}")
+    print(f"avdd_ua = {i_avdd * 1e6:.4g}")
+    print(f"vref_ua = {i_vref * 1e6:.4g}")
+    print(f"ibias_ua = {IBIAS * 1e6:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (tb.BenchError, wave.WaveError) as e:
+        print(f"current: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,211 @@
+"""The macro's test bench: writes an ngspice deck around the howrip top cell and runs it.
+
+Used by the command benches (sweep, trip, trim, resp, hf, ripple, current). The deck
+includes signoff's header (models, corner, temperature, seed) and its netlist of the leaf
+blocks, then core.spice and howrip.spice. Around the macro, as the product sees it:
+- AVDD from a source with 0.5 Ohm; an optional 1 MHz square ripple on it (10 ns edges);
+- VREF 0.6 V through 100 Ohm; IBIAS 1 uA into the pin with 100 MOhm beside it;
+- CLK 10 MHz, 0 to AVDD, 1 ns edges, through 100 Ohm; it starts at `clk_start` (low
+  before: the comparator rests in reset with its preamplifier loading VD and VTH as in
+  operation), so long settling runs are not spent on clock edges that nothing reads;
+- TRIM4..0 each pulled to AVDD or to ground through 10 kOhm (the other side 1 GOhm), with
+  50 fF on the pin: a flip-flop's output and its wire. A search changes a bit by altering
+  the two resistors, so the pin moves with a 0.5 ns edge instead of a step;
+- SENSE the core rail: DC vsense plus a tone of peak `amp` at `freq` starting at `t_on`
+  with starting phase `phase` (degrees), through 50 Ohm;
+- FLAG loaded by one sg13g2_inv_1 (the trim logic's input) and 10 fF of wiring.
+Every run starts from the DC operating point with SENSE at DC (no uic).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas import wave  # noqa: E402
+
+CLK_PERIOD = 100e-9
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PROBES = {
+    "flag": "v(flag)",
+    "vd": "v(xdut.vd)",
+    "vth": "v(xdut.vth)",
+    "vom": "v(xdut.xk.vom)",
+    "vor": "v(xdut.xk.vor)",
+    "inm": "v(xdut.inm)",
+    "clk": "v(clk)",
+    "iavdd": "i(vdd)",
+    "ivref": "i(vref)",
+}
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or printed something that cannot be read."""
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return v
+
+
+def corner():
+    """The corner that signoff runs: supply, temperature, sense rail."""
+    return {"vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
+            "vsense": float(os.environ.get("SIGNOFF_VSENSE") or env("SIGNOFF_VDD"))}
+
+
+def header(vdd=None, temp=None):
+    """signoff's header, with supply and temperature replaced where asked (trim at 27 C, 1.2 V)."""
+    with open(env("SIGNOFF_HEADER")) as f:
+        text = f.read()
+    if temp is not None:
+        text, k = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if k != 1:
+            raise BenchError("header has no single .temp line")
+    if vdd is not None:
+        for p in ("vdd", "vsense"):
+            text, k = re.subn(rf"(?m)^\.param\s+{p}\s*=\s*\S+", f".param {p}={vdd:g}", text)
+            if k != 1:
+                raise BenchError(f"header has no single .param {p} line")
+    return text
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"trim code {code} outside 0..31")
+    return [(code >> b) & 1 for b in (4, 3, 2, 1, 0)]
+
+
+def rising(clk_start, k):
+    """Midpoint of the k-th rising CLK edge."""
+    return clk_start + k * CLK_PERIOD + 0.5e-9
+
+
+def falling(clk_start, k):
+    """Midpoint of the k-th falling CLK edge."""
+    return clk_start + k * CLK_PERIOD + 0.5 * CLK_PERIOD + 0.5e-9
+
+
+R_ON, R_OFF = "10k", "1e9"
+
+
+def trim_pin(bit, value):
+    """TRIM<bit> pulled up (value 1) or down (value 0); see trim_alter."""
+    up, dn = (R_ON, R_OFF) if value else (R_OFF, R_ON)
+    return (f"Rtu{bit} avdd t{bit} {up}\nRtd{bit} t{bit} 0 {dn}\n"
+            f"XCT{bit} t{bit} 0 cparasitic c=50f")
+
+
+def trim_alter(bit, value):
+    """Control lines that set TRIM<bit> during a stopped transient."""
+    up, dn = (R_ON, R_OFF) if value else (R_OFF, R_ON)
+    return [f"alter rtu{bit} = {up}", f"alter rtd{bit} = {dn}"]
+
+
+def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_start=0.0,
+         ripple_pp=0.0, ripple_delay=0.0, probes=("flag", "vd", "vth", "vom", "vor"),
+         control="", tstep=None):
+    """The text of one run's deck. `control` goes into .control after the transient."""
+    # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points)
+    tmax = tstep or min(10e-9, 0.05 / freq)
+    b = code_bits(code)
+    trims = "\n".join(trim_pin(4 - i, bit) for i, bit in enumerate(b))
+    if ripple_pp:
+        h = ripple_pp / 2
+        # the operating point is taken at the square's starting (low) level: no step at t = 0
+        avdd = (f"Vdd avdds 0 DC {{vdd-{h:g}}} PULSE({{vdd-{h:g}}} {{vdd+{h:g}}} "
+                f"{ripple_delay:g} 10n 10n 490n 1u)")
+    else:
+        avdd = "Vdd avdds 0 DC {vdd}"
+    sense = f"Vs senses 0 DC {{vsense}}"
+    if amp and (t_on or phase):
+        # a tone switched on at t_on at the given phase (a step of amp*sin(phase) there);
+        # ngspice's SIN would hold amp*sin(phase) from t = 0 instead
+        sense = (f"Bs senses 0 V = vsense + (time >= {t_on:g} ? {amp:g}*sin(6.283185307*"
+                 f"{freq:g}*(time - {t_on:g}) + {math.radians(phase):.9g}) : 0)")
+    elif amp:
+        sense += f" SIN({{vsense}} {amp:g} {freq:g} 0 0 0)"
+    saves = " ".join(PROBES[p] for p in probes)
+    return f"""* {title}
+{hdr}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/core.spice
+.include {ROOT}/spice/howrip.spice
+.include {STDCELL}
+{avdd}
+Rdd avdds avdd 0.5
+Vref vrefs 0 0.6
+Rref vrefs vref 100
+Ib 0 ibias 1u
+Rib ibias 0 100meg
+Vclk clks 0 PULSE(0 {{vdd}} {clk_start:g} 1n 1n 49n {CLK_PERIOD:g})
+Rclk clks clk 100
+{trims}
+{sense}
+Rs senses sense 50
+XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag howrip
+XLD flagb flag avdd 0 sg13g2_inv_1
+XWF flag 0 cparasitic c=10f
+.save {saves}
+.control
+tran {tmax:g} {tstop:g} 0 {tmax:g}
+{control}
+.endc
+.end
+"""
+
+
+def run(text, name, retry=True):
+    """Run one deck in its own folder under SIGNOFF_DIR; return ngspice's output."""
+    d = os.path.join(env("SIGNOFF_DIR"), name)
+    os.makedirs(d, exist_ok=True)
+    path = os.path.join(d, "run.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    with open(os.path.join(d, "run.log"), "w") as f:
+        f.write(out)
+    if "Timestep too small" in out and retry:
+        # SG13G2's PSP models sometimes stall the step control at a clock edge: one more try
+        # with a tighter relative tolerance (the tool notes' remedy), then it is a failure
+        os.replace(os.path.join(d, "run.log"), os.path.join(d, "run_first_try.log"))
+        text = text.replace("\n.control\n", "\n.option reltol=1e-4\n.control\n", 1)
+        return run(text, name, retry=False)
+    bad = [ln for ln in out.splitlines()
+           if re.search(r"(?i)\berror\b|timestep too small|singular matrix|aborted", ln)]
+    if p.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed: {(bad or ['exit %d' % p.returncode])[0]}")
+    return out
+
+
+def wave_run(name, text_kwargs, probes):
+    """Run a deck (keyword arguments of deck()) and return (t, {probe: values})."""
+    names = list(probes)
+    ctl = "wrdata wave.txt " + " ".join(PROBES[p] for p in names)
+    run(deck(probes=names, control=ctl, **text_kwargs), name)
+    return wave.read_wrdata(os.path.join(env("SIGNOFF_DIR"), name, "wave.txt"), names)
+
+
+def tone_run(name, hdr, code, amp, freq=1e6, settle=30e-6, window=3e-6, phase=0.0,
+             vdd=1.2, probes=("flag", "vd", "vth")):
+    """One settled tone run: margin (V) and flag count over the window after `settle`.
+
+    The clock starts 5 periods before the window, so the comparator and its SR latch are
+    in their clocked state when FLAG is first read.
+    """
+    from meas import trip
+    clk_start = settle - 5 * CLK_PERIOD
+    tstop = settle + window
+    t, w = wave_run(name, dict(title=name, hdr=hdr, code=code, tstop=tstop, amp=amp,
+                               freq=freq, phase=phase, clk_start=clk_start), probes)
+    n = int(round(window / CLK_PERIOD))
+    rise = [rising(clk_start, 5 + k) for k in range(n)]
+    fall = [falling(clk_start, 5 + k) for k in range(n - 1)]
+    return {"margin": trip.margin(t, w["vd"], w["vth"], rise),
+            "flags": trip.flags(t, w["flag"], fall, vdd), "t": t, "w": w}

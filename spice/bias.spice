@@ -1,0 +1,40 @@
+* bias: distributes the external bias current (IBIAS, 1 uA into the pin).
+* IBIAS feeds an NMOS diode; two matched sinks copy it down to IL = 10.75 nA for the main and
+* replica hold nodes (ILM, ILR); a 1 uA copy feeds the PMOS diode PB that biases the gain
+* stage (its current sources copy PB with l = 4 um, 1 uA for each 2 um of width).
+*
+* All NMOS are 2 um x 10 um units (same W and L per finger, so the ratio holds over corners):
+*   diode: 31 units in parallel (W/L = 6.2); IL sink: 3 units in series (W/L = 0.0667);
+*   IL = 1 uA * 0.0667/6.2 = 10.75 nA. Both run at about the same inversion level.
+* IL sets the hold node's attack, 0.42*n*phit*Ch_eff/IL = 0.63 us with Ch_eff 0.62 pF: with
+* 8 nA (4 units) a tone starting downward was flagged after 2.05 us at tt (limit 2 us);
+* 10.75 nA brought it to 1.30 us. More IL means more hold ripple (IL*T/Ch_eff) at 1 MHz.
+* Each IL sink is 3 separate instances (60 um^2 of gate) so the two sinks draw apart and
+* average: sigma(dIL/IL) about 1.7 % with A_VT about 4 mV um (an estimate, not a kit figure).
+* The sinks stay saturated down to about 0.12 V on ILM/ILR (4*phit plus the stack's drop).
+.subckt bias AVDD AVSS IBIAS ILM ILR PB
+* input diode: 31 units, 1 uA at moderate-to-weak inversion, VGS about 0.4 V
+XN0 IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+* decoupling of the mirror gate line: 0.3 pF keeps pin noise and ripple off both sinks alike
+XC0 IBIAS AVSS cap_cmim w=14u l=14u
+* main IL sink: 3 units in series, the top one sets the output resistance
+XN1A ILM IBIAS n1a AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN1B n1a IBIAS n1b AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN1C n1b IBIAS AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
+* replica IL sink: the twin of the main one
+XN2A ILR IBIAS n2a AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN2B n2a IBIAS n2b AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN2C n2b IBIAS AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
+* 1 uA copy for the PMOS bias line: the diode's twin (31 units)
+XN3 PB IBIAS AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+* PMOS diode: the gain stage's current sources copy it with l = 4 um (1 uA for each 2 um)
+XP0 PB PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1
+* PB decoupled to AVDD (design review R7): the sources' gates follow supply ripple, so their
+* currents do not
+XC1 PB AVDD cap_cmim w=10u l=10u
+* estimated wire loads: the gate line and PB run across the core, about 100 um each
+XW0 IBIAS AVSS cparasitic c=10f
+XW1 PB AVSS cparasitic c=10f
+XW2 ILM AVSS cparasitic c=3f
+XW3 ILR AVSS cparasitic c=3f
+.ends bias

@@ -1,0 +1,132 @@
+"""Tests of the measurements in meas/: known answers, swapped signs, both orders of unequal
+values where a worst is picked, and missing or garbled inputs (which must fail)."""
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas import rectifier, trip, wave  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def sine(vp, f=1e6, dc=0.45, n=4000, cycles=4):
+    t = [k * cycles / f / n for k in range(n + 1)]
+    return t, [dc + vp * math.sin(2 * math.pi * f * x) for x in t]
+
+
+# --- formula (1): figures typed in from the plan (architecture.md, Principle):
+# dV = 5.7, 20.1 and 38.9 mV for Vp = 25, 50 and 75 mV with n*phit about 26 mV at 27 C.
+@pytest.mark.parametrize("vp_mv, dv_mv", [(25, 5.7), (50, 20.1), (75, 38.9)])
+def test_formula_known_values(vp_mv, dv_mv):
+    assert 1e3 * rectifier.dv_formula(vp_mv * 1e-3, 1.0, 27) == pytest.approx(dv_mv, abs=0.06)
+
+
+def test_formula_small_signal_limit():
+    # Vp << n*phit: dV -> Vp^2/(4*n*phit) (I0(x) ~ 1 + x^2/4)
+    vp, pt = 1e-3, rectifier.phit(27)
+    assert rectifier.dv_formula(vp, 1.0, 27) == pytest.approx(vp * vp / (4 * pt), rel=1e-3)
+
+
+def test_tone_peak_is_half_the_swing():
+    # a 50 mV-peak sine reads 50 mV, not 100 mV (peak against peak-to-peak)
+    t, y = sine(0.050)
+    assert rectifier.tone_peak(t, y, t[0], t[-1]) == pytest.approx(0.050, rel=1e-3)
+
+
+def test_rectified_sign_main_minus_replica():
+    t = [0.0, 1e-6, 2e-6]
+    vom, vor = [0.30, 0.30, 0.30], [0.28, 0.28, 0.28]
+    assert rectifier.rectified(t, vom, vor, 0.0, 2e-6) == pytest.approx(0.020)
+    # swapped nodes give a negative output, which the law check refuses
+    swapped = rectifier.rectified(t, vor, vom, 0.0, 2e-6)
+    assert swapped == pytest.approx(-0.020)
+    with pytest.raises(rectifier.LawError, match="swapped"):
+        rectifier.law_error([(50.0, swapped * 1e3)], 1.0, 27)
+
+
+def test_law_error_known_and_factor_two():
+    rows = [(vp, 1e3 * rectifier.dv_formula(vp * 1e-3, 1.05, 27)) for vp in (25, 50, 75)]
+    assert rectifier.law_error(rows, 1.05, 27) == pytest.approx(0.0, abs=1e-9)
+    # a table that reports peak-to-peak as the peak: the error is far beyond any bound
+    doubled = [(2 * vp, dv) for vp, dv in rows]
+    assert rectifier.law_error(doubled, 1.05, 27) < -50
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_law_error_worst_in_both_orders(order):
+    f = lambda vp: 1e3 * rectifier.dv_formula(vp * 1e-3, 1.0, 27)  # noqa: E731
+    rows = [(50.0, f(50) * 1.01), (25.0, f(25) * 0.97)][::order]
+    assert rectifier.law_error(rows, 1.0, 27) == pytest.approx(-3.0, abs=1e-6)
+
+
+def test_table_missing_and_garbled():
+    with pytest.raises(rectifier.LawError, match="no table"):
+        rectifier.read_table(os.path.join(CASES, "no_such_table.txt"))
+    with pytest.raises(rectifier.LawError, match="garbled_table.txt:3"):
+        rectifier.read_table(os.path.join(CASES, "garbled_table.txt"))
+
+
+def test_cli_fails_clearly_on_garbled_table():
+    p = subprocess.run([sys.executable, "-m", "meas.rectifier",
+                        os.path.join(CASES, "garbled_table.txt"), "--n", "1", "--temp", "27"],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode != 0
+    assert "expected 'vp_mv dv_mv'" in p.stderr
+    assert "error_pct" not in p.stdout
+
+
+def test_wave_missing_and_garbled():
+    with pytest.raises(wave.WaveError, match="no waveform"):
+        wave.read_wrdata(os.path.join(CASES, "no_such_wave.txt"), ["a", "b"])
+    with pytest.raises(wave.WaveError, match="columns"):
+        wave.read_wrdata(os.path.join(CASES, "short_row_wave.txt"), ["a", "b"])
+    with pytest.raises(wave.WaveError, match="backwards"):
+        wave.read_wrdata(os.path.join(CASES, "backwards_wave.txt"), ["a", "b"])
+
+
+def test_average_and_sample_known():
+    t, y = [0.0, 1.0, 2.0], [0.0, 2.0, 2.0]
+    assert wave.sample(t, y, 0.5) == pytest.approx(1.0)
+    assert wave.average(t, y, 0.0, 2.0) == pytest.approx(1.5)
+    with pytest.raises(wave.WaveError):
+        wave.sample(t, y, 3.0)
+
+
+# --- trip
+@pytest.mark.parametrize("order", [1, -1])
+def test_interpolate_known_crossing_both_orders(order):
+    # margin = 3.4*(a - 0.0500): crossing at 50.0 mV; extra points on both sides
+    pts = [(a, 3.4 * (a - 0.050)) for a in (0.040, 0.047, 0.052, 0.065)][::order]
+    assert trip.interpolate(pts) == pytest.approx(0.050, rel=1e-9)
+
+
+def test_interpolate_refuses_swapped_sign_and_no_crossing():
+    # VD and VTH swapped: margin falls with amplitude
+    with pytest.raises(trip.TripError, match="falls"):
+        trip.interpolate([(0.040, 0.01), (0.060, -0.01)])
+    with pytest.raises(trip.TripError, match="stays negative"):
+        trip.interpolate([(0.040, -0.02), (0.060, -0.01)])
+    with pytest.raises(trip.TripError, match="never negative"):
+        trip.interpolate([(0.040, 0.01), (0.060, 0.02)])
+    with pytest.raises(trip.TripError):
+        trip.interpolate([(0.040, -0.01)])
+
+
+def test_margin_takes_the_largest_sample():
+    t = [0.0, 1.0, 2.0, 3.0]
+    vd, vth = [0.20, 0.26, 0.20, 0.24], [0.25] * 4
+    assert trip.margin(t, vd, vth, [0.0, 1.0, 3.0]) == pytest.approx(0.01)
+    assert trip.margin(t, vd, vth, [3.0, 1.0, 0.0]) == pytest.approx(0.01)
+
+
+def test_flags_counts_samples_above_half_supply():
+    t = [0.0, 1.0, 2.0, 3.0]
+    flag = [0.0, 1.2, 1.2, 0.0]
+    assert trip.flags(t, flag, [0.0, 1.0, 2.0, 3.0], 1.2) == 2
+    assert trip.confirmed(0, 2) and not trip.confirmed(1, 2) and not trip.confirmed(0, 0)
