@@ -16,6 +16,7 @@ XCM sense inm vb 0 cpl
 XRM inm vom 0 rect
 XCR 0 inr vb 0 cpl
 XRR inr vor 0 rect
+.save v(inm)
 .control
 op
 ac dec 50 1k 100meg

@@ -25,6 +25,7 @@ XRT in outx 0 rect
 Vsense outx out 0
 * thermal voltage from the circuit temperature
 Bphit phit 0 V = 8.617333e-5*(temper + 273.15)
+.save i(vsense) i(vvb) v(vor) v(phit)
 .control
 * one sweep gives both points; the replica's operating point does not depend on vin
 dc vin 0.30 0.34 0.04

@@ -36,6 +36,7 @@ XFC vda fbc foot fb
 CFOOT foot 0 1
 Rth2 vths vth2 50k
 XCC avdd 0 vda vth2 clk flag2 cmp
+.save v(vda) v(vd)
 .control
 op
 ac dec 50 10 100meg

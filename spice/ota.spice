@@ -2,15 +2,15 @@
 * OUT rises with (INAP - INAN) + (INBP - INBN). Two equal PMOS pairs, each on its own
 * tail and in its own n-well tied to its common source (no body effect, the same n), so
 * gm_A = gm_B and the closed-loop gain from pair A is 1 + R2/R1 of fb. Both pairs fold
-* into NMOS cascodes held near 0.16 V; the fold sinks themselves are the mirror (gates on
-* the X2 branch's drain YD), fed from above by PB-gated PMOS sources, and the second
-* stage is an NMOS common source from AVSS with a PB-gated PMOS pull-up and a Miller cap.
-* Supply rejection: every device whose current sets OUT is referred to AVSS (sinks,
-* cascodes, output device) or is a PB-gated source (PB is decoupled to AVDD, so their
-* currents do not follow AVDD); an AVDD step no longer moves the output device's Vgs.
-* Offset: the output device runs at the sinks' current density, so Y1 rests at YD.
+* into NMOS cascode sources held near 0.16 V; a PMOS mirror turns the folded currents
+* into one output Y1; a PMOS common-source stage with an NMOS sink drives OUT.
+* Compensation is indirect: the cap runs from OUT to the cascode source X1, a low-impedance
+* node, and its current reaches Y1 through XC1. Y1 then carries only the output device's
+* gate (to AVDD and its n-well), the mirror (AVDD-referred) and a few fF to ground, so it
+* follows an AVDD step and the output device's Vsg stays put; with a Miller cap on Y1
+* (first cut) Y1 was held to OUT and a 60 mV AVDD step kicked VD by some 45 mV.
 * Currents at tt (PB copies: 1 uA per w=2u at l=4u): tails 2 x 0.95 uA, folded branches
-* 2 x 0.50 uA, cascode bias 0.51 uA, output pull-up 1.5 uA (feedback current included).
+* 2 x 0.53 uA, NMOS bias 2 x 0.54 uA, output 1.0 uA (feedback current included): 5.1 uA.
 .subckt ota AVDD AVSS INAP INAN INBP INBN OUT PB
 * tails: each is two w=4u l=4u devices in series (the PB diode's W/L overall); the
 * stack's low output conductance keeps the two tails equal although pair A's source
@@ -28,35 +28,32 @@ XA2 X2 INAN SA SA sg13_lv_pmos w=4u l=4u ng=1         ; replica hold node, twin 
 * near 0.46 V (0.38 V at fast, 85 C): 0.20 V or more source-drain over the folds
 XB1 X1 INBP SB SB sg13_lv_pmos w=4u l=4u ng=1         ; VR side, same sign as INAP
 XB2 X2 INBN SB SB sg13_lv_pmos w=4u l=4u ng=1         ; FB side, the feedback input
-* fold sinks, the mirror: 1.45 uA each (0.95 uA from the pairs + 0.50 uA from above),
-* gates on YD. W/L = 0.25 lifts their Vgs to 0.34 V (fast) .. 0.42 V (slow), so YD sits
-* 0.16 V or more above the folds and XC2 stays saturated; 16 um^2 each for matching
-XS1 X1 YD AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1       ; fold node X1 sink, mirror output
-XS2 X2 YD AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1       ; fold node X2 sink, mirror input, twin of XS1
+* fold sinks: 1.49 uA each (0.95 uA from the pairs + 0.53 uA folded up), gate from the
+* VN diode; W/L = 1.5 keeps them near weak inversion, saturated at 0.13 V of drain
+XS1 X1 VN AVSS AVSS sg13_lv_nmos w=6u l=4u ng=1       ; fold node X1 sink
+XS2 X2 VN AVSS AVSS sg13_lv_nmos w=6u l=4u ng=1       ; fold node X2 sink, twin of XS1
 * cascodes: l=4u for output resistance; sources at VC - Vgs, set by XNC and XRC
-XC1 Y1 VC X1 AVSS sg13_lv_nmos w=4u l=4u ng=1         ; 0.50 uA, X1 side drives Y1
-XC2 YD VC X2 AVSS sg13_lv_nmos w=4u l=4u ng=1         ; 0.50 uA, X2 side feeds the sinks' gates
-* folded-branch sources from PB: two w=2u l=4u in series (W/L 0.25, 0.50 uA): 16 um^2 for
-* matching (their mismatch is offset) and a high output resistance at Y1
-XF1A F1 PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1      ; Y1 branch source, upper half
-XF1B Y1 PB F1 AVDD sg13_lv_pmos w=2u l=4u ng=1        ; Y1 branch source, lower half
-XF2A F2 PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1     ; YD branch source, upper half, twin of XF1A
-XF2B YD PB F2 AVDD sg13_lv_pmos w=2u l=4u ng=1       ; YD branch source, lower half
-* second stage: NMOS common source from AVSS, the sinks' device at about their current
-* density (1.35 uA at VD = 0.15 V against 1.45 uA), so Y1 rests at YD: XC1 and XC2 see
-* near-equal drains and the systematic offset stays small. The pull-up is a PB-gated
-* source, so an AVDD step does not change its current. OUT reaches 0.15 V with the
-* output device still saturated (moderate inversion) and 0.4 V with 0.6 V over the pull-up.
-XM2 OUT Y1 AVSS AVSS sg13_lv_nmos w=2u l=8u ng=1      ; output device, 1.35 uA at VD = 0.15 V, 1.1 uA at 0.4 V
-XL2 OUT PB AVDD AVDD sg13_lv_pmos w=3u l=4u ng=1      ; output pull-up, 1.5 uA (fb takes 0.15 to 0.4 uA)
-* Miller compensation with a nulling resistor; the cap's top plate faces the resistor,
-* its bottom plate (with its substrate capacitance) sits on the driven OUT
-XCC YC OUT cap_cmim w=16u l=16u                       ; about 0.38 pF: sets the loop crossing
-XRZ Y1 YC AVSS rppd w=0.5u l=230u                     ; about 120 kOhm > 1/gm(XM2): Miller zero into the left half plane
-* cascode bias from a PB-fed branch
-XPC VC PB AVDD AVDD sg13_lv_pmos w=1u l=4u ng=1       ; 0.5 uA into the VC branch
+XC1 Y1 VC X1 AVSS sg13_lv_nmos w=4u l=4u ng=1         ; 0.53 uA, X1 side drives Y1
+XC2 YD VC X2 AVSS sg13_lv_nmos w=4u l=4u ng=1         ; 0.53 uA, X2 side feeds the mirror diode
+* PMOS mirror load: l=8u for output resistance and matching
+XP1 Y1 YD AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1       ; mirror output into Y1
+XP2 YD YD AVDD AVDD sg13_lv_pmos w=2u l=8u ng=1       ; mirror diode
+* second stage: PMOS common source at about the mirror's current density, so Y1 sits
+* at the mirror diode's voltage YD: XC1 and XC2 see near-equal drains, the folds stay
+* equal and the systematic offset stays below 0.3 mV. The NMOS sink at OUT copies VN
+* near weak inversion, so OUT goes down to 0.15 V with the sink still saturated.
+XM2 OUT Y1 AVDD AVDD sg13_lv_pmos w=5u l=8u ng=1      ; output device, 1.0 uA at VD = 0.15 V
+XL2 OUT VN AVSS AVSS sg13_lv_nmos w=4u l=4u ng=1      ; output sink, 0.85 uA
+* indirect compensation: the cap's top plate on the fold node X1 (about 1/gm of XC1,
+* 90 kOhm), its bottom plate (with its substrate capacitance) on the driven OUT; no right
+* half-plane zero, so no nulling resistor
+XCC X1 OUT cap_cmim w=17u l=17u                       ; about 0.43 pF: loop crossing near 0.45 MHz, closed-loop -3 dB 0.6 to 0.8 MHz
+* NMOS bias from PB-fed branches
+XPN VN PB AVDD AVDD sg13_lv_pmos w=1u l=4u ng=1       ; 0.54 uA into the VN diode
+XNN VN VN AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1       ; sink diode: VN for XS1, XS2 and XL2
+XPC VC PB AVDD AVDD sg13_lv_pmos w=1u l=4u ng=1       ; 0.54 uA into the VC branch
 XNC VC VC NR AVSS sg13_lv_nmos w=4u l=4u ng=1         ; copy of XC1 at its current: Vgs(XNC) = Vgs(XC1)
-XRC NR AVSS AVSS rppd w=0.5u l=570u                   ; about 300 kOhm x 0.5 uA: folds at 0.15 to 0.18 V over the corners
+XRC NR AVSS AVSS rppd w=0.5u l=570u                   ; about 300 kOhm x 0.54 uA: folds at 0.155 to 0.18 V over the corners
 * estimated wire loads of the inner nets (until the block is drawn)
 XW1 SA AVSS cparasitic c=4f    ; estimated wire load, pair A source and well strap
 XW2 SB AVSS cparasitic c=4f    ; estimated wire load, pair B source and well strap
@@ -65,10 +62,8 @@ XW4 TB AVSS cparasitic c=1f    ; estimated wire load, tail stack midpoint
 XW5 X1 AVSS cparasitic c=3f    ; estimated wire load, fold node
 XW6 X2 AVSS cparasitic c=3f    ; estimated wire load, fold node
 XW7 Y1 AVSS cparasitic c=4f    ; estimated wire load, first-stage output
-XW8 YC AVSS cparasitic c=2f    ; estimated wire load, nulling resistor to Miller cap
 XW9 YD AVSS cparasitic c=3f    ; estimated wire load, mirror gate line
-XW10 F1 AVSS cparasitic c=1f   ; estimated wire load, source stack midpoint
-XW11 F2 AVSS cparasitic c=1f  ; estimated wire load, source stack midpoint
-XW12 VC AVSS cparasitic c=3f   ; estimated wire load, cascode gate line
-XW13 NR AVSS cparasitic c=2f   ; estimated wire load, cascode bias resistor top
+XW10 VN AVSS cparasitic c=3f   ; estimated wire load, sink gate line
+XW11 VC AVSS cparasitic c=3f   ; estimated wire load, cascode gate line
+XW12 NR AVSS cparasitic c=2f   ; estimated wire load, cascode bias resistor top
 .ends ota

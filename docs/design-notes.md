@@ -1,0 +1,81 @@
+# howrip design notes
+
+Each design failure met on the way: what failed, its cause, its fix. Figures are from the
+schematic (first-cut transistors, estimated wire loads) at the corner named, from the bench
+named; nothing here is from a drawn layout yet.
+
+## Comparator kickback on unequal drivers (cmp, design review R5)
+- Failed: with the StrongARM's PMOS pair (4u x 1u) straight on INP and INN, each clock edge put
+  about 20 fC of channel charge on the inputs: a 40 to 100 mV common-mode kick on the equal
+  0.22 pF caps. VD recovers through about 20 kOhm (the gain stage) and VTH through about
+  60 kOhm (string and tree), so during the 1 to 2 ns of the decision the kick was 5 to 15 mV
+  differential, and 3.6 mV was left at the end of a cycle; a -1 mV input decided wrong at tt
+  (block deck, inputs modelled as sources behind 20 and 60 kOhm). Dummies clocked in the
+  opposite phase removed the residue but not the error during the decision.
+- Cause: equal caps keep the kick common-mode only when the two source impedances are equal.
+- Fix: an always-on PMOS preamplifier (gain 4.7 to 7.2) in front of the latch; its input charge
+  does not change with the clock, and its outputs sit on equal rhigh loads and equal caps.
+  Cost: about 1.3 uA at tt and one clock of latency after an input step (output time
+  constant about 50 ns). Still open: its tail is a long PMOS with its gate at AVSS (0.6 to
+  1.6 uA over the corners); it should take its current from the bias block.
+
+## Gain stage: NMOS Miller second stage (ota, design review R4)
+- Failed: the plan's NMOS Miller second stage gave 4.1 mV of systematic input offset and its
+  output device left saturation near VD = 0.13 V (block decks at tt).
+- Cause: the first stage's folded output had to sit at an NMOS gate voltage, unlike its
+  mirror side, so the two cascodes saw unequal drains.
+- Fix in the first cut: a PMOS common-source second stage (offset 0.11 mV at tt, swing down
+  to 0.15 V). That fix failed the supply-ripple case, below.
+
+## Gain stage: supply ripple reaches VD (ota; ripple bench, code 2)
+- Failed: under the 60 mV peak-to-peak 1 MHz square on AVDD, VD jumped by +38 mV at each rising
+  edge and decayed over about 0.3 us; the threshold at code 2 is only 34 mV above VD's quiet
+  level, so FLAG rose 24 times in two runs (benches/ripple.py at tt; limit: none). The
+  replica-subtracted output moved by only 12 uV (0.06% of its value at trip).
+- Cause: the PMOS second stage's gate node is high impedance; with the Miller capacitor from
+  that gate to VD, an AVDD step changes the output device's source-gate voltage, and its
+  current kicks VD until the 0.5 MHz loop recovers.
+- Tried: the plan's NMOS second stage with a PB-gated PMOS pull-up rejected the step well
+  (0.5 mV at tt) but failed the 1% gain error at fast, 85 C (-1.5 to -5.5% over eight size and
+  bias variants): the sink's gate voltage (0.27 to 0.36 V there) cannot cover the sink's and
+  the cascode's saturation voltages together, and the output device left saturation at
+  VD = 0.15 V.
+- Fix: indirect compensation. The compensation cap (cap_cmim 17u x 17u) runs from VD to the
+  folded cascode's low-impedance source X1 instead of the output device's gate, so that gate
+  follows AVDD with the PMOS mirror. VD's peak move under the square fell from 45 to 3.5 mV at
+  tt (4.1 mV slow, 3.0 mV fast; gain-stage deck with an ideal 1 uA PB sink); phase margin
+  70.5 deg at tt, the other figures unchanged.
+
+## Response to a tone that starts downward (bias, rect; resp bench)
+- Failed: with IL = 8 nA and Ch_eff 0.62 pF, a tone of 1.5x the trip starting downward was
+  flagged after 2.05 us at tt (limit 2 us); upward starts took 1.45 to 1.65 us (benches/resp.py).
+- Cause: the diode is off for the first half cycle, the hold node droops, and the hold node's
+  attack, 0.42*n*phit*Ch_eff/IL = 0.85 us, is slow against the budget.
+- Fix: IL = 10.75 nA (3 units in series in each sink instead of 4): attack 0.63 us; the
+  same downward start then flagged after 1.30 us in a single run at tt. The hold ripple grows
+  by a third; Is/IL at fast falls to 0.050 and the slow replica level to 0.19 V.
+
+## Slow settling of the rectified output after a tone starts (cpl, benches)
+- Seen: after a tone starts, VD approaches its final value with a time constant of about
+  4.3 us at tt: a 15 us settle left 1.4 mV at VD (0.3 mV of dV).
+- Cause: the charge that lifts the hold node comes through Cc and pulls IN's mean down; it
+  recovers through Rb (Rb*Cc = 3.4 us at tt).
+- Fix (benches): trip runs settle for 30 us before they are read. The design keeps Rb*Cc for
+  a flat 1 MHz response (R2).
+
+## Rectified output below formula (1)
+- Seen: the mean of VO_M - VO_R is 5.9% below (1) with the DC bench's n = 1.011 at tt
+  (benches/rectifier.py: 18.72 mV against 19.9 mV at a 49.6 mV input peak). Not a failure
+  of a limit; its cause (hold ripple, capacitive division of the tone onto the hold node, or
+  the diode's charge) is not yet separated. The model will have to carry it.
+
+## Bench failures met on the way
+- A trim search that set TRIM bits by altering DC sources mid-transient stopped with
+  'timestep too small' (5 of 8 mismatch samples at tt): the step has no breakpoint. The bench
+  now pulls each pin up or down through 10 kOhm onto 50 fF and alters the resistors.
+- At slow, some clocked windows stopped with 'timestep too small' at node avdd with gear at
+  the default tolerance; such a run is repeated once with reltol = 1e-4 (the tool notes'
+  remedy), and fails if it stops again.
+- ngspice's SIN with a starting phase holds amp*sin(phase) from t = 0, not from its delay: a
+  90-degree start stepped SENSE at t = 0 and the run never flagged. Tones that start later or
+  at a phase are now a switched sine (a B-source in the bench, outside the macro).
