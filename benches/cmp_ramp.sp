@@ -6,6 +6,8 @@
 * CLK 10 MHz through 100 Ohm, 1 ns edges; FLAG loaded by 10 fF.
 * Figure: err_mv, VD - VTH at the rising CLK edge that first raised FLAG (the comparator's
 * offset with kickback, as its drivers see it, within one ramp step of 0.05 mV).
+* reltol=1e-4: at the default tolerance one supply and temperature end stopped with
+* "timestep too small" at a clock edge.
 .param vq=0.26
 Vdd avdd 0 {vdd}
 Ib 0 ib 1u
@@ -35,6 +37,7 @@ XC avdd 0 vd vth clk flag cmp
 CLF flag 0 10f
 Bhalf half 0 V = {vdd/2}
 .save v(flag) v(vd) v(vth) v(half)
+.option reltol=1e-4
 .control
 tran 10n 23u 0 10n
 meas tran tf when v(flag)=v(half) rise=1 from=1u

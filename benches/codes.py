@@ -6,12 +6,10 @@ method). The search is right when the 50 mV tone lies between the two trips.
 Figures: code; below_mv = 50 - trip(code) (>= 0); above_mv = trip(code + 1) - 50 (> 0); for
 code 31, above_mv is not measured and not printed (the search cannot go higher).
 """
-import sys
 
 import howrip_tb as tb
 import sweep
 import trimsearch
-from meas import trip
 
 TONE = 0.050
 
@@ -29,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, trip.TripError, ValueError) as e:
-        print(f"codes: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("codes", main)

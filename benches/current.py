@@ -3,7 +3,6 @@ transient with the 10 MHz clock running, SENSE quiet, code 16 (string, comparato
 clock buffer included). The average is taken over 2 to 6 us, after the first clock cycles.
 Figures: total_ua, avdd_ua, vref_ua, ibias_ua.
 """
-import sys
 
 import howrip_tb as tb
 from meas import wave
@@ -29,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, wave.WaveError) as e:
-        print(f"current: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("current", main)

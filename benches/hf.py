@@ -5,11 +5,9 @@ FLAG). Figures: delta50_db = 20*log10(trip(50 MHz)/trip(1 MHz)), delta100_db lik
 the three trips in mV.
 """
 import math
-import sys
 
 import howrip_tb as tb
 import sweep
-from meas import trip
 
 CODE = 16
 
@@ -18,11 +16,12 @@ def main():
     c = tb.corner()
     hdr = tb.header()
     t1, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=1e6, tag="hf1")
-    # start each high-frequency search at +-3% of the 1 MHz trip: within 0.26 dB of it the
-    # two first runs already bracket and confirm the trip
-    near = (0.97 * t1, 1.03 * t1)
-    t50, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=50e6, tag="hf50", start=near)
-    t100, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=100e6, tag="hf100", start=near)
+    # each high-frequency search starts at the 1 MHz trip and steps by the margin's
+    # predicted slope: three runs where the prediction holds
+    t50, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=50e6, tag="hf50", near=t1,
+                                temp_c=c["temp"])
+    t100, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=100e6, tag="hf100", near=t1,
+                                 temp_c=c["temp"])
     print(f"trip1_mv = {t1 * 1e3:.4g}")
     print(f"trip50_mv = {t50 * 1e3:.4g}")
     print(f"trip100_mv = {t100 * 1e3:.4g}")
@@ -32,8 +31,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, trip.TripError, ValueError) as e:
-        print(f"hf: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("hf", main)

@@ -122,7 +122,7 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
                 f"{ripple_delay:g} 10n 10n 490n 1u)")
     else:
         avdd = "Vdd avdds 0 DC {vdd}"
-    sense = f"Vs senses 0 DC {{vsense}}"
+    sense = "Vs senses 0 DC {vsense}"
     if amp and (t_on or phase):
         # a tone switched on at t_on at the given phase (a step of amp*sin(phase) there);
         # ngspice's SIN would hold amp*sin(phase) from t = 0 instead
@@ -177,8 +177,11 @@ def run(text, name, retry=True):
         os.replace(os.path.join(d, "run.log"), os.path.join(d, "run_first_try.log"))
         text = text.replace("\n.control\n", "\n.option reltol=1e-4\n.control\n", 1)
         return run(text, name, retry=False)
+    # a singular-matrix warning that gmin stepping then clears is not a failure; a stepping
+    # that fails, or an operating point given up, is
     bad = [ln for ln in out.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|singular matrix|aborted", ln)]
+           if re.search(r"(?i)\berror\b|timestep too small|aborted|stepping failed|"
+                        r"op failed|iteration limit", ln)]
     if p.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed: {(bad or ['exit %d' % p.returncode])[0]}")
     return out
@@ -209,3 +212,13 @@ def tone_run(name, hdr, code, amp, freq=1e6, settle=30e-6, window=3e-6, phase=0.
     fall = [falling(clk_start, 5 + k) for k in range(n - 1)]
     return {"margin": trip.margin(t, w["vd"], w["vth"], rise),
             "flags": trip.flags(t, w["flag"], fall, vdd), "t": t, "w": w}
+
+
+def command(name, main):
+    """Run a command bench's main(): figures go to stdout; a failure is one line on stderr and
+    exit status 1 (signoff then counts the run as not measured)."""
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as e:   # meas' errors are ValueErrors
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -63,8 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, wave.WaveError, rectifier.LawError) as e:
-        print(f"rectifier: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("rectifier", main)

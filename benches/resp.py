@@ -16,7 +16,6 @@ import sys
 import howrip_tb as tb
 import sweep
 import trimsearch
-from meas import trip
 
 T_ON = 1e-6
 SPAN = 5e-6        # the run lasts T_ON + SPAN; no flag by then is a failure
@@ -70,8 +69,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, trip.TripError, ValueError) as e:
-        print(f"resp: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("resp", main)

@@ -9,10 +9,9 @@ Figures:
   flags      falling CLK edges that find FLAG high after 4 us (settled), both runs;
   move_mv    that peak move; base_mv its base.
 """
-import sys
 
 import howrip_tb as tb
-from meas import rectifier, trip, wave
+from meas import rectifier, trip
 
 CODE = 2
 TSTOP = 12e-6
@@ -49,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, trip.TripError, wave.WaveError, ValueError) as e:
-        print(f"ripple: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("ripple", main)

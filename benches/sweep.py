@@ -7,16 +7,30 @@ on either side serve where they are that close, else two more runs are made. Whe
 interpolation, the bracket is narrowed on FLAG alone until it is within 2%.
 Also printed: flags_below, flags_above (the confirming runs' flag counts).
 """
-import sys
 
 import howrip_tb as tb
-from meas import trip
+from meas import rectifier, trip
 
 CODE = 16
 
 
-def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060)):
-    """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts."""
+G = 5.0  # the gain stage's nominal gain, for predicting where the trip lies
+
+
+def predicted_slope(a, temp_c):
+    """dVD/dVp near amplitude a from formula (1) with n = 1: where to look, not a figure."""
+    h = 1e-4
+    return G * (rectifier.dv_formula(a + h, 1.0, temp_c)
+                - rectifier.dv_formula(a - h, 1.0, temp_c)) / (2 * h)
+
+
+def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), near=None,
+              temp_c=27.0):
+    """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts.
+
+    With `near` (an amplitude where the trip is expected), one run there and the margin's
+    predicted slope place the next two runs 1.5% either side of the predicted trip.
+    """
     pts, runs = [], {}
 
     def at(a):
@@ -27,6 +41,10 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060)):
             pts.append((a, r["margin"]))
         return runs[key]
 
+    if near is not None:
+        m0 = at(near)["margin"]
+        guess = near - m0 / predicted_slope(near, temp_c)
+        start = (guess * 0.985, guess * 1.015)
     for a in start:
         at(a)
     # widen the bracket if the first two amplitudes do not straddle the trip
@@ -82,8 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, trip.TripError, ValueError) as e:
-        print(f"sweep: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("sweep", main)

@@ -1,6 +1,5 @@
 """trim: the code that the trim search picks for a 50 mV-peak 1 MHz tone, trimmed at 27 C and
 1.2 V at the corner's process (and mismatch sample). Figure: code."""
-import sys
 
 import howrip_tb as tb
 import trimsearch
@@ -12,8 +11,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except tb.BenchError as e:
-        print(f"trim: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("trim", main)

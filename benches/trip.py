@@ -5,12 +5,10 @@ trimsearch.py, the trim logic's rule, 50 mV-peak tone); the trip is then measure
 supply and temperature that signoff asks for (its `at` points), as in benches/sweep.py.
 Figures: amp_mv (trip amplitude, tone peak at the SENSE source), code.
 """
-import sys
 
 import howrip_tb as tb
 import sweep
 import trimsearch
-from meas import trip
 
 
 def main():
@@ -23,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (tb.BenchError, trip.TripError, ValueError) as e:
-        print(f"trip: {e}", file=sys.stderr)
-        sys.exit(1)
+    tb.command("trip", main)

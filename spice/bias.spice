@@ -13,27 +13,34 @@
 * average: sigma(dIL/IL) about 1.7 % with A_VT about 4 mV um (an estimate, not a kit figure).
 * The sinks stay saturated down to about 0.12 V on ILM/ILR (4*phit plus the stack's drop).
 .subckt bias AVDD AVSS IBIAS ILM ILR PB
-* input diode: 31 units, 1 uA at moderate-to-weak inversion, VGS about 0.4 V
-XN0 IBIAS IBIAS AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+* input diode: 31 units, 1 uA in weak inversion (VGS 0.09 V at fast, 0.23 V at slow)
+XN0 NB NB AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+* its cascode diode: lifts IBIAS by one VGS so that XN3's drain sits at XN0's. Without it, at
+* fast (85 C) XN3's 0.7 V more drain voltage gave PB about 40% more than 1 uA (drain-induced
+* barrier lowering in weak inversion), and the gain stage's fold left pair B no headroom
+XN0C IBIAS IBIAS NB AVSS sg13_lv_nmos w=20u l=2u ng=4
 * decoupling of the mirror gate line: 0.3 pF keeps pin noise and ripple off both sinks alike
-XC0 IBIAS AVSS cap_cmim w=14u l=14u
+XC0 NB AVSS cap_cmim w=14u l=14u
 * main IL sink: 3 units in series, the top one sets the output resistance
-XN1A ILM IBIAS n1a AVSS sg13_lv_nmos w=2u l=10u ng=1
-XN1B n1a IBIAS n1b AVSS sg13_lv_nmos w=2u l=10u ng=1
-XN1C n1b IBIAS AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN1A ILM NB n1a AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN1B n1a NB n1b AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN1C n1b NB AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
 * replica IL sink: the twin of the main one
-XN2A ILR IBIAS n2a AVSS sg13_lv_nmos w=2u l=10u ng=1
-XN2B n2a IBIAS n2b AVSS sg13_lv_nmos w=2u l=10u ng=1
-XN2C n2b IBIAS AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
-* 1 uA copy for the PMOS bias line: the diode's twin (31 units)
-XN3 PB IBIAS AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+XN2A ILR NB n2a AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN2B n2a NB n2b AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN2C n2b NB AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
+* 1 uA copy for the PMOS bias line: the diode's twin (31 units) under the cascode's twin
+XN3 N3 NB AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+XN3C PB IBIAS N3 AVSS sg13_lv_nmos w=20u l=2u ng=4
 * PMOS diode: the gain stage's current sources copy it with l = 4 um (1 uA for each 2 um)
 XP0 PB PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1
 * PB decoupled to AVDD (design review R7): the sources' gates follow supply ripple, so their
 * currents do not
 XC1 PB AVDD cap_cmim w=10u l=10u
 * estimated wire loads: the gate line and PB run across the core, about 100 um each
-XW0 IBIAS AVSS cparasitic c=10f
+XW0 NB AVSS cparasitic c=10f
+XW4 IBIAS AVSS cparasitic c=3f
+XW5 N3 AVSS cparasitic c=2f
 XW1 PB AVSS cparasitic c=10f
 XW2 ILM AVSS cparasitic c=3f
 XW3 ILR AVSS cparasitic c=3f

@@ -79,3 +79,20 @@ named; nothing here is from a drawn layout yet.
 - ngspice's SIN with a starting phase holds amp*sin(phase) from t = 0, not from its delay: a
   90-degree start stepped SENSE at t = 0 and the run never flagged. Tones that start later or
   at a phase are now a switched sine (a B-source in the bench, outside the macro).
+
+## PB current at fast: drain-induced barrier lowering in the bias mirror (bias; ota_dc bench)
+- Failed: at fast (85 C) the gain stage's gain error was +2.3% (limit 1%) and pair B's
+  source-drain voltage 1.8 mV short of 4*phit + 50 mV (benches/ota_dc.sp); the block alone,
+  with an ideal 1 uA into the PB diode, had met both.
+- Cause: the 1 uA copy XN3 ran with its drain 0.7 V above the input diode's (0.09 V of VGS in
+  deep weak inversion at fast): drain-induced barrier lowering raised its current by about
+  40%, PB sat 45 mV lower, the gain stage's currents and fold voltages rose.
+- Fix: a cascode diode on the input (XN0C) and its twin on the copy (XN3C), so the copy's drain
+  sits at the diode's. At fast the gain error is then +0.54% and the headroom 27 mV.
+
+## Coupling loss at fast (cpl; cpl_ac bench)
+- Failed: with Cc = 5.05 pF the coupling lost 0.108 dB at 1 MHz at fast, 85 C (budget 0.1 dB;
+  benches/cpl_ac.sp).
+- Cause: besides the high-pass corner (87 kHz at fast), Cc divides against about 40 fF at IN
+  (rhigh body, the diode's source, wiring): about 0.07 dB at every corner.
+- Fix: Cc = 6.14 pF (64u x 64u): 0.084 dB at fast, 0.062 dB at tt.
