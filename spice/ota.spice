@@ -47,7 +47,7 @@ XL2 OUT VN AVSS AVSS sg13_lv_nmos w=4u l=4u ng=1      ; output sink, 0.85 uA
 * indirect compensation: the cap's top plate on the fold node X1 (about 1/gm of XC1,
 * 90 kOhm), its bottom plate (with its substrate capacitance) on the driven OUT; no right
 * half-plane zero, so no nulling resistor
-XCC X1 OUT cap_cmim w=17u l=17u                       ; about 0.43 pF: loop crossing near 0.45 MHz, closed-loop -3 dB 0.6 to 0.8 MHz
+XCC X1 OUT cap_cmim w=15u l=15u                       ; about 0.34 pF: loop crossing near 0.55 MHz, closed-loop -3 dB 1.03 to 1.09 MHz; 0.43 pF (17u) and 0.38 pF (16u) let a downward tone start flag only at its third crest (2.0 and 1.9 us at slow)
 * NMOS bias from PB-fed branches
 XPN VN PB AVDD AVDD sg13_lv_pmos w=1u l=4u ng=1       ; 0.54 uA into the VN diode
 XNN VN VN AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1       ; sink diode: VN for XS1, XS2 and XL2

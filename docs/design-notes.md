@@ -54,6 +54,16 @@ named; nothing here is from a drawn layout yet.
 - Fix: IL = 10.75 nA (3 units in series in each sink instead of 4): attack 0.63 us; the
   same downward start then flagged after 1.30 us in a single run at tt. The hold ripple grows
   by a third; Is/IL at fast falls to 0.050 and the slow replica level to 0.19 V.
+- Failed again once the bias mirror's cascode (below) brought the gain stage's current down
+  to its design value: the downward start flagged after 2.002 us at slow and 1.952 us at tt
+  (benches/resp.py in a whole sign-off run). VD first crossed VTH at 1.3 us, on the tone's
+  second crest, by too little for the comparator (its preamplifier settles in about 50 ns),
+  and FLAG came only at the third crest: the figure jumps by a whole tone period.
+- Fix: the gain stage's compensation cap from 0.43 pF (17u) to 0.34 pF (15u): loop crossing
+  0.52 to 0.55 MHz, phase margin 63 to 66 deg, closed-loop -3 dB 1.03 to 1.09 MHz (above the
+  plan's 0.5 to 1 MHz: more of the 1 MHz hold ripple reaches VD). The downward start then
+  flagged at the second crest, 1.20 us at tt and 1.30 us at slow, in single runs; 0.38 pF
+  (16u) still gave 1.90 us at slow.
 
 ## Slow settling of the rectified output after a tone starts (cpl, benches)
 - Seen: after a tone starts, VD approaches its final value with a time constant of about
