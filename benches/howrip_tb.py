@@ -160,7 +160,10 @@ tran {tmax:g} {tstop:g} 0 {tmax:g}
 """
 
 
-def run(text, name, retry=True):
+RETRIES = (".option reltol=1e-4", ".option method=trap")
+
+
+def run(text, name, retry=0):
     """Run one deck in its own folder under SIGNOFF_DIR; return ngspice's output."""
     d = os.path.join(env("SIGNOFF_DIR"), name)
     os.makedirs(d, exist_ok=True)
@@ -171,12 +174,13 @@ def run(text, name, retry=True):
     out = p.stdout + p.stderr
     with open(os.path.join(d, "run.log"), "w") as f:
         f.write(out)
-    if "Timestep too small" in out and retry:
-        # SG13G2's PSP models sometimes stall the step control at a clock edge: one more try
-        # with a tighter relative tolerance (the tool notes' remedy), then it is a failure
-        os.replace(os.path.join(d, "run.log"), os.path.join(d, "run_first_try.log"))
-        text = text.replace("\n.control\n", "\n.option reltol=1e-4\n.control\n", 1)
-        return run(text, name, retry=False)
+    if "Timestep too small" in out and retry < len(RETRIES):
+        # SG13G2's PSP models sometimes stall the step control at a clock edge: try again with
+        # a tighter relative tolerance (the tool notes' remedy), then with the trapezoidal
+        # rule as well; a run that stops every time is a failure
+        os.replace(os.path.join(d, "run.log"), os.path.join(d, f"run_try{retry + 1}.log"))
+        text = text.replace("\n.control\n", f"\n{RETRIES[retry]}\n.control\n", 1)
+        return run(text, name, retry=retry + 1)
     # a singular-matrix warning that gmin stepping then clears is not a failure; a stepping
     # that fails, or an operating point given up, is
     bad = [ln for ln in out.splitlines()

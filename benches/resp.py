@@ -6,7 +6,8 @@ t_on from the DC operating point, at four starting phases (0: upward, 90: at its
 180: downward, 270: at its trough) and two clock phases (tone start on a rising CLK edge,
 and half a period later). The clock runs from t = 0.
 Figures (worst over the eight runs, in us after t_on):
-  delay_us  FLAG above half the supply;
+  delay_us  the first falling CLK edge that finds FLAG above half the supply (as the trim
+            logic reads it; a glitch at a rising edge does not count);
   vd_us     VD first above VTH;
   hold_us   VO_M - VO_R first above its trip level (VTH - VD quiet)/G, G = 5;
   down_us   FLAG's delay for the downward start (phase 180), worst clock phase.
@@ -14,6 +15,7 @@ Figures (worst over the eight runs, in us after t_on):
 import sys
 
 import howrip_tb as tb
+from meas import wave
 import sweep
 import trimsearch
 
@@ -26,6 +28,18 @@ def first_above(t, y, level, t0):
     for a, b in zip(t, y):
         if a >= t0 and b > level:
             return a
+    return None
+
+
+def first_flag(t, flag, half, t0):
+    """First falling CLK edge after t0 that finds FLAG high: the flag as the trim logic and
+    any clocked reader take it (FLAG can glitch for about 1.5 ns at a rising edge)."""
+    k = int(t0 / tb.CLK_PERIOD)
+    while tb.falling(0.0, k) <= t[-1]:
+        s = tb.falling(0.0, k)
+        if s >= t0 and wave.sample(t, flag, s) > half:
+            return s
+        k += 1
     return None
 
 
@@ -48,7 +62,7 @@ def main():
             vth = w["vth"][0]
             hold_level = (vth - vd_q) / G
             diff = [a - b for a, b in zip(w["vom"], w["vor"])]
-            tf = first_above(t, w["flag"], c["vdd"] / 2, t_on)
+            tf = first_flag(t, w["flag"], c["vdd"] / 2, t_on)
             tv = first_above(t, [a - b for a, b in zip(w["vd"], w["vth"])], 0.0, t_on)
             th = first_above(t, diff, hold_level, t_on)
             if tf is None or tv is None or th is None:

@@ -32,5 +32,7 @@ comes about half a period later than for an upward start.
 
 *Status: fixed.* The response figure is now the worst of four starting phases (0, 90, 180,
 270 degrees; 180 is the downward start) and two clock phases, and the project's own row
-``response_downward_start`` prints the downward start alone. IL was raised to 10.75 nA
-(docs/design-notes.md); the downward start then took 1.30 us in a single run at tt.
+``response_downward_start`` prints the downward start alone. IL was raised to 10.75 nA and
+the gain stage's compensation cap lowered to 0.34 pF (docs/design-notes.md), so that the
+downward start is flagged at the tone's second crest; the figures at each corner are in the
+README's results table.

@@ -106,3 +106,11 @@ named; nothing here is from a drawn layout yet.
 - Cause: besides the high-pass corner (87 kHz at fast), Cc divides against about 40 fF at IN
   (rhigh body, the diode's source, wiring): about 0.07 dB at every corner.
 - Fix: Cc = 6.14 pF (64u x 64u): 0.084 dB at fast, 0.062 dB at tt.
+
+## FLAG glitches at a rising clock edge at fast (cmp; resp bench)
+- Seen: at fast (ff, 1.32 V, 85 C) FLAG rose to about 1.0 V for about 1.5 ns at some rising
+  CLK edges while VD was some 60 mV below VTH (two such pulses in one 6 us run; none at tt or
+  slow). The response bench took the first of them as the flag: 0.40 us.
+- Cause: not yet found inside the comparator's SR latch and output stage.
+- Fix (bench): the flag is read as the trim logic reads it, at the falling CLK edges. Open in
+  the comparator (signoff/pending: comparator_glitch).
