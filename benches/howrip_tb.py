@@ -181,10 +181,10 @@ def run(text, name, retry=0):
         os.replace(os.path.join(d, "run.log"), os.path.join(d, f"run_try{retry + 1}.log"))
         text = text.replace("\n.control\n", f"\n{RETRIES[retry]}\n.control\n", 1)
         return run(text, name, retry=retry + 1)
-    # a singular-matrix warning that gmin stepping then clears is not a failure; a stepping
-    # that fails, or an operating point given up, is
+    # a singular-matrix warning, or a gmin stepping that source stepping then completes, is
+    # not a failure; source stepping that fails, or an operating point given up, is
     bad = [ln for ln in out.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|aborted|stepping failed|"
+           if re.search(r"(?i)\berror\b|timestep too small|aborted|source stepping failed|"
                         r"op failed|iteration limit", ln)]
     if p.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed: {(bad or ['exit %d' % p.returncode])[0]}")

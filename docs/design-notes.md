@@ -114,3 +114,7 @@ named; nothing here is from a drawn layout yet.
 - Cause: not yet found inside the comparator's SR latch and output stage.
 - Fix (bench): the flag is read as the trim logic reads it, at the falling CLK edges. Open in
   the comparator (signoff/pending: comparator_glitch).
+- At fast, 0 C, 1.32 V one trip run's operating point needed source stepping after gmin
+  stepping had failed; source stepping completed and the transient ran to its end, but the
+  bench had taken the gmin warning as a failure. It now fails on a source stepping that
+  fails, not on a gmin stepping that source stepping follows.
