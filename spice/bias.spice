@@ -3,7 +3,8 @@
 * replica hold nodes (ILM, ILR); a 1 uA copy feeds the PMOS diode PB that biases the gain
 * stage (its current sources copy PB with l = 4 um, 1 uA for each 2 um of width).
 *
-* All NMOS are 2 um x 10 um units (same W and L per finger, so the ratio holds over corners):
+* The mirror NMOS are 2 um x 10 um units (same W and L per finger, so the ratio holds over
+* corners; the two cascode diodes XN0C, XN3C are a matched pair of their own):
 *   diode: 31 units in parallel (W/L = 6.2); IL sink: 3 units in series (W/L = 0.0667);
 *   IL = 1 uA * 0.0667/6.2 = 10.75 nA. Both run at about the same inversion level.
 * IL sets the hold node's attack, 0.42*n*phit*Ch_eff/IL = 0.63 us with Ch_eff 0.62 pF: with
