@@ -33,7 +33,7 @@ XA avdd 0 inap inan vr fb vd pb ota
 XF vd fb 0 fb
 Vclk clks 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
 Rclk clks clk 100
-XC avdd 0 vd vth clk flag cmp
+XC avdd 0 vd vth clk pb flag cmp
 CLF flag 0 10f
 Bhalf half 0 V = {vdd/2}
 .save v(flag) v(vd) v(vth) v(half)

@@ -32,7 +32,7 @@ XF vd fb 0 fb
 Vth vths 0 0.25
 Rth vths vth 50k
 Vclk clk 0 0
-XC avdd 0 vd vth clk flag cmp
+XC avdd 0 vd vth clk pb flag cmp
 Bphit phit 0 V = 8.617333e-5*(temper + 273.15)
 .control
 op

@@ -30,12 +30,12 @@ XF vd fb 0 fb
 Vth vths 0 0.25
 Rth vths vth 50k
 Vclk clk 0 0
-XC avdd 0 vd vth clk flag cmp
+XC avdd 0 vd vth clk pb flag cmp
 * amplifier side: a copy of the load
 XFC vda fbc foot fb
 CFOOT foot 0 1
 Rth2 vths vth2 50k
-XCC avdd 0 vda vth2 clk flag2 cmp
+XCC avdd 0 vda vth2 clk pb flag2 cmp
 .save v(vda) v(vd)
 .control
 op

@@ -37,7 +37,7 @@
 * Both inputs carry the same cap_cmim 12u x 12u (about 0.22 pF) to AVSS (design review R5).
 * Wire loads (cparasitic) are estimates for a compact layout.
 
-.subckt cmp AVDD AVSS INP INN CLK FLAG
+.subckt cmp AVDD AVSS INP INN CLK PB FLAG
 
 * --- input filter caps: equal on both inputs so that kickback stays common-mode (R5)
 XCIP INP AVSS cap_cmim w=12u l=12u               ; 0.22 pF, the size fixed by R5

@@ -1,12 +1,17 @@
-* core: the matched heart of howrip, to be drawn as one common-centroid block:
-* main and replica rectifiers, the bias mirror with its two IL sinks, and the
-* difference-gain stage (ota with its rppd feedback fb).
-*   VD = G*(VR + VO_M - VO_R), G = 1 + R2/R1 = 5 (fb)
-* INM, INR: the coupled main and replica rectifier inputs (from cpl, biased at VB).
-.subckt core AVDD AVSS INM INR IBIAS VR VD
+* core: rectifiers, bias mirror and gain stage, drawn as one matched block
+.subckt core AVDD AVSS INM INR IBIAS VR VDA VD PB
+
+* rectifiers, main and replica
 XRM INM VOM AVSS rect
 XRR INR VOR AVSS rect
+
+* bias mirror and the two IL sinks
 XB AVDD AVSS IBIAS VOM VOR PB bias
-XA AVDD AVSS VOM VOR VR FB VD PB ota
+
+* gain stage
+* the amplifier's output VDA and the feedback top VD are separate ports so that the
+* stability bench can break the loop between them; howrip joins them
+XA AVDD AVSS VOM VOR VR FB VDA PB ota
 XF VD FB AVSS fb
+
 .ends core

@@ -10,8 +10,11 @@
 * body, diode source, wiring). IL*Rb = 10.75 nA * 668 kOhm = 7.2 mV below VB on IN.
 .subckt cpl SIG IN VB AVSS
 * Cc: about 10x the hold node's Ch_eff (0.62 pF) so the diode's charge pulses barely move IN;
-* 5.05 pF (58u) lost 0.108 dB at 1 MHz at fast, 85 C
-XCC SIG IN cap_cmim w=64u l=64u
+* 5.05 pF (58u) lost 0.108 dB at 1 MHz at fast, 85 C. The bottom plate (MINUS, Metal5) carries
+* the plate's substrate capacitance and substrate noise, so it sits on SIG, the driven side
+XCC IN SIG cap_cmim w=64u l=64u
+* estimated bottom-plate load: Metal5 plate of 64 x 64 um over field oxide
+XW2 SIG AVSS cparasitic c=35f
 * Rb: 400 squares of rhigh, folded in 10 legs of 20 um (b=9), sets tau with Cc
 XRB IN VB AVSS rhigh w=0.5u l=20u b=9
 * estimated wire load: IN runs about 60 um from the cap to the core

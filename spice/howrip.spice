@@ -8,9 +8,9 @@
 .subckt howrip AVDD AVSS SENSE IBIAS VREF CLK TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FLAG
 XCM SENSE INM VB AVSS cpl
 XCR AVSS INR VB AVSS cpl
-XK AVDD AVSS INM INR IBIAS VR VD core
+XK AVDD AVSS INM INR IBIAS VR VD VD PB core
 XL VREF AVSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 AVDD VB VR VTH ladder
-XC AVDD AVSS VD VTH CLK FLAG cmp
+XC AVDD AVSS VD VTH CLK PB FLAG cmp
 * estimated wire loads of the nets between blocks (about 150 um each, schematic estimate)
 XW1 VD AVSS cparasitic c=15f
 XW2 VTH AVSS cparasitic c=15f
