@@ -16,6 +16,7 @@ blocks, then core.spice and howrip.spice. Around the macro, as the product sees 
 - FLAG loaded by one sg13g2_inv_1 (the trim logic's input) and 10 fF of wiring.
 Every run starts from the DC operating point with SENSE at DC (no uic).
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -216,6 +217,19 @@ def tone_run(name, hdr, code, amp, freq=1e6, settle=30e-6, window=3e-6, phase=0.
     fall = [falling(clk_start, 5 + k) for k in range(n - 1)]
     return {"margin": trip.margin(t, w["vd"], w["vth"], rise),
             "flags": trip.flags(t, w["flag"], fall, vdd), "t": t, "w": w}
+
+
+def parallel(function, calls):
+    """Run function(*args) for each args in `calls` side by side; results in order.
+
+    Each call is one ngspice run in its own folder, so independent runs of one bench
+    overlap instead of queueing behind each other.
+    """
+    calls = list(calls)
+    if len(calls) <= 1:
+        return [function(*args) for args in calls]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        return list(pool.map(lambda args: function(*args), calls))
 
 
 def command(name, main):

@@ -36,10 +36,13 @@ def main():
     n = slope_factor()
     hdr = tb.header()
     rows, ripple = [], None
-    for a in AMPS:
+
+    def one(a):
         name = f"rect_{round(a * 1e3)}mV"
-        t, w = tb.wave_run(name, dict(title=name, hdr=hdr, code=16, tstop=SETTLE + WINDOW,
+        return tb.wave_run(name, dict(title=name, hdr=hdr, code=16, tstop=SETTLE + WINDOW,
                                       amp=a, clk_start=1.0), ("inm", "vom", "vor"))
+
+    for a, (t, w) in zip(AMPS, tb.parallel(one, [(a,) for a in AMPS])):
         t0, t1 = SETTLE, SETTLE + WINDOW
         vp = rectifier.tone_peak(t, w["inm"], t0, t1)
         dv = rectifier.rectified(t, w["vom"], w["vor"], t0, t1)

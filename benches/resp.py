@@ -51,28 +51,34 @@ def main():
     amp = 1.5 * t_trip
     worst = {"delay": 0.0, "vd": 0.0, "hold": 0.0}
     down = 0.0
-    for phase in (0, 90, 180, 270):
-        for k, clk_off in enumerate((0.0, 0.5 * tb.CLK_PERIOD)):
-            name = f"resp_p{phase}_c{k}"
-            t_on = T_ON + clk_off
-            t, w = tb.wave_run(name, dict(title=name, hdr=hdr, code=code, tstop=t_on + SPAN,
-                                          amp=amp, phase=phase, t_on=t_on),
-                               ("flag", "vd", "vth", "vom", "vor"))
-            vd_q = w["vd"][0]
-            vth = w["vth"][0]
-            hold_level = (vth - vd_q) / G
-            diff = [a - b for a, b in zip(w["vom"], w["vor"])]
-            tf = first_flag(t, w["flag"], c["vdd"] / 2, t_on)
-            tv = first_above(t, [a - b for a, b in zip(w["vd"], w["vth"])], 0.0, t_on)
-            th = first_above(t, diff, hold_level, t_on)
-            if tf is None or tv is None or th is None:
-                raise tb.BenchError(f"{name}: no flag within {SPAN * 1e6:g} us of the tone")
-            print(f"# {name}: hold {1e6 * (th - t_on):.3f} us, VD {1e6 * (tv - t_on):.3f} us, "
-                  f"FLAG {1e6 * (tf - t_on):.3f} us", file=sys.stderr)
-            if phase == 180:
-                down = max(down, tf - t_on)
-            for key, tx in (("delay", tf), ("vd", tv), ("hold", th)):
-                worst[key] = max(worst[key], tx - t_on)
+    cases = [(phase, k, clk_off) for phase in (0, 90, 180, 270)
+             for k, clk_off in enumerate((0.0, 0.5 * tb.CLK_PERIOD))]
+
+    def one(phase, k, clk_off):
+        name = f"resp_p{phase}_c{k}"
+        t_on = T_ON + clk_off
+        return tb.wave_run(name, dict(title=name, hdr=hdr, code=code, tstop=t_on + SPAN,
+                                      amp=amp, phase=phase, t_on=t_on),
+                           ("flag", "vd", "vth", "vom", "vor"))
+
+    for (phase, k, clk_off), (t, w) in zip(cases, tb.parallel(one, cases)):
+        name = f"resp_p{phase}_c{k}"
+        t_on = T_ON + clk_off
+        vd_q = w["vd"][0]
+        vth = w["vth"][0]
+        hold_level = (vth - vd_q) / G
+        diff = [a - b for a, b in zip(w["vom"], w["vor"])]
+        tf = first_flag(t, w["flag"], c["vdd"] / 2, t_on)
+        tv = first_above(t, [a - b for a, b in zip(w["vd"], w["vth"])], 0.0, t_on)
+        th = first_above(t, diff, hold_level, t_on)
+        if tf is None or tv is None or th is None:
+            raise tb.BenchError(f"{name}: no flag within {SPAN * 1e6:g} us of the tone")
+        print(f"# {name}: hold {1e6 * (th - t_on):.3f} us, VD {1e6 * (tv - t_on):.3f} us, "
+              f"FLAG {1e6 * (tf - t_on):.3f} us", file=sys.stderr)
+        if phase == 180:
+            down = max(down, tf - t_on)
+        for key, tx in (("delay", tf), ("vd", tv), ("hold", th)):
+            worst[key] = max(worst[key], tx - t_on)
     print(f"delay_us = {worst['delay'] * 1e6:.4g}")
     print(f"vd_us = {worst['vd'] * 1e6:.4g}")
     print(f"hold_us = {worst['hold'] * 1e6:.4g}")

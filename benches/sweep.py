@@ -9,44 +9,30 @@ Also printed: flags_below, flags_above (the confirming runs' flag counts).
 """
 
 import howrip_tb as tb
-from meas import rectifier, trip
+from meas import trip
 
 CODE = 16
 
 
-G = 5.0  # the gain stage's nominal gain, for predicting where the trip lies
-
-
-def predicted_slope(a, temp_c):
-    """dVD/dVp near amplitude a from formula (1) with n = 1: where to look, not a figure."""
-    h = 1e-4
-    return G * (rectifier.dv_formula(a + h, 1.0, temp_c)
-                - rectifier.dv_formula(a - h, 1.0, temp_c)) / (2 * h)
-
-
-def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), near=None,
-              temp_c=27.0):
-    """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts.
-
-    With `near` (an amplitude where the trip is expected), one run there and the margin's
-    predicted slope place the next two runs 1.5% either side of the predicted trip.
-    """
+def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060)):
+    """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts."""
     pts, runs = [], {}
 
-    def at(a):
-        key = round(a * 1e6)
-        if key not in runs:
-            r = tb.tone_run(f"{tag}_{key}uV", hdr, code, a, freq=freq, vdd=vdd)
+    def run_all(amps):
+        new = sorted({round(a * 1e6) for a in amps} - set(runs))
+        results = tb.parallel(
+            lambda key: tb.tone_run(f"{tag}_{key}uV", hdr, code, key * 1e-6, freq=freq,
+                                    vdd=vdd),
+            [(key,) for key in new])
+        for key, r in zip(new, results):
             runs[key] = r
-            pts.append((a, r["margin"]))
-        return runs[key]
+            pts.append((key * 1e-6, r["margin"]))
+        return [runs[round(a * 1e6)] for a in amps]
 
-    if near is not None:
-        m0 = at(near)["margin"]
-        guess = near - m0 / predicted_slope(near, temp_c)
-        start = (guess * 0.985, guess * 1.015)
-    for a in start:
-        at(a)
+    def at(a):
+        return run_all([a])[0]
+
+    run_all(start)
     # widen the bracket if the first two amplitudes do not straddle the trip
     lo, hi = min(start), max(start)
     for _ in range(3):
@@ -66,7 +52,7 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), near=
         lo_a = est * 0.97
     if hi_a > est * 1.03:
         hi_a = est * 1.03
-    below, above = at(lo_a), at(hi_a)
+    below, above = run_all([lo_a, hi_a])
     fb, fa = below["flags"], above["flags"]
     # FLAG is the judge: narrow on it if it disagrees with the margin
     for _ in range(4):
@@ -80,7 +66,8 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), near=
             fb, fa = fa, at(hi_a)["flags"]
     if not trip.confirmed(fb, fa):
         raise tb.BenchError(f"FLAG does not confirm a trip near {est * 1e3:.2f} mV")
-    ok = [(a, m) for a, m in pts if lo_a <= a <= hi_a]
+    # amplitudes are run to the nearest microvolt
+    ok = [(a, m) for a, m in pts if lo_a - 1e-6 <= a <= hi_a + 1e-6]
     try:
         est = trip.interpolate(ok)
     except trip.TripError:

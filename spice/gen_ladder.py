@@ -20,8 +20,11 @@ LU = 4.45
 RU = RSL*LU+RH
 def lpiece(f):   # length of a piece worth f units, same width
     return round((f*RU-RH)/RSL/0.005)*0.005
-segs = [("A","AVSS","VR",VR/step),("B","VR","T0",(vth[0]-VR)/step),
-        ("C","T31","VB",(0.45-vth[31])/step),("D","VB","VREF",(VREF-0.45)/step)]
+# every threshold tap sits half a step above the formula's: half a unit moves from the
+# VTH(31)-VB stretch to the VR-VTH(0) stretch, so VR, VB and the total stay put
+HALF = 0.5
+segs = [("A","AVSS","VR",VR/step),("B","VR","T0",(vth[0]-VR)/step+HALF),
+        ("C","T31","VB",(0.45-vth[31])/step-HALF),("D","VB","VREF",(VREF-0.45)/step)]
 L=[]
 w=L.append
 w("* ladder: reference string with VB, VR and 32 threshold taps, 5-bit transmission-gate trim selector")
@@ -43,20 +46,22 @@ w("*   VTH(c) = G*(VR + dV_c), G = 5, c = TRIM code 0..31")
 w("*   dV_c = dV(23 mV) + c/31*(dV(70 mV) - dV(23 mV)),  dV(Vp) = phit*ln(I0(Vp/phit)),")
 w("*   phit = 25.85 mV (27 C), I0 the modified Bessel function of order 0:")
 w("*   dV(23 mV) = %.3f mV, dV(70 mV) = %.3f mV, %.4f mV of dV a code = %.4f mV of VTH."%(d0*1e3,d31*1e3,(d31-d0)/31*1e3,step*1e3))
+w("* The table gives the built taps, half a step (%.2f mV) above the formula."%(HALF*step*1e3))
 w("*   code  VTH/mV   VTH/VREF     code  VTH/mV   VTH/VREF")
+built=[v+HALF*step for v in vth]
 for c in range(16):
-    w("*   %4d  %7.3f  %.6f     %4d  %7.3f  %.6f"%(c,vth[c]*1e3,vth[c]/VREF,c+16,vth[c+16]*1e3,vth[c+16]/VREF))
+    w("*   %4d  %7.3f  %.6f     %4d  %7.3f  %.6f"%(c,built[c]*1e3,built[c]/VREF,c+16,built[c+16]*1e3,built[c+16]/VREF))
 w("* In units (one VTH step): AVSS-VR %.4f, VR-VTH(0) %.4f, VTH(0)-VTH(31) 31, VTH(31)-VB %.4f,"%tuple(s[3] for s in segs[:3]))
 w("* VB-VREF %.4f; %.4f units in all, %.1f kOhm."%(segs[3][3],VREF/step,VREF/step*RU/1e3))
 w("* Each stretch is whole units plus one longer piece worth 1 + its fraction (same width, other")
-w("* length), so no piece is short enough for its heads to dominate: XRA6, XRB29, XRC25, XRD30.")
+w("* length), so no piece is short enough for its heads to dominate: XRA6, XRB30, XRC24, XRD30.")
 w("* Their lengths are set for res_typ; the heads do not scale with rsh, so at res_wcs/res_bcs")
 w("* those four pieces drift by about 0.3% of their own value (under 0.01 unit).")
 w("*")
-w("* Half-step offset (plan R8, not applied in this cut): the trim search keeps the highest code")
-w("* whose VTH lies below VD at the trimming tone, so the trimmed error is one-sided (0 to -1 step).")
-w("* To centre it, lengthen XRB29 by half a unit and shorten XRC25 by half a unit: every VTH")
-w("* tap moves up 2.42 mV while VR, VB and the total stay as they are.")
+w("* Half-step offset: every VTH tap sits half a step above the formula, so the untrimmed 50 mV")
+w("* trip falls between two codes rather than on one. Note that it does not centre the trimmed")
+w("* error: the search keeps the highest code whose trip lies below the trimming tone, against")
+w("* these same taps, so the trimmed trip stays 0 to 1 step below the tone.")
 w("*")
 w("* Selector: 5-level binary tree of transmission gates, TRIM0 at the leaves, TRIM4 at VTH, so")
 w("* an MSB change moves only the last stage and the tree's inner nodes already hold their new")
