@@ -1,16 +1,11 @@
 SHELL := /bin/bash
-# howrip: supply-ripple detector macro on IHP SG13G2.
-#   make bench   the main function bench at the typical corner (schematic)
-#   make test    the measurement tests, then `signoff run` whole on every configuration
-#   make sim B=NAME C=CORNER   one bench at one corner while working
-# signoff, ngspice and the IHP SG13G2 kit ($PDK_ROOT) are tools of the machine.
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= sweep
 C ?= tt
 
-.PHONY: bench test pytest signoff sim deps clean
+.PHONY: bench test pytest signoff sim deps clean mismatch crossings results
 
 bench:
 	signoff sim signoff/howrip.toml sweep --corner tt
@@ -35,6 +30,19 @@ test: pytest
 
 sim:
 	signoff sim signoff/howrip.toml $(B) --corner $(C)
+
+# records outside CI
+mismatch:
+	signoff sim signoff/howrip.toml trim --schematic --samples 30
+	$(PYTHON) scripts/mismatch.py build/signoff/howrip.sim.trim/spec/trim doc/mismatch.md
+
+crossings:
+	signoff run crossings/crossings.toml | tee build/crossings.log
+	$(PYTHON) scripts/crossings.py build/signoff/crossings/spec/values.csv doc/crossings.md
+
+RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
+results:
+	$(PYTHON) scripts/results.py build/signoff/howrip/spec/values.csv README.md "$(RUN)"
 
 clean:
 	rm -rf build

@@ -17,12 +17,13 @@ TONE = 0.050
 def main():
     code = trimsearch.search(TONE)
     hdr = tb.header(vdd=1.2, temp=27)
-    t_code, _, _ = sweep.find_trip(hdr, code, 1.2, tag=f"code{code}")
+    codes = [code] + ([code + 1] if code < 31 else [])
+    trips = [r[0] for r in tb.parallel(
+        lambda k: sweep.find_trip(hdr, k, 1.2, tag=f"code{k}"), [(k,) for k in codes])]
     print(f"code = {code}")
-    print(f"below_mv = {(TONE - t_code) * 1e3:.4g}")
+    print(f"below_mv = {(TONE - trips[0]) * 1e3:.4g}")
     if code < 31:
-        t_up, _, _ = sweep.find_trip(hdr, code + 1, 1.2, tag=f"code{code + 1}")
-        print(f"above_mv = {(t_up - TONE) * 1e3:.4g}")
+        print(f"above_mv = {(trips[1] - TONE) * 1e3:.4g}")
     return 0
 
 

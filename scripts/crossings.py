@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Writes doc/crossings.md from a run of crossings/crossings.toml (make crossings)."""
+import os
+import subprocess
+import sys
+import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import table  # noqa: E402
+
+CONFIG = "crossings/crossings.toml"
+
+
+def main(values_csv, out):
+    rows = table.rows_of(CONFIG)
+    corners = table.corners_of(CONFIG)
+    values = table.read_values(values_csv)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    lines = ["# Crossings", "",
+             "Each block's shortest bench at the crossings of process, supply, temperature and",
+             "passives that the operating ranges allow beyond the three sign-off corners, on the",
+             f"schematic. Made by `make crossings` (`signoff run {CONFIG}`) at commit {commit};",
+             "this file is written by scripts/crossings.py from that run.", "",
+             "| corner | process | supply | temperature | resistors and caps |",
+             "|---|---|---|---|---|"]
+    with open(CONFIG, "rb") as f:
+        for c in tomllib.load(f)["corner"]:
+            lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} V | {c['temp']:g} C | {c['res']} |")
+    lines += ["", "| row | limit | " + " | ".join(corners) + " |",
+              "|---|---|" + "---|" * len(corners)]
+    for name, row in rows.items():
+        got = values.get(name, {})
+        cells = []
+        for corner in corners:
+            points = got.get(corner)
+            if not points:
+                cells.append("not measured")
+            else:
+                text = table.cell(row, points)
+                ok = all(table.within(row, v) for _, v, _ in points)
+                cells.append(text if ok else f"{text} (missed)")
+        lines.append(f"| {name} | {table.limit_text(row)} | " + " | ".join(cells) + " |")
+    with open(out, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: scripts/crossings.py VALUES_CSV OUT.md")
+    main(*sys.argv[1:])
