@@ -34,15 +34,17 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060)):
 
     run_all(start)
     # widen the bracket if the first two amplitudes do not straddle the trip
+    # (a narrow start was placed by a prediction: widen it in small steps)
     lo, hi = min(start), max(start)
+    step = 1.03 if hi - lo < 0.1 * hi else 1.5
     for _ in range(3):
         if any(m < 0 for _, m in pts) and any(m >= 0 for _, m in pts):
             break
         if all(m < 0 for _, m in pts):
-            hi *= 1.5
+            hi *= step
             at(hi)
         else:
-            lo /= 1.5
+            lo /= step
             at(lo)
     est = trip.interpolate(pts)
     # the runs nearest the estimate on either side confirm it if they lie within 3% of it

@@ -1,8 +1,8 @@
 # howrip design notes
 
 Each design failure met on the way: what failed, its cause, its fix. Figures are from the
-schematic (first-cut transistors, estimated wire loads) at the corner named, from the bench
-named; nothing here is from a drawn layout yet.
+schematic (transistors with estimated wire loads) at the corner named, from the bench named,
+unless a note says that they come from the extracted core.
 
 ## Comparator kickback on unequal drivers (cmp, design review R5)
 - Failed: with the StrongARM's PMOS pair (4u x 1u) straight on INP and INN, each clock edge put
@@ -118,3 +118,28 @@ named; nothing here is from a drawn layout yet.
   stepping had failed; source stepping completed and the transient ran to its end, but the
   bench had taken the gmin warning as a failure. It now fails on a source stepping that
   fails, not on a gmin stepping that source stepping follows.
+
+## The half-step ladder offset does not centre the trimmed error (ladder; codes bench)
+- Seen: every VTH tap was moved half a step up (half a string unit from the VTH(31)-VB stretch
+  to the VR-VTH(0) stretch) to centre the trimmed trip on the 50 mV tone. The untrimmed trip
+  at code 16 moved from 48.46 to 49.19 mV at tt (benches/sweep.py), as intended.
+- Cause: the trim search keeps the highest code whose trip lies below the trimming tone,
+  against the same taps that are used afterwards. A uniform shift of every tap moves the
+  codes but not the search's result relative to the tone, so the trimmed trip still lies 0
+  to 1 step below 50 mV at 27 C and 1.2 V.
+- Fix: none in the ladder. Centring needs the search to compare against taps half a step
+  below the ones used in operation (for example a half-step tap that only the trim logic
+  selects while it searches). The offset is kept, because it puts the nominal 50 mV trip
+  between two codes.
+
+## The transistor search against the static-code sweep (codes bench, search_above)
+- Failed (attempt 1, first cut): at tt the search kept code 16 while the static-code sweep put
+  code 17's trip 0.09 mV below the 50 mV tone (search_above -0.09 mV).
+- Cause: the tone sat within 0.06 of a step of code 17's trip. The sweep reads the trip from
+  the interpolated margin VD - VTH at the rising clock edges, confirmed by FLAG only within
+  3%; the search reads FLAG over 16 falling edges. The two agree to a few tenths of a
+  millivolt of VD, which is a tenth of a step.
+- Attempt 2: with the half-step ladder offset the 50 mV tone lies between two codes' trips:
+  the search keeps 16, trip(16) = 49.19 mV and trip(17) = 50.63 mV, so search_below is 0.81 mV
+  and search_above 0.63 mV at tt (benches/codes.py). The row is met. A tone within a tenth of a
+  step of a trip can still be judged either way by the two methods.
