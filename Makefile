@@ -3,6 +3,7 @@ SHELL := /bin/bash
 #   make bench   the main function bench at the typical corner (schematic)
 #   make test    the measurement tests, then `signoff run` whole on every configuration
 #   make sim B=NAME C=CORNER   one bench at one corner while working
+#   make layout  the drawn core (build/layout/core.gds) and its schematic in one file
 # signoff, ngspice and the IHP SG13G2 kit ($PDK_ROOT) are tools of the machine.
 
 PYTHON ?= python3
@@ -10,7 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= sweep
 C ?= tt
 
-.PHONY: bench test pytest signoff sim deps clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
+
+.PHONY: bench test pytest signoff sim deps clean layout plot
 
 bench:
 	signoff sim signoff/howrip.toml sweep --corner tt
@@ -21,7 +25,7 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -35,6 +39,16 @@ test: pytest
 
 sim:
 	signoff sim signoff/howrip.toml $(B) --corner $(C)
+
+layout: build/core.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+build/core.spice: $(CORE_BLOCKS)
+	@mkdir -p build
+	cat $(CORE_BLOCKS) > $@
+
+plot: layout
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

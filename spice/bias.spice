@@ -14,12 +14,18 @@
 * average: sigma(dIL/IL) about 1.7 % with A_VT about 4 mV um (an estimate, not a kit figure).
 * The sinks stay saturated down to about 0.12 V on ILM/ILR (4*phit plus the stack's drop).
 .subckt bias AVDD AVSS IBIAS ILM ILR PB
-* input diode: 31 units, 1 uA in weak inversion (VGS 0.09 V at fast, 0.23 V at slow)
-XN0 NB NB AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
+* input diode: 31 units, 1 uA in weak inversion (VGS 0.09 V at fast, 0.23 V at slow), drawn
+* as two halves either side of the IL sinks
+XN0A NB NB AVSS AVSS sg13_lv_nmos w=32u l=10u ng=16    ; 16 units, left of the sinks
+XN0B NB NB AVSS AVSS sg13_lv_nmos w=30u l=10u ng=15    ; 15 units, right of the sinks
 * its cascode diode: lifts IBIAS by one VGS so that XN3's drain sits at XN0's. Without it, at
 * fast (85 C) XN3's 0.7 V more drain voltage gave PB about 40% more than 1 uA (drain-induced
-* barrier lowering in weak inversion), and the gain stage's fold left pair B no headroom
-XN0C IBIAS IBIAS NB AVSS sg13_lv_nmos w=20u l=2u ng=4
+* barrier lowering in weak inversion), and the gain stage's fold left pair B no headroom.
+* Four units each, drawn interleaved with XN3C's
+XN0C1 IBIAS IBIAS NB AVSS sg13_lv_nmos w=5u l=2u ng=1
+XN0C2 IBIAS IBIAS NB AVSS sg13_lv_nmos w=5u l=2u ng=1
+XN0C3 IBIAS IBIAS NB AVSS sg13_lv_nmos w=5u l=2u ng=1
+XN0C4 IBIAS IBIAS NB AVSS sg13_lv_nmos w=5u l=2u ng=1
 * decoupling of the mirror gate line: 0.3 pF keeps pin noise and ripple off both sinks alike
 XC0 NB AVSS cap_cmim w=14u l=14u
 * main IL sink: 3 units in series, the top one sets the output resistance
@@ -32,17 +38,13 @@ XN2B n2a NB n2b AVSS sg13_lv_nmos w=2u l=10u ng=1
 XN2C n2b NB AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
 * 1 uA copy for the PMOS bias line: the diode's twin (31 units) under the cascode's twin
 XN3 N3 NB AVSS AVSS sg13_lv_nmos w=62u l=10u ng=31
-XN3C PB IBIAS N3 AVSS sg13_lv_nmos w=20u l=2u ng=4
+XN3C1 PB IBIAS N3 AVSS sg13_lv_nmos w=5u l=2u ng=1
+XN3C2 PB IBIAS N3 AVSS sg13_lv_nmos w=5u l=2u ng=1
+XN3C3 PB IBIAS N3 AVSS sg13_lv_nmos w=5u l=2u ng=1
+XN3C4 PB IBIAS N3 AVSS sg13_lv_nmos w=5u l=2u ng=1
 * PMOS diode: the gain stage's current sources copy it with l = 4 um (1 uA for each 2 um)
 XP0 PB PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1
 * PB decoupled to AVDD (design review R7): the sources' gates follow supply ripple, so their
 * currents do not
 XC1 PB AVDD cap_cmim w=10u l=10u
-* estimated wire loads: the gate line and PB run across the core, about 100 um each
-XW0 NB AVSS cparasitic c=10f
-XW4 IBIAS AVSS cparasitic c=3f
-XW5 N3 AVSS cparasitic c=2f
-XW1 PB AVSS cparasitic c=10f
-XW2 ILM AVSS cparasitic c=3f
-XW3 ILR AVSS cparasitic c=3f
 .ends bias

@@ -22,12 +22,25 @@ XTB2 SB PB TB AVDD sg13_lv_pmos w=4u l=4u ng=1        ; pair B tail, lower half
 * pair A (hold nodes, 0.17 to 0.35 V): W/L = 1 puts Vsg near 0.43 V, low enough that the
 * tail keeps 0.24 V at slow with 0.35 V inputs; 16 um^2 each for matching; about 56 fF
 * seen at each hold node
-XA1 X1 INAP SA SA sg13_lv_pmos w=4u l=4u ng=1         ; main hold node; INAP up -> less current into X1
-XA2 X2 INAN SA SA sg13_lv_pmos w=4u l=4u ng=1         ; replica hold node, twin of XA1
+* Each pair device is four w=1u units, drawn as a common-centroid quad (ABBA over BAAB)
+XA1A X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1        ; main hold node; INAP up -> less current into X1
+XA1B X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA1C X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA1D X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA2A X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1        ; replica hold node, twin of XA1
+XA2B X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA2C X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA2D X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1
 * pair B (VR and FB, near 30 mV): same device as pair A so gm_B = gm_A; its source sits
 * near 0.46 V (0.38 V at fast, 85 C): 0.20 V or more source-drain over the folds
-XB1 X1 INBP SB SB sg13_lv_pmos w=4u l=4u ng=1         ; VR side, same sign as INAP
-XB2 X2 INBN SB SB sg13_lv_pmos w=4u l=4u ng=1         ; FB side, the feedback input
+XB1A X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1        ; VR side, same sign as INAP
+XB1B X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB1C X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB1D X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB2A X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1        ; FB side, the feedback input
+XB2B X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB2C X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB2D X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1
 * fold sinks: 1.49 uA each (0.95 uA from the pairs + 0.53 uA folded up), gate from the
 * VN diode; W/L = 1.5 keeps them near weak inversion, saturated at 0.13 V of drain
 XS1 X1 VN AVSS AVSS sg13_lv_nmos w=6u l=4u ng=1       ; fold node X1 sink
@@ -53,17 +66,6 @@ XPN VN PB AVDD AVDD sg13_lv_pmos w=1u l=4u ng=1       ; 0.54 uA into the VN diod
 XNN VN VN AVSS AVSS sg13_lv_nmos w=2u l=2u ng=1       ; sink diode: VN for XS1, XS2 and XL2
 XPC VC PB AVDD AVDD sg13_lv_pmos w=1u l=4u ng=1       ; 0.54 uA into the VC branch
 XNC VC VC NR AVSS sg13_lv_nmos w=4u l=4u ng=1         ; copy of XC1 at its current: Vgs(XNC) = Vgs(XC1)
-XRC NR AVSS AVSS rppd w=0.5u l=570u                   ; about 300 kOhm x 0.54 uA: folds at 0.155 to 0.18 V over the corners
-* estimated wire loads of the inner nets (until the block is drawn)
-XW1 SA AVSS cparasitic c=4f    ; estimated wire load, pair A source and well strap
-XW2 SB AVSS cparasitic c=4f    ; estimated wire load, pair B source and well strap
-XW3 TA AVSS cparasitic c=1f    ; estimated wire load, tail stack midpoint
-XW4 TB AVSS cparasitic c=1f    ; estimated wire load, tail stack midpoint
-XW5 X1 AVSS cparasitic c=3f    ; estimated wire load, fold node
-XW6 X2 AVSS cparasitic c=3f    ; estimated wire load, fold node
-XW7 Y1 AVSS cparasitic c=4f    ; estimated wire load, first-stage output
-XW9 YD AVSS cparasitic c=3f    ; estimated wire load, mirror gate line
-XW10 VN AVSS cparasitic c=3f   ; estimated wire load, sink gate line
-XW11 VC AVSS cparasitic c=3f   ; estimated wire load, cascode gate line
-XW12 NR AVSS cparasitic c=2f   ; estimated wire load, cascode bias resistor top
+XRCA NR NRM AVSS rppd w=0.5u l=285u                   ; with XRCB about 300 kOhm x 0.54 uA: folds at 0.155 to 0.18 V over the corners
+XRCB NRM AVSS AVSS rppd w=0.5u l=285u                  ; second half, drawn beside the feedback divider
 .ends ota

@@ -13,11 +13,12 @@
 *   0.35 V at fast.
 *   Ch_eff = hold cap + diode + gain-stage pair-A gates + wiring: 0.5 to 0.7 pF (R1).
 .subckt rect IN OUT AVSS
-* DTMOS: W/L = 4 keeps Is between the R3 bounds at both ends; W*L = 25 um^2 for matching
-XD OUT OUT IN OUT sg13_lv_pmos w=10u l=2.5u ng=1
+* DTMOS: W/L = 4 keeps Is between the R3 bounds at both ends; W*L = 25 um^2 for matching.
+* Drawn as two fingers of half width, each in its own n-well, in the row A B B A with the
+* other rectifier's fingers
+XD1 OUT OUT IN OUT sg13_lv_pmos w=5u l=2.5u ng=1    ; finger 1 of 2
+XD2 OUT OUT IN OUT sg13_lv_pmos w=5u l=2.5u ng=1    ; finger 2 of 2
 * hold: 0.54 pF; with about 15 fF of diode, 56 fF of gain-stage pair-A gate and 5 fF of wiring
 * Ch_eff is about 0.62 pF: attack 0.42*n*phit*Ch_eff/IL about 0.63 us (R1)
 XCH OUT AVSS cap_cmim w=19u l=19u
-* estimated wire load: OUT runs about 40 um to the gain stage
-XW1 OUT AVSS cparasitic c=5f
 .ends rect
