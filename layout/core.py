@@ -41,7 +41,14 @@ def boxes(cell, name):
     return sorted(found)
 
 
+vias = []
+
+
 def via1(x, y):
+    # a second cut that would overlap one already on the same spot is left out
+    if any(abs(x - a) < 0.41 and abs(y - b) < 0.41 for a, b in vias):
+        return
+    vias.append((x, y))
     rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
@@ -345,7 +352,7 @@ def quad_row(name, flip):
     items = [ntap("SA", "SA"), pair_dummy("SA")] + left + [pair_dummy("SA"), ntap("SA", "SA"),
              lane(5.6), ntap("SB", "SB"), pair_dummy("SB")] + right + [pair_dummy("SB"),
              ntap("SB", "SB")]
-    return Row(name, items, above=["VOM", "VOR", "VR", "FB", "SA", "SB"],
+    return Row(name, items, above=["VOM", "VOR", "VR", "-", "FB", "SA", "SB"],
                below=["X1", "X2", "SA", "SB"])
 
 
@@ -372,7 +379,7 @@ ota_n = [
     nm(4, 4, ["NR", "VC"], "VC", "uu"),
     n_dummy(4, 4),
 ]
-nmos_row = Row("ota_n", ota_n, above=["NR", "VC", "VN", "VDA", "YD", "Y1", "X2", "X1"],
+nmos_row = Row("ota_n", ota_n, above=["NR", "VC", "VN", "-", "VDA", "-", "YD", "-", "Y1", "X2", "X1"],
                below=[], ptap=True)
 
 
@@ -401,7 +408,8 @@ ota_p = [
     p_unit(2, 4, ["PB", "AVDD"], "PB"),
     p_dummy(2, 4), ntap("AVDD", "AVDD", "d"),
 ]
-pmos_row = Row("ota_p", ota_p, above=["TA", "TB", "SA", "SB", "Y1", "YD", "VDA", "VN", "VC", "PB"],
+pmos_row = Row("ota_p", ota_p, above=["TA", "TB", "SA", "SB", "Y1", "-", "YD", "-", "VDA", "-", "VN",
+                                      "VC", "PB"],
                below=["AVDD"])
 
 
@@ -458,7 +466,7 @@ for row in [rect_row, quad_top, quad_bottom, nmos_row, pmos_row, casc_row]:
     draw_row(row, -row.width / 2, y)
     y -= row.band("d") + ROW_SPACE
 
-fb_top = y - 2.0
+fb_top = y - 3.0
 fb_left = -192.0
 fb_heads = []
 for k, (unit, left, right, length) in enumerate(FB_UNITS):
@@ -476,11 +484,11 @@ x_right = max(r.x + r.width for r in ota_rows) + 0.5
 
 
 def left_lane(k):
-    return x_left - 1.5 - 0.8 * k
+    return x_left - 1.5 - 1.2 * k
 
 
 def right_lane(k):
-    return x_right + 1.5 + 0.8 * k
+    return x_right + 1.5 + 1.2 * k
 
 
 def lane_x(row, index):
@@ -489,8 +497,9 @@ def lane_x(row, index):
 
 
 # hold nodes to the pair A gates and the IL sinks, mirror images of each other
-riser_at("VOM", left_lane(0), [(rect_row, "u"), (quad_top, "u"), (quad_bottom, "u"), (sink_row, "u")])
-riser_at("VOR", right_lane(0), [(rect_row, "d"), (quad_top, "u"), (quad_bottom, "u"), (sink_row, "u")])
+vom_x = riser_at("VOM", left_lane(0), [(rect_row, "u"), (quad_top, "u"), (quad_bottom, "u"),
+                                      (sink_row, "u")])
+vor_x = riser_at("VOR", right_lane(0), [(rect_row, "d"), (sink_row, "u")])
 
 # equal dummy wire on the replica nets: their tracks span the main ones
 for net, twin in [("VOR", "VOM"), ("INR", "INM")]:
@@ -498,6 +507,7 @@ for net, twin in [("VOR", "VOM"), ("INR", "INM")]:
 
 # gain stage
 middle = lane_x(quad_top, 0)
+riser_at("VOR", middle - 1.6, [(rect_row, "d"), (quad_top, "u"), (quad_bottom, "u")])
 riser_at("X1", middle - 0.45, [(quad_top, "d"), (quad_bottom, "d"), (nmos_row, "u")])
 riser_at("X2", middle + 0.45, [(quad_top, "d"), (quad_bottom, "d"), (nmos_row, "u")])
 riser_at("SA", left_lane(1), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
@@ -505,6 +515,7 @@ riser_at("SA", left_lane(1), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u
 riser_at("SB", right_lane(1), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
                                (quad_bottom, "d"), (pmos_row, "u")])
 riser_at("VR", right_lane(2), [(quad_top, "u"), (quad_bottom, "u")])
+fb_lane = right_lane(5)
 for k, net in enumerate(["Y1", "YD", "VDA", "VN", "VC"]):
     riser_at(net, left_lane(4 + k), [(nmos_row, "u"), (pmos_row, "u")])
 riser_at("PB", right_lane(3), [(pmos_row, "u"), (casc_row, "u")])
@@ -532,24 +543,24 @@ for (side, net), points in column_points.items():
     if net == "FB":
         ys.append(fb_top + 1.0)
     if net == "NR":
-        ys.append(fb_top + 2.0)
+        ys.append(fb_top + 3.0)
     rect("Metal2", cx - 0.15, min(ys) - 0.25, cx + 0.15, max(ys) + 0.25)
 
 fb_x = column_points[("left", "FB")][0][0]
 nr_x = column_points[("left", "NR")][0][0]
-rect("Metal2", fb_x - 0.15, fb_top + 0.75, left_lane(2) + 0.25, fb_top + 1.25)
-rect("Metal2", nr_x - 0.15, fb_top + 1.75, left_lane(3) + 0.25, fb_top + 2.25)
-riser_at("FB", left_lane(2), [(quad_top, "u"), (quad_bottom, "u")], ys=[fb_top + 1.0])
-riser_at("NR", left_lane(3), [(nmos_row, "u")], ys=[fb_top + 2.0])
+rect("Metal2", fb_x - 0.15, fb_top + 0.75, fb_lane + 0.25, fb_top + 1.25)
+rect("Metal2", nr_x - 0.15, fb_top + 2.75, left_lane(3) + 0.25, fb_top + 3.25)
+fb_lane = riser_at("FB", fb_lane, [(quad_top, "u"), (quad_bottom, "u")], ys=[fb_top + 1.0])
+riser_at("NR", left_lane(3), [(nmos_row, "u")], ys=[fb_top + 3.0])
 vd_x, vd_y = column_points[("left", "VD")][0]
 label("VD", vd_x, vd_y)
-name_net("FB", left_lane(2), fb_top + 1.0)
+name_net("FB", fb_lane, fb_top + 1.0)
 
 
 # hold caps: equal, side by side, mirrored; bottom plates on AVSS
 cap_y = 4.5
 hold_tabs = []
-for sign, net, lane_at in [(-1, "VOM", left_lane(0)), (1, "VOR", right_lane(0))]:
+for sign, net, lane_at in [(-1, "VOM", vom_x), (1, "VOR", vor_x)]:
     x0 = -20.7 if sign < 0 else 1.7
     top_at, bottom_at = cap(x0, cap_y, 19, "d")
     rect("Metal2", min(lane_at, top_at[0]) - 0.15, top_at[1] - 0.15,
@@ -557,8 +568,8 @@ for sign, net, lane_at in [(-1, "VOM", left_lane(0)), (1, "VOR", right_lane(0))]
     stack("Metal3", "Metal5", *bottom_at)
     hold_tabs.append(bottom_at)
     name_net(net, top_at[0], top_at[1])
-riser_at("VOM", left_lane(0), [], ys=[cap_y - 2.6, rect_row.track_y("u", "VOM")])
-riser_at("VOR", right_lane(0), [], ys=[cap_y - 2.6, rect_row.track_y("d", "VOR")])
+riser_at("VOM", vom_x, [], ys=[cap_y - 2.6, rect_row.track_y("u", "VOM")])
+riser_at("VOR", vor_x, [], ys=[cap_y - 2.6, rect_row.track_y("d", "VOR")])
 
 
 # bias decoupling on the left (NB to AVSS), PB decoupling and the compensation cap on the right
