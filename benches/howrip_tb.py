@@ -2,7 +2,8 @@
 
 Used by the command benches (sweep, trip, trim, resp, hf, ripple, current). The deck
 includes signoff's header (models, corner, temperature, seed) and its netlist of the leaf
-blocks, then core.spice and howrip.spice. Around the macro, as the product sees it:
+cells (the extracted core among them), then howrip.spice. Around the macro, as the product
+sees it:
 - AVDD from a source with 0.5 Ohm; an optional 1 MHz square ripple on it (10 ns edges);
 - VREF 0.6 V through 100 Ohm; IBIAS 1 uA into the pin with 100 MOhm beside it;
 - CLK 10 MHz, 0 to AVDD, 1 ns edges, through 100 Ohm; it starts at `clk_start` (low
@@ -134,7 +135,6 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
     return f"""* {title}
 {hdr}
 .include {env('SIGNOFF_NETLIST')}
-.include {ROOT}/spice/core.spice
 .include {ROOT}/spice/howrip.spice
 .include {STDCELL}
 {avdd}
