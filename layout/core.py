@@ -333,11 +333,11 @@ rect_row = Row("rect", [
 
 # gain-stage pairs: each a quad ABBA over BAAB in its own well on the common source
 def pair_unit(drain, gate, source, mirror):
-    return pm(1, 4, [drain, source] if mirror else [source, drain], gate, source, "dd")
+    return pm(1.25, 5, [drain, source] if mirror else [source, drain], gate, source, "dd")
 
 
 def pair_dummy(source):
-    return pm(1, 4, [source, source], source, source, "dd")
+    return pm(1.25, 5, [source, source], source, source, "dd")
 
 
 def quad_row(name, flip):
@@ -352,7 +352,7 @@ def quad_row(name, flip):
     items = [ntap("SA", "SA"), pair_dummy("SA")] + left + [pair_dummy("SA"), ntap("SA", "SA"),
              lane(5.6), ntap("SB", "SB"), pair_dummy("SB")] + right + [pair_dummy("SB"),
              ntap("SB", "SB")]
-    return Row(name, items, above=["VOM", "VOR", "VR", "-", "FB", "SA", "SB"],
+    return Row(name, items, above=["VOM", "-", "VOR", "VR", "-", "FB", "SA", "SB"],
                below=["X1", "X2", "SA", "SB"])
 
 
@@ -360,27 +360,43 @@ quad_top = quad_row("quad_top", False)
 quad_bottom = quad_row("quad_bottom", True)
 
 
-# gain stage: folds, cascodes, output sink and the NMOS bias diodes
-def n_dummy(w, l):
-    return nm(w, l, ["AVSS", "AVSS"], "AVSS", "dd", gate_way="d")
+# gain stage: cascodes, output sink and its diode, cascode bias; the fold nodes pass the
+# middle lane on their way to the fold sinks
+def n_dummy(w, l, ng=1):
+    return nm(w, l, ["AVSS"] * (ng + 1), "AVSS", "d" * (ng + 1), gate_way="d", ng=ng)
 
 
-OTA_UP = {"X1", "X2", "Y1", "YD", "VDA", "VN", "VC", "NR"}
-ota_n = [
-    n_dummy(6, 4),
-    nm(6, 4, ["AVSS", "X1"], "VN", "du"),
-    nm(6, 4, ["X2", "AVSS"], "VN", "ud"),
-    n_dummy(6, 4), n_dummy(4, 4),
+ota_n = Row("ota_n", [
+    n_dummy(4, 4),
+    nm(4, 4, ["AVSS", "VDA"], "VL", "du"),
+    nm(2, 4, ["AVSS", "VL"], "VL", "du"),
+    n_dummy(4, 4),
     nm(4, 4, ["X1", "Y1"], "VC", "uu"),
+    lane(2.4),
     nm(4, 4, ["YD", "X2"], "VC", "uu"),
     n_dummy(4, 4),
-    nm(4, 4, ["AVSS", "VDA"], "VN", "du"),
-    nm(2, 2, ["AVSS", "VN"], "VN", "du"),
-    nm(4, 4, ["NR", "VC"], "VC", "uu"),
+    nm(8, 4, ["NR", "VC", "NR"], "VC", "uuu", ng=2),
     n_dummy(4, 4),
-]
-nmos_row = Row("ota_n", ota_n, above=["NR", "VC", "VN", "-", "VDA", "-", "YD", "-", "Y1", "X2", "X1"],
-               below=[], ptap=True)
+], above=["NR", "VC", "VL", "-", "VDA", "-", "YD", "-", "Y1", "X2", "X1"], below=[], ptap=True)
+
+
+# fold sinks: three series units each, A B A B A B, then the VN diode's three units
+def fold_unit(drain, source):
+    strips = [source, drain, source]
+    return nm(18, 7.5, strips, "VN", ways(strips, {"X1", "X2"}), ng=2)
+
+
+fold_row = Row("fold", [
+    n_dummy(9, 7.5),
+    fold_unit("X1", "S1"), fold_unit("X2", "S2"),
+    fold_unit("S1", "S1B"), fold_unit("S2", "S2B"),
+    fold_unit("S1B", "AVSS"), fold_unit("S2B", "AVSS"),
+    n_dummy(9, 7.5),
+    nm(9, 7.5, ["NN", "VN"], "VN", "du"),
+    nm(9, 7.5, ["NNB", "NN"], "VN", "dd"),
+    nm(9, 7.5, ["AVSS", "NNB"], "VN", "dd"),
+    n_dummy(9, 7.5),
+], above=["VN", "X2", "X1"], below=["S1", "S2", "S1B", "S2B", "NN", "NNB"], ptap=True)
 
 
 # tails, mirror, output device and PMOS bias branches, one AVDD well
@@ -392,7 +408,7 @@ def p_dummy(w, l):
     return pm(w, l, ["AVDD", "AVDD"], "AVDD", "AVDD", "dd", gate_way="d")
 
 
-ota_p = [
+pmos_row = Row("ota_p", [
     ntap("AVDD", "AVDD", "d"), p_dummy(4, 4),
     p_unit(4, 4, ["AVDD", "TA"], "PB"),
     p_unit(4, 4, ["AVDD", "TB"], "PB"),
@@ -403,14 +419,13 @@ ota_p = [
     p_unit(2, 8, ["YD", "AVDD"], "YD"),
     p_dummy(2, 8), ntap("AVDD", "AVDD", "d"),
     p_unit(5, 8, ["AVDD", "VDA"], "Y1"), ntap("AVDD", "AVDD", "d"),
-    p_unit(1, 4, ["AVDD", "VN"], "PB"),
+    p_unit(1.2, 4, ["AVDD", "VN"], "PB"),
     p_unit(1, 4, ["AVDD", "VC"], "PB"),
+    p_unit(1, 4, ["AVDD", "VL"], "PB"),
     p_unit(2, 4, ["PB", "AVDD"], "PB"),
     p_dummy(2, 4), ntap("AVDD", "AVDD", "d"),
-]
-pmos_row = Row("ota_p", ota_p, above=["TA", "TB", "SA", "SB", "Y1", "-", "YD", "-", "VDA", "-", "VN",
-                                      "VC", "PB"],
-               below=["AVDD"])
+], above=["TA", "TB", "SA", "SB", "Y1", "-", "YD", "-", "VDA", "-", "VN", "VC", "VL", "PB"],
+    below=["AVDD"])
 
 
 # bias cascodes: XN0C and XN3C, four units each, A B A B B A B A
@@ -427,21 +442,22 @@ casc_row = Row("cascode", [n_dummy(5, 2)] + [cascode(k % 2 == 0, False) for k in
                above=["IBIAS", "PB"], below=["NB", "N3"], ptap=True)
 
 
-# IL sinks, three units each in series, A B A B A B between the halves of the input diode
+# IL sinks, three units each in series, A B A B A B between the halves of the input diode;
+# the top units, on the hold nodes, in the middle
 sink_row = Row("sink", [
     n_dummy(2, 10),
     nm(32, 10, alternate(16, "AVSS", "NB"), "NB", ways(alternate(16, "AVSS", "NB"), {"NB"}), ng=16),
     lane(2.4),
-    nm(2, 10, ["VOM", "n1a"], "NB", "ud"),
+    nm(2, 10, ["n1b", "n1a"], "NB", "dd"),
+    nm(2, 10, ["n2b", "n2a"], "NB", "dd"),
+    nm(2, 10, ["n1a", "VOM"], "NB", "du"),
     nm(2, 10, ["VOR", "n2a"], "NB", "ud"),
-    nm(2, 10, ["n1a", "n1b"], "NB", "dd"),
-    nm(2, 10, ["n2a", "n2b"], "NB", "dd"),
     nm(2, 10, ["n1b", "AVSS"], "NB", "dd"),
     nm(2, 10, ["n2b", "AVSS"], "NB", "dd"),
     lane(2.4),
     nm(30, 10, alternate(15, "NB", "AVSS"), "NB", ways(alternate(15, "NB", "AVSS"), {"NB"}), ng=15),
     n_dummy(2, 10),
-], above=["NB", "VOM", "VOR"], below=["n1a", "n2a", "n1b", "n2b"], ptap=True)
+], above=["VOM", "NB", "VOR"], below=["n1a", "n2a", "n1b", "n2b"], ptap=True)
 
 xn3_row = Row("xn3", [
     n_dummy(2, 10),
@@ -461,9 +477,12 @@ FB_PITCH = 2.0
 
 # floorplan: rows from the top down, each centred on x = 0
 y = 0.0
-for row in [rect_row, quad_top, quad_bottom, nmos_row, pmos_row, casc_row]:
+for row in [rect_row, quad_top, quad_bottom, ota_n, fold_row, pmos_row, casc_row]:
     y -= row.band("u") + row.height
-    draw_row(row, -row.width / 2, y)
+    lanes = [it for it in row.items if it["type"] == "lane"]
+    # the gain stage's NMOS row is placed with its lane under the pairs' middle lane
+    x = -(lanes[0]["x"] + lanes[0]["width"] / 2) if row is ota_n else -row.width / 2
+    draw_row(row, x, y)
     y -= row.band("d") + ROW_SPACE
 
 fb_top = y - 3.0
@@ -475,10 +494,15 @@ y = fb_top - FB_PITCH * len(FB_UNITS) - 3.0
 
 for row in [sink_row, xn3_row]:
     y -= row.band("u") + row.height
-    draw_row(row, -row.width / 2, y)
+    x = -row.width / 2
+    if row is sink_row:
+        # the two top sink units straddle x = 0, so the hold nodes come in from either side
+        # over equal lengths
+        x = -(row.items[5]["x"] + row.items[6]["x"] + size(row.items[6])) / 2
+    draw_row(row, x, y)
     y -= row.band("d") + ROW_SPACE
 
-ota_rows = [rect_row, quad_top, quad_bottom, nmos_row, pmos_row, casc_row]
+ota_rows = [rect_row, quad_top, quad_bottom, ota_n, fold_row, pmos_row, casc_row]
 x_left = min(r.x for r in ota_rows) - 0.5
 x_right = max(r.x + r.width for r in ota_rows) + 0.5
 
@@ -507,18 +531,24 @@ for net, twin in [("VOR", "VOM"), ("INR", "INM")]:
 
 # gain stage
 middle = lane_x(quad_top, 0)
-riser_at("VOR", middle - 1.6, [(rect_row, "d"), (quad_top, "u"), (quad_bottom, "u")])
-riser_at("X1", middle - 0.45, [(quad_top, "d"), (quad_bottom, "d"), (nmos_row, "u")])
-riser_at("X2", middle + 0.45, [(quad_top, "d"), (quad_bottom, "d"), (nmos_row, "u")])
-riser_at("SA", left_lane(1), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
+vor_middle = riser_at("VOR", middle - 1.6, [(rect_row, "d"), (quad_top, "u"), (quad_bottom, "u")])
+
+# over the pairs VO_R's track runs on beyond its first gate as far as VO_M's runs to its riser
+for row in (quad_top, quad_bottom):
+    vom_length = max(row.stubs["u"]["VOM"]) - vom_x
+    row.extend["u"].setdefault("VOR", []).append(vor_middle - vom_length)
+riser_at("X1", middle - 0.45, [(quad_top, "d"), (quad_bottom, "d"), (ota_n, "u"), (fold_row, "u")])
+riser_at("X2", middle + 0.45, [(quad_top, "d"), (quad_bottom, "d"), (ota_n, "u"), (fold_row, "u")])
+riser_at("SA", left_lane(2), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
                               (quad_bottom, "d"), (pmos_row, "u")])
-riser_at("SB", right_lane(1), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
+riser_at("SB", right_lane(2), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
                                (quad_bottom, "d"), (pmos_row, "u")])
-riser_at("VR", right_lane(2), [(quad_top, "u"), (quad_bottom, "u")])
-fb_lane = right_lane(5)
-for k, net in enumerate(["Y1", "YD", "VDA", "VN", "VC"]):
-    riser_at(net, left_lane(4 + k), [(nmos_row, "u"), (pmos_row, "u")])
-riser_at("PB", right_lane(3), [(pmos_row, "u"), (casc_row, "u")])
+riser_at("VR", right_lane(3), [(quad_top, "u"), (quad_bottom, "u")])
+fb_lane = right_lane(6)
+for k, net in enumerate(["Y1", "YD", "VDA", "VC", "VL"]):
+    riser_at(net, left_lane(4 + k), [(ota_n, "u"), (pmos_row, "u")])
+riser_at("VN", left_lane(9), [(fold_row, "u"), (pmos_row, "u")])
+riser_at("PB", right_lane(4), [(pmos_row, "u"), (casc_row, "u")])
 
 # bias
 riser_at("NB", lane_x(sink_row, 0), [(casc_row, "d"), (sink_row, "u"), (xn3_row, "u")])
@@ -551,7 +581,7 @@ nr_x = column_points[("left", "NR")][0][0]
 rect("Metal2", fb_x - 0.15, fb_top + 0.75, fb_lane + 0.25, fb_top + 1.25)
 rect("Metal2", nr_x - 0.15, fb_top + 2.75, left_lane(3) + 0.25, fb_top + 3.25)
 fb_lane = riser_at("FB", fb_lane, [(quad_top, "u"), (quad_bottom, "u")], ys=[fb_top + 1.0])
-riser_at("NR", left_lane(3), [(nmos_row, "u")], ys=[fb_top + 3.0])
+riser_at("NR", left_lane(3), [(ota_n, "u")], ys=[fb_top + 3.0])
 vd_x, vd_y = column_points[("left", "VD")][0]
 label("VD", vd_x, vd_y)
 name_net("FB", fb_lane, fb_top + 1.0)
@@ -580,18 +610,17 @@ reach(casc_row, "d", "NB", xc0_top[0])
 stack("Metal3", "Metal5", *xc0_bottom)
 
 pb_y = pmos_row.track_y("u", "PB")
-xc1_x = right_lane(4) + 4.0
+xc1_x = right_lane(6) + 3.0
 xc1_top, xc1_bottom = cap(xc1_x, pb_y - 12.6, 10, "u")
 reach(pmos_row, "u", "PB", xc1_top[0])
 stack("Metal3", "Metal5", *xc1_bottom)
 
-x1_y = nmos_row.track_y("u", "X1")
+x1_y = fold_row.track_y("u", "X1")
 xcc_x = xc1_x + 16.0
 xcc_top, xcc_bottom = cap(xcc_x, x1_y + 2.6, 15, "d")
-reach(nmos_row, "u", "X1", xcc_top[0])
-vda_y = nmos_row.track_y("u", "VDA")
+reach(fold_row, "u", "X1", xcc_top[0])
 stack("Metal1", "Metal5", *xcc_bottom)
-riser_at("VDA", xcc_bottom[0] + 2.0, [(nmos_row, "u")], ys=[xcc_bottom[1]])
+riser_at("VDA", xcc_bottom[0] + 2.0, [(ota_n, "u")], ys=[xcc_bottom[1]])
 rect("Metal2", xcc_bottom[0], xcc_bottom[1] - 0.15, xcc_bottom[0] + 2.15, xcc_bottom[1] + 0.15)
 
 
@@ -632,7 +661,8 @@ avdd_track = reach(pmos_row, "d", "AVDD", avdd_x)
 via2(avdd_x, avdd_track)
 rect("Metal3", xc1_bottom[0], xc1_bottom[1] - 0.3, avdd_x + 0.5, xc1_bottom[1] + 0.3)
 stack("Metal3", "Metal5", *xc1_bottom)
-rect("Metal3", avdd_x - 0.5, xc1_bottom[1] - 0.5, avdd_x + 0.5, avdd_track + 0.5)
+rect("Metal3", avdd_x - 0.5, min(xc1_bottom[1], avdd_track) - 1.0,
+     avdd_x + 0.5, max(xc1_bottom[1], avdd_track) + 1.0)
 
 
 rect("Metal3", avss_x - 0.5, ring.bottom + 0.4, avss_x + 0.5, ring.top - 0.4)
@@ -665,7 +695,7 @@ def track_end(row, way, net, at_left=True):
 label("INM", *track_end(rect_row, "u", "INM"))
 label("INR", *track_end(rect_row, "d", "INR"))
 label("VR", *track_end(quad_top, "u", "VR", False))
-label("VDA", *track_end(nmos_row, "u", "VDA", False))
+label("VDA", *track_end(ota_n, "u", "VDA", False))
 label("PB", *track_end(pmos_row, "u", "PB", False))
 label("IBIAS", *track_end(casc_row, "u", "IBIAS"))
 label("AVSS", avss_x, ring.bottom + 5.0, "Metal3")
