@@ -25,7 +25,8 @@ def rect(name, x0, y0, x1, y1):
 
 
 def place(pcell, params, x, y, rot=0):
-    cell = ly.create_cell(pcell, "SG13_dev", {k: v if isinstance(v, int) else str(v) for k, v in params.items()})
+    values = {k: v if isinstance(v, int) else str(v) for k, v in params.items()}
+    cell = ly.create_cell(pcell, "SG13_dev", values)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rot, False, x, y)))
     return cell
 
@@ -112,9 +113,6 @@ class Row:
         if way == "u":
             return self.y + self.height + 1.6 + PITCH * k
         return self.y - 1.6 - PITCH * k
-
-    def extent(self):
-        return self.x, self.x + self.width
 
 
 SIZE_CACHE = {}
@@ -254,9 +252,10 @@ def riser_at(net, x, ends, ys=()):
         via1(x, points[-1])
     for y in ys:
         via1(x, y)
-    rect("Metal1", x - STUB / 2, min(points) - TRACK / 2, x + STUB / 2, max(points) + TRACK / 2)
+    low, high = min(points) - TRACK / 2, max(points) + TRACK / 2
+    rect("Metal1", x - STUB / 2, low, x + STUB / 2, high)
     crossings.append((x, min(points), max(points)))
-    obstacles.append((x - STUB / 2, x + STUB / 2, min(points) - TRACK / 2, max(points) + TRACK / 2, net))
+    obstacles.append((x - STUB / 2, x + STUB / 2, low, high, net))
     return x
 
 
@@ -650,12 +649,12 @@ avss_track = reach(rect_row, "u", "AVSS", avss_x)
 via2(avss_x, avss_track)
 for tab in hold_tabs + [xc0_bottom]:
     rect("Metal3", avss_x - 0.5, tab[1] - 0.3, tab[0], tab[1] + 0.3)
-avss_column = column_points[("left", "AVSS")]
-rect("Metal2", avss_x - 0.3, avss_column[-1][1] - 0.15, avss_column[-1][0], avss_column[-1][1] + 0.15)
-via2(avss_x, avss_column[-1][1])
-right_avss = column_points[("right", "AVSS")]
-rect("Metal2", right_avss[0][0], right_avss[0][1] - 0.15, avss_right_x + 0.3, right_avss[0][1] + 0.15)
-via2(avss_right_x, right_avss[0][1])
+column_x, column_y = column_points[("left", "AVSS")][-1]
+rect("Metal2", avss_x - 0.3, column_y - 0.15, column_x, column_y + 0.15)
+via2(avss_x, column_y)
+right_x, right_y = column_points[("right", "AVSS")][0]
+rect("Metal2", right_x, right_y - 0.15, avss_right_x + 0.3, right_y + 0.15)
+via2(avss_right_x, right_y)
 
 avdd_track = reach(pmos_row, "d", "AVDD", avdd_x)
 via2(avdd_x, avdd_track)
@@ -664,11 +663,10 @@ stack("Metal3", "Metal5", *xc1_bottom)
 rect("Metal3", avdd_x - 0.5, min(xc1_bottom[1], avdd_track) - 1.0,
      avdd_x + 0.5, max(xc1_bottom[1], avdd_track) + 1.0)
 
-
 rect("Metal3", avss_x - 0.5, ring.bottom + 0.4, avss_x + 0.5, ring.top - 0.4)
-rect("Metal3", avss_right_x - 0.5, ring.bottom + 0.4, avss_right_x + 0.5, right_avss[0][1] + 0.5)
-for x, yy in [(avss_x, ring.bottom + 0.39), (avss_x, ring.top - 0.39), (avss_right_x, ring.bottom + 0.39)]:
-    stack("Metal1", "Metal3", x, yy)
+rect("Metal3", avss_right_x - 0.5, ring.bottom + 0.4, avss_right_x + 0.5, right_y + 0.5)
+for x, at in [(avss_x, ring.bottom), (avss_x, ring.top - 0.78), (avss_right_x, ring.bottom)]:
+    stack("Metal1", "Metal3", x, at + 0.39)
 
 for row in all_rows:
     draw_tracks(row)
@@ -678,8 +676,8 @@ width = ring.right - ring.left
 height = ring.top - ring.bottom
 place("ptap1", {"w": f"{round(width, 3)}u", "l": "0.78u"}, ring.left, ring.bottom)
 place("ptap1", {"w": f"{round(width, 3)}u", "l": "0.78u"}, ring.left, ring.top - 0.78)
-place("ptap1", {"w": "0.78u", "l": f"{round(height - 1.56, 3)}u"}, ring.left, ring.bottom + 0.78)
-place("ptap1", {"w": "0.78u", "l": f"{round(height - 1.56, 3)}u"}, ring.right - 0.78, ring.bottom + 0.78)
+for x in (ring.left, ring.right - 0.78):
+    place("ptap1", {"w": "0.78u", "l": f"{round(height - 1.56, 3)}u"}, x, ring.bottom + 0.78)
 rect("Metal1", ring.left + 0.14, ring.bottom + 0.14, ring.right - 0.14, ring.bottom + 0.64)
 rect("Metal1", ring.left + 0.14, ring.top - 0.64, ring.right - 0.14, ring.top - 0.14)
 rect("Metal1", ring.left + 0.14, ring.bottom + 0.14, ring.left + 0.64, ring.top - 0.14)
