@@ -5,9 +5,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= sweep
 C ?= tt
 
-.PHONY: bench test pytest signoff sim deps clean mismatch crossings results
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
 
-bench:
+.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results
+
+bench: layout
 	signoff sim signoff/howrip.toml sweep --corner tt
 
 deps:
@@ -16,7 +19,7 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -28,7 +31,7 @@ test: pytest
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff
 
-sim:
+sim: layout
 	signoff sim signoff/howrip.toml $(B) --corner $(C)
 
 # records outside CI
@@ -43,6 +46,16 @@ crossings:
 RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
 results:
 	$(PYTHON) scripts/results.py build/signoff/howrip/spec/values.csv README.md "$(RUN)"
+
+layout: build/core.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+build/core.spice: $(CORE_BLOCKS)
+	@mkdir -p build
+	cat $(CORE_BLOCKS) > $@
+
+plot: layout
+	klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build
