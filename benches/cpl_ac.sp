@@ -3,6 +3,9 @@
 * bias block at the quiet operating point; VB as the ladder gives it (behind 30 kOhm, with
 * its decoupling cap). Small-signal: the diode at its quiet conductance.
 * Figures: h1m_db (IN over the source at 1 MHz), corner_khz (the -3 dB high-pass corner).
+* rect and bias are simulated from their schematics
+.include $ROOT/spice/rect.spice
+.include $ROOT/spice/bias.spice
 Vdd avdd 0 {vdd}
 Ib 0 ib 1u
 Rib ib 0 100meg

@@ -93,6 +93,22 @@ def falling(clk_start, k):
     return clk_start + k * CLK_PERIOD + 0.5 * CLK_PERIOD + 0.5e-9
 
 
+def wells():
+    """The drawn core's n-well junctions on its hold nodes and pair sources.
+
+    The MOS model and the extraction both leave them out, so they are added beside the
+    core from the sizes that layout/core.py drew. The extracted core names the pair
+    sources xa_sa and xa_sb, its schematic xa.sa and xa.sb.
+    """
+    path = os.path.join(ROOT, "build", "layout", "core_wells.spice")
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing: run make layout")
+    with open(env("SIGNOFF_NETLIST")) as f:
+        sep = "_" if re.search(r"\bxa_sa\b", f.read()) else "."
+    pairs = " ".join(f"xdut.xk.xa{sep}{n}" for n in ("sa", "sb"))
+    return f".include {path}\nXWELLS xdut.xk.vom xdut.xk.vor {pairs} 0 core_wells"
+
+
 R_ON, R_OFF = "10k", "1e9"
 
 
@@ -138,6 +154,7 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/howrip.spice
 .include {STDCELL}
+{wells()}
 {avdd}
 Rdd avdds avdd 0.5
 Vref vrefs 0 0.6

@@ -10,6 +10,11 @@
 *   headroom_mv    least source-drain voltage of pair B over that range, less 4*phit + 50 mV
 *   offset_mv      input-referred systematic offset FB - VR - (INAP - INAN) at dV = 0
 *   iota_ua        the gain stage's own AVDD current (feedback current included)
+* rect, bias, ota and fb are simulated from their schematics
+.include $ROOT/spice/rect.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/fb.spice
 Vdd avdd 0 {vdd}
 Via avdd avdda 0
 Ib 0 ib 1u

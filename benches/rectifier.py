@@ -24,6 +24,7 @@ def slope_factor():
     with open(os.path.join(tb.ROOT, "benches", "dtmos_dc.sp")) as f:
         lines = f.read().splitlines(True)
     text = lines[0] + tb.header() + f".include {tb.env('SIGNOFF_NETLIST')}\n" + "".join(lines[1:])
+    text = text.replace("$ROOT", tb.ROOT)
     out = tb.run(text, "dtmos_dc")
     m = re.findall(r"(?m)^n\s*=\s*([0-9.eE+-]+)", out)
     if len(m) != 1:

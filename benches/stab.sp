@@ -1,41 +1,47 @@
-* stab: phase margin of the difference-gain stage's loop, broken at the amplifier output
-* LBRK (1 MH) joins the amplifier output VDA to the load node VD at DC only, so the operating
-* point is the closed-loop one. At AC, VD is driven by the injection source through CBIG (1 F):
-* it feeds the real fb, whose FB returns to pair B, and the real comparator input. The
-* amplifier side VDA carries a copy of the same load (a second comparator and a second fb
-* whose foot returns through CFOOT, so it draws no DC), so the amplifier sees its real load
-* while the loop is open. Return ratio T = -v(VDA)/v(VD); pm_deg = 180 + phase(T) at |T| = 1.
-* The hold nodes are the real rectifiers at their quiet level (cpl, rect, bias), PB and the IL
-* sinks come from the bias block, VR from a source behind 20 kOhm (the ladder's tap).
+* stab: phase margin of the gain stage's loop on the core, broken between VDA and VD
+* LBRK (1 MH) joins the amplifier output VDA to VD at DC only, so the operating point is the
+* closed-loop one. At AC the injection source drives VD through CBIG (1 F): VD feeds the core's
+* own feedback divider, whose FB returns to pair B, and the comparator's input. VDA carries a
+* copy of that load (a second comparator, and fb's schematic whose foot returns through
+* CFOOT so that it draws no DC), so the amplifier sees its real load with the loop open.
+* Return ratio T = -v(VDA)/v(VD); pm_deg = 180 + phase(T) where |T| = 1.
 * Figures: pm_deg, ugf_khz (loop crossing), t0_db (loop gain at 100 Hz).
+* fb's load copy is simulated from its schematic
+.include $ROOT/spice/fb.spice
+.include $ROOT/build/layout/core_wells.spice
 Vdd avdd 0 {vdd}
 Ib 0 ib 1u
 Rib ib 0 100meg
-XB avdd 0 ib vom vor pb bias
+
+* rectifier inputs as the couplers and the ladder hold them
 Vvb vbs 0 0.45
 Rvb vbs vb 30k
+XCVB vb 0 cap_cmim w=32u l=32u
 XCM 0 inm vb 0 cpl
 XCR 0 inr vb 0 cpl
-XRM inm vom 0 rect
-XRR inr vor 0 rect
 Vvr vrs 0 0.03
 Rvr vrs vr 20k
-XA avdd 0 vom vor vr fb vda pb ota
-* loop break at the amplifier output
+
+XK avdd 0 inm inr ib vr vda vd pb core
+XWELLS xk.vom xk.vor xk.xa_sa xk.xa_sb 0 core_wells
+
+* loop break
 LBRK vda vd 1e6
 CBIG vd vinj 1
 Vinj vinj 0 dc 0 ac 1
-* return side: fb into pair B and the comparator (clock at rest, VTH behind 50 kOhm)
-XF vd fb 0 fb
+
+* comparator on VD, clock at rest, VTH behind 50 kOhm
 Vth vths 0 0.25
 Rth vths vth 50k
 Vclk clk 0 0
 XC avdd 0 vd vth clk pb flag cmp
-* amplifier side: a copy of the load
+
+* load copy on VDA
 XFC vda fbc foot fb
 CFOOT foot 0 1
 Rth2 vths vth2 50k
 XCC avdd 0 vda vth2 clk pb flag2 cmp
+
 .save v(vda) v(vd)
 .control
 op

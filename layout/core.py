@@ -585,6 +585,16 @@ vd_x, vd_y = column_points[("left", "VD")][0]
 label("VD", vd_x, vd_y)
 name_net("FB", fb_lane, fb_top + 1.0)
 
+# feed-forward cap across R2, left of the divider: bottom plate on VD, top plate on FB
+cff_x = fb_left - 21.0
+cff_top, cff_bottom = cap(cff_x, vd_y - 9.6, 7, "d")
+stack("Metal3", "Metal5", *cff_bottom)
+rect("Metal3", cff_bottom[0], vd_y - 0.15, vd_x + 0.25, vd_y + 0.15)
+via2(vd_x, vd_y)
+rect("Metal2", fb_x - 0.15, cff_top[1] - 0.25, fb_x + 0.15, fb_top - 9.5)
+rect("Metal3", cff_top[0], cff_top[1] - 0.15, fb_x + 0.25, cff_top[1] + 0.15)
+via2(fb_x, cff_top[1])
+
 
 # hold caps: equal, side by side, mirrored; bottom plates on AVSS
 cap_y = 4.5
@@ -703,3 +713,14 @@ out = os.path.join("build", "layout", "core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
 print(f"core {bbox.width():.1f} x {bbox.height():.1f} um, ring {width:.1f} x {height:.1f} um")
+
+# well junctions to the substrate: neither the MOS model nor the extraction holds them, so
+# the benches add them beside the extracted core from these drawn sizes
+WELL_NETS = {"a1": "VOM", "a2": "VOM", "b1": "VOR", "b2": "VOR", "SA": "SA", "SB": "SB"}
+with open(os.path.join("build", "layout", "core_wells.spice"), "w") as f:
+    f.write("* core_wells: n-well junctions of the drawn core, written by layout/core.py\n")
+    f.write(".subckt core_wells VOM VOR SA SB AVSS\n")
+    for group, net in WELL_NETS.items():
+        a, b, c, d = wells[group]
+        f.write(f"XJ{group} {net} AVSS ddnwpsub w={c - a:.3f}u l={d - b:.3f}u\n")
+    f.write(".ends core_wells\n")

@@ -1,13 +1,16 @@
 * fb: feedback divider of the gain stage, G = 1 + R2/R1 = 5
-* Five equal rppd units (w=0.5u l=384u, about 200 kOhm each): R2 = four in series,
-* R1 = one, so the ratio holds through sheet resistance, heads and temperature.
-* 1 MOhm in all: 0.15 uA at VD = 0.15 V, 0.4 uA at 0.4 V; it loads the output stage
-* lightly (gain). 160 kOhm and a few tens of fF at FB keep its pole near 10 MHz or
-* more, well above the 0.4 MHz loop crossing (included in the phase margin bench).
 .subckt fb OUT FB AVSS
-XR2A OUT N1 AVSS rppd w=0.5u l=384u    ; R2 unit 1 of 4
+
+* five equal units, so the ratio holds through sheet resistance, heads and temperature;
+* 1 MOhm in all loads the output stage lightly (0.15 to 0.4 uA)
+XR2A OUT N1 AVSS rppd w=0.5u l=384u    ; R2 unit 1 of 4, about 200 kOhm
 XR2B N1 N2 AVSS rppd w=0.5u l=384u     ; R2 unit 2 of 4
 XR2C N2 N3 AVSS rppd w=0.5u l=384u     ; R2 unit 3 of 4
 XR2D N3 FB AVSS rppd w=0.5u l=384u     ; R2 unit 4 of 4
 XR1 FB AVSS AVSS rppd w=0.5u l=384u    ; R1, the same unit
+
+* feed-forward across R2: FB's drawn wiring (about 55 fF against 160 kOhm) put a pole near
+* 17 MHz that cost the loop some 2 deg; 73 fF across 800 kOhm lifts FB back, so the divider
+* leads instead and the margin gains about 8 deg at the same crossing
+XCF FB OUT cap_cmim w=7u l=7u          ; top plate on FB, bottom plate (substrate side) on the driven VD
 .ends fb

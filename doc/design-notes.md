@@ -143,3 +143,14 @@ unless a note says that they come from the extracted core.
   the search keeps 16, trip(16) = 49.19 mV and trip(17) = 50.63 mV, so search_below is 0.81 mV
   and search_above 0.63 mV at tt (benches/codes.py). The row is met. A tone within a tenth of a
   step of a trip can still be judged either way by the two methods.
+
+## Phase margin lost to the drawn core's wiring (fb, ota; stab bench on the extracted core)
+- Failed: on the extracted core the gain stage's loop had 56.2, 57.5 and 57.0 deg at tt, slow
+  and fast (limit 60); its schematic, without wire loads, had 62.1 deg at tt (benches/stab.sp).
+- Cause: the drawn wiring adds some 30 to 60 fF to FB, VDA, Y1, YD and the fold nodes. Added one
+  at a time to the schematic at tt, FB's 55 fF cost 1.7 deg (a pole near 17 MHz against
+  160 kOhm), YD's 0.7, VDA's 0.7, Y1's 0.65 and X2's 0.5 deg; coupling between nets the rest.
+- Fix: a 73 fF cap_cmim (7u x 7u) across R2 in fb, drawn beside the divider. The divider then
+  leads above a few MHz: 64.9, 68.1 and 63.3 deg on the extracted core at the same crossing
+  (0.52 to 0.58 MHz). A larger compensation cap (16u) would also have given 60.6 deg at tt,
+  but at a lower crossing and a slower response.
