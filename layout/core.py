@@ -332,11 +332,11 @@ rect_row = Row("rect", [
 
 # gain-stage pairs: each a quad ABBA over BAAB in its own well on the common source
 def pair_unit(drain, gate, source, mirror):
-    return pm(1.25, 5, [drain, source] if mirror else [source, drain], gate, source, "dd")
+    return pm(1, 4, [drain, source] if mirror else [source, drain], gate, source, "dd")
 
 
 def pair_dummy(source):
-    return pm(1.25, 5, [source, source], source, source, "dd")
+    return pm(1, 4, [source, source], source, source, "dd")
 
 
 def quad_row(name, flip):

@@ -21,28 +21,28 @@ XTA2 SA PB TA AVDD sg13_lv_pmos w=4u l=4u ng=1        ; pair A tail, lower half
 XTB1 TB PB AVDD AVDD sg13_lv_pmos w=4u l=4u ng=1      ; pair B tail, upper half, twin of XTA1
 XTB2 SB PB TB AVDD sg13_lv_pmos w=4u l=4u ng=1        ; pair B tail, lower half
 * pair A (hold nodes, 0.17 to 0.35 V): W/L = 1 puts Vsg near 0.43 V, low enough that the
-* tail keeps 0.24 V at slow with 0.35 V inputs. 25 um^2 each for matching: each pair
-* refers 0.62 mV sigma to dV; about 85 fF seen at each hold node, and 6u x 6u pairs cost
-* the loop 3 deg of phase margin
-* Each pair device is four w=1.25u units, drawn as a common-centroid quad (ABBA over BAAB)
-XA1A X1 INAP SA SA sg13_lv_pmos w=1.25u l=5u ng=1     ; main hold node; INAP up -> less current into X1
-XA1B X1 INAP SA SA sg13_lv_pmos w=1.25u l=5u ng=1
-XA1C X1 INAP SA SA sg13_lv_pmos w=1.25u l=5u ng=1
-XA1D X1 INAP SA SA sg13_lv_pmos w=1.25u l=5u ng=1
-XA2A X2 INAN SA SA sg13_lv_pmos w=1.25u l=5u ng=1     ; replica hold node, twin of XA1
-XA2B X2 INAN SA SA sg13_lv_pmos w=1.25u l=5u ng=1
-XA2C X2 INAN SA SA sg13_lv_pmos w=1.25u l=5u ng=1
-XA2D X2 INAN SA SA sg13_lv_pmos w=1.25u l=5u ng=1
+* tail keeps 0.24 V at slow with 0.35 V inputs. 16 um^2 each: each pair refers 0.78 mV
+* sigma to dV; about 56 fF seen at each hold node. 5u x 5u pairs delayed a downward tone
+* start to 2.05 us at slow, and 6u x 6u pairs cost the loop 3 deg of phase margin
+* Each pair device is four w=1u units, drawn as a common-centroid quad (ABBA over BAAB)
+XA1A X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1     ; main hold node; INAP up -> less current into X1
+XA1B X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA1C X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA1D X1 INAP SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA2A X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1     ; replica hold node, twin of XA1
+XA2B X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA2C X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1
+XA2D X2 INAN SA SA sg13_lv_pmos w=1u l=4u ng=1
 * pair B (VR and FB, near 30 mV): same device as pair A so gm_B = gm_A; its source sits
 * near 0.46 V (0.38 V at fast, 85 C): 0.20 V or more source-drain over the folds
-XB1A X1 INBP SB SB sg13_lv_pmos w=1.25u l=5u ng=1     ; VR side, same sign as INAP
-XB1B X1 INBP SB SB sg13_lv_pmos w=1.25u l=5u ng=1
-XB1C X1 INBP SB SB sg13_lv_pmos w=1.25u l=5u ng=1
-XB1D X1 INBP SB SB sg13_lv_pmos w=1.25u l=5u ng=1
-XB2A X2 INBN SB SB sg13_lv_pmos w=1.25u l=5u ng=1     ; FB side, the feedback input
-XB2B X2 INBN SB SB sg13_lv_pmos w=1.25u l=5u ng=1
-XB2C X2 INBN SB SB sg13_lv_pmos w=1.25u l=5u ng=1
-XB2D X2 INBN SB SB sg13_lv_pmos w=1.25u l=5u ng=1
+XB1A X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1     ; VR side, same sign as INAP
+XB1B X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB1C X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB1D X1 INBP SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB2A X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1     ; FB side, the feedback input
+XB2B X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB2C X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1
+XB2D X2 INBN SB SB sg13_lv_pmos w=1u l=4u ng=1
 * fold sinks: 1.24 uA each (0.95 uA from the pairs, 0.29 uA folded up), near weak
 * inversion as before (W/L = 0.8) so that they stay saturated with the folds at 0.16 V.
 * Their current is 3.3 gm_A in gm, so their threshold mismatch is bought down with area:
