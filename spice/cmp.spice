@@ -1,11 +1,7 @@
 * cmp: clocked comparator, PMOS-input preamplifier + PMOS-input StrongARM + SR latch
 *
-* Ports: AVDD AVSS INP INN CLK FLAG
-*   INP  = VD from the gain stage, INN = VTH from the ladder tap, both 0.15 to 0.4 V.
-*   CLK  = 10 MHz, AVDD level. The latch resets while CLK is low and decides on the
-*          rising edge.
-*   FLAG = 1 when INP > INN; set a few ns after the rising edge, held by the SR latch
-*          until the decision of the next rising edge.
+* FLAG = 1 when INP (VD) > INN (VTH). The latch resets while CLK is low and decides on the
+* rising edge; the SR latch holds the decision until the next one.
 *
 * Why a preamplifier: a clocked input pair dumps its channel charge (about 20 fC for
 *   4u x 1u) onto the inputs at every edge. The 0.22 pF caps make that kick equal on
@@ -16,10 +12,10 @@
 *   sit on equal caps and equal resistors, so the latch kick there stays common-mode.
 *
 * Signal path:
-*   INP/INN -> XP1/XP2 (PMOS pair, tail XPT about 1 uA, rhigh loads 500 kOhm) -> PN/PP.
-*     Gain about I*R/(n*phit), simulated 7.2 (tt) down to 4.5 (fast, 0.4 V in). INP up -> PN down.
-*     Output time constant about 50 ns (500 kOhm x 80 fF): a step at the inputs reaches
-*     the latch one or two clocks later.
+*   INP/INN -> XP1/XP2 (PMOS pair, tail XPT 1 uA copied from PB, rhigh loads 690 kOhm) -> PN/PP.
+*     Gain simulated 7.4 to 7.6 (tt), 9.8 to 10.5 (slow), 4.5 to 4.6 (fast) over inputs
+*     0.15 to 0.4 V. INP up -> PN down. Output time constant about 60 ns (690 kOhm x 85 fF):
+*     a step at the inputs reaches the latch one or two clocks later.
 *   CLK -> three inverters -> CLKB (low = evaluate).
 *   StrongARM: tail XMT (gate CLKB) -> XM1 (gate PP) / XM2 (gate PN) -> X1/X2 ->
 *     cross-coupled inverters XM3/XM5 (O1) and XM4/XM6 (O2), powered from X1/X2.
@@ -32,7 +28,7 @@
 * Offset (Pelgrom): A_VT(pmos) = 2.2 mV.um per device, the kit's mismatch library
 *   (sg13g2_lv_pmos_delvto_mm in sg13g2_moslv_mismatch.lib, applied as
 *   delvto_mm/sqrt(W*L)). Preamp pair 4u x 1u: sigma = 2.2*sqrt(2)/2 = 1.6 mV.
-*   Latch pair 2u x 0.5u: 2.2*sqrt(2)/1 = 3.1 mV, divided by the gain (4.5 to 7): 0.45 to 0.7 mV.
+*   Latch pair 2u x 0.5u: 2.2*sqrt(2)/1 = 3.1 mV, divided by the gain (4.5 to 10): 0.3 to 0.7 mV.
 *   Total about 1.7 mV (rhigh load mismatch and the latch cross pairs not included).
 * Both inputs carry the same cap_cmim 12u x 12u (about 0.22 pF) to AVSS (design review R5).
 * Wire loads (cparasitic) are estimates for a compact layout.
@@ -44,11 +40,11 @@ XCIP INP AVSS cap_cmim w=12u l=12u               ; 0.22 pF, the size fixed by R5
 XCIN INN AVSS cap_cmim w=12u l=12u               ; same as XCIP: kick charge lands on equal caps
 
 * --- preamplifier: continuous, isolates the inputs from the latch kick
-XPT  TP AVSS AVDD AVDD sg13_lv_pmos w=0.3u l=8u ng=1        ; tail about 1 uA (gate at AVSS, long L sets the current; no bias pin)
+XPT  TP PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1           ; tail 1 uA: the PB diode's twin, so the current holds over corners and supply
 XP1  PN INP TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; input: WL = 4 um2 sets offset sigma 1.6 mV; weak inversion, gm about 15 uS
 XP2  PP INN TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; matched to XP1 (separate instance, own mismatch draw)
-XRL1 PN AVSS AVSS rhigh w=0.5u l=20u b=7                    ; load 500 kOhm (about 370 squares, folded): 0.5 uA x 500 kOhm = 0.25 V out, gain about 7
-XRL2 PP AVSS AVSS rhigh w=0.5u l=20u b=7                    ; matched to XRL1
+XRL1 PN AVSS AVSS rhigh w=0.5u l=26u b=7                    ; load 690 kOhm (folded): 0.5 uA x 690 kOhm = 0.35 V out; keeps the gain at fast above 4.4 with 1 uA
+XRL2 PP AVSS AVSS rhigh w=0.5u l=26u b=7                    ; matched to XRL1
 XCPN PN AVSS cap_cmim w=7u l=7u                             ; 73 fF: absorbs the latch kick (about 5 fC) to some 60 mV, common-mode
 XCPP PP AVSS cap_cmim w=7u l=7u                             ; equal to XCPN so the kick stays common-mode
 
@@ -80,14 +76,21 @@ XI2P S_N O2 AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1        ; as XI1P
 XI2N S_N O2 AVSS AVSS sg13_lv_nmos w=0.15u l=0.5u ng=1      ; as XI1N
 
 * --- NAND SR latch: S_N low sets Q (FLAG = 1), R_N low resets; both high holds
+* Q and QB carry 25 fF each. With only gates and wires on them (about 3 fF) the idle latch
+* flipped at some rising clock edges in the macro benches at fast (10 ns steps, default
+* tolerances): one solver step across the clock buffer's edge landed on the latch's other
+* state, and the charge it moved stayed under ngspice's charge tolerance. The feedback input
+* sits at the top of each NMOS stack so that LA and LB rest at AVSS while the latch holds.
 XL1P1 Q S_N AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1      ; NAND A = NAND(S_N, QB) -> Q; small, only logic loads
 XL1P2 Q QB AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1       ; NAND A pull-up, feedback input
-XL1N1 Q S_N LA AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; NAND A series pull-down (2x for the stack)
-XL1N2 LA QB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; NAND A series pull-down
+XL1N1 Q QB LA AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; NAND A series pull-down, feedback input on top (2x for the stack)
+XL1N2 LA S_N AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; NAND A series pull-down, set input at AVSS
 XL2P1 QB R_N AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1     ; NAND B = NAND(R_N, Q) -> QB; same as NAND A
 XL2P2 QB Q AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1       ; NAND B pull-up, feedback input
-XL2N1 QB R_N LB AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1       ; NAND B series pull-down
-XL2N2 LB Q AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1       ; NAND B series pull-down
+XL2N1 QB Q LB AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1         ; NAND B series pull-down, feedback input on top
+XL2N2 LB R_N AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1     ; NAND B series pull-down, reset input at AVSS
+XCQ   Q AVSS cap_cmim w=4u l=4u                             ; 25 fF: a jump of the held state moves about 30 fC
+XCQB  QB AVSS cap_cmim w=4u l=4u                            ; equal to XCQ
 
 * --- output inverter: FLAG = not QB = Q; isolates the latch from about 15 fF of load
 XOP FLAG QB AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1        ; 15 fF in about 0.3 ns
@@ -95,6 +98,7 @@ XON FLAG QB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half of XOP (mobil
 
 * --- estimated wire loads on inner nets
 XW15 TP   AVSS cparasitic c=1f       ; estimated wire load, preamp tail
+XW18 PB   AVSS cparasitic c=5f       ; estimated wire load, PB from the core, routed away from CLK
 XW16 PN   AVSS cparasitic c=2f       ; estimated wire load, preamp drain to resistor, cap and XM2
 XW17 PP   AVSS cparasitic c=2f       ; estimated wire load, equal to PN
 XW1  CK1  AVSS cparasitic c=1f       ; estimated wire load, short local wire
