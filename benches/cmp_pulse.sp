@@ -1,10 +1,16 @@
 * cmp_pulse: FLAG pulses of the comparator with its real drivers (design review R10, R11)
 * The transient keeps the macro benches' step and tolerance (10 ns, default reltol): the
 * first cut's idle SR latch flipped at clock edges there, and not with finer steps.
+* bias, ota and fb are simulated from their schematics
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/fb.spice
 .param vq=0.26
 Vdd avdd 0 {vdd}
 Ib 0 ib 1u
 Rib ib 0 100meg
+* the bias source's pin and wire
+Cib ib 0 20f
 XB avdd 0 ib ilm ilr pb bias
 Vilm ilm 0 {vq}
 Vilr ilr 0 {vq}

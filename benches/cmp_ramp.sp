@@ -6,12 +6,18 @@
 * CLK 10 MHz through 100 Ohm, 1 ns edges; FLAG loaded by 10 fF.
 * Figure: err_mv, VD - VTH at the rising CLK edge that first raised FLAG (the comparator's
 * offset with kickback, as its drivers see it, within one ramp step of 0.05 mV).
-* reltol=1e-4: at the default tolerance one supply and temperature end stopped with
-* "timestep too small" at a clock edge.
+* reltol=1e-4 and the trapezoidal rule: with gear, at the default tolerance and at 1e-4, the
+* 0 C, 1.32 V end stopped with "timestep too small" on the bias input at a clock edge.
+* bias, ota and fb are simulated from their schematics
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ota.spice
+.include $ROOT/spice/fb.spice
 .param vq=0.26
 Vdd avdd 0 {vdd}
 Ib 0 ib 1u
 Rib ib 0 100meg
+* the bias source's pin and wire
+Cib ib 0 20f
 XB avdd 0 ib ilm ilr pb bias
 Vilm ilm 0 {vq}
 Vilr ilr 0 {vq}
@@ -37,7 +43,7 @@ XC avdd 0 vd vth clk pb flag cmp
 CLF flag 0 10f
 Bhalf half 0 V = {vdd/2}
 .save v(flag) v(vd) v(vth) v(half)
-.option reltol=1e-4
+.option reltol=1e-4 method=trap
 .control
 tran 10n 23u 0 10n
 meas tran tf when v(flag)=v(half) rise=1 from=1u

@@ -7,7 +7,7 @@ t_on from the DC operating point, at four starting phases (0: upward, 90: at its
 and half a period later). The clock runs from t = 0.
 Figures (worst over the eight runs, in us after t_on):
   delay_us  the first falling CLK edge that finds FLAG above half the supply (as the trim
-            logic reads it; a glitch at a rising edge does not count);
+            logic reads it);
   vd_us     VD first above VTH;
   hold_us   VO_M - VO_R first above its trip level (VTH - VD quiet)/G, G = 5;
   down_us   FLAG's delay for the downward start (phase 180), worst clock phase.
@@ -33,7 +33,7 @@ def first_above(t, y, level, t0):
 
 def first_flag(t, flag, half, t0):
     """First falling CLK edge after t0 that finds FLAG high: the flag as the trim logic and
-    any clocked reader take it (FLAG can glitch for about 1.5 ns at a rising edge)."""
+    any clocked reader take it."""
     k = int(t0 / tb.CLK_PERIOD)
     while tb.falling(0.0, k) <= t[-1]:
         s = tb.falling(0.0, k)

@@ -107,13 +107,34 @@ unless a note says that they come from the extracted core.
   (rhigh body, the diode's source, wiring): about 0.07 dB at every corner.
 - Fix: Cc = 6.14 pF (64u x 64u): 0.084 dB at fast, 0.062 dB at tt.
 
-## FLAG glitches at a rising clock edge at fast (cmp; resp bench)
-- Seen: at fast (ff, 1.32 V, 85 C) FLAG rose to about 1.0 V for about 1.5 ns at some rising
-  CLK edges while VD was some 60 mV below VTH (two such pulses in one 6 us run; none at tt or
-  slow). The response bench took the first of them as the flag: 0.40 us.
-- Cause: not yet found inside the comparator's SR latch and output stage.
-- Fix (bench): the flag is read as the trim logic reads it, at the falling CLK edges. Open in
-  the comparator (signoff/pending: comparator_glitch).
+## FLAG pulses at a rising clock edge at fast (cmp; design review R10)
+- Failed: at fast FLAG changed state for about 1.6 ns at some rising CLK edges and then
+  returned, high with VD far below VTH and low with VD far above, in the macro benches and in
+  a comparator-only deck at the same settings (10 ns step limit, default reltol); not at tt
+  or slow. The response bench had taken the first such pulse as the flag (0.40 us).
+- Cause: the idle NAND SR latch, both inputs high, flipped within one solver step at the
+  clock edge, and the next decision restored it about 1.6 ns later. R_N and S_N stayed high
+  throughout, so there is no physical path; Q and QB carried only about 3 fF, so the step was
+  accepted, and in the first cut the idle NAND's stack node floated near 1.1 V on subthreshold
+  currents. The same deck shows no pulse with reltol 1e-4, with chgtol 1e-16 or with a 2 ns
+  step limit, and 50 ps runs of ramps through VTH show one clean FLAG edge.
+- Fix: the feedback input goes at the top of each NMOS stack, so the stack nodes rest at
+  AVSS while the latch holds, and Q and QB each get a 25 fF cap_cmim, so a jump of the held
+  state would move some 30 fC and the step is rejected. benches/cmp_pulse.sp (ramps through
+  VTH both ways, 60 mV overdrive both ways, the macro benches' step and tolerance) counts 0
+  pulses at tt, slow and fast, 3 at fast with the first cut. FLAG's delay after the rising
+  edge grew by about 0.5 ns, to at most 7.6 ns at slow.
+
+## Comparator preamplifier bias (cmp; design review R11)
+- Failed: the preamplifier's tail was a long PMOS with its gate at AVSS: 0.6 to 1.6 uA over
+  the corners, following AVDD, so its gain, settling and offset moved with corner and supply.
+- Fix: the tail is a twin of the PB diode (w=2u l=4u), 0.97 to 1.04 uA at every corner and
+  input level (comparator DC deck). The rhigh loads went from about 500 to about 690 kOhm so
+  that the gain at fast (4.5 to 4.6) is no lower than before; it is 7.4 to 7.6 at tt and 9.8
+  to 10.5 at slow. The output time constant rose from about 50 to about 60 ns. The offset with
+  its real drivers stays within 0.01 to 0.09 mV (benches/cmp_ramp.sp).
+
+## Bench runs that stop at a clock edge
 - At fast, 0 C, 1.32 V one trip run's operating point needed source stepping after gmin
   stepping had failed; source stepping completed and the transient ran to its end, but the
   bench had taken the gmin warning as a failure. It now fails on a source stepping that
