@@ -175,3 +175,54 @@ unless a note says that they come from the extracted core.
   leads above a few MHz: 64.9, 68.1 and 63.3 deg on the extracted core at the same crossing
   (0.52 to 0.58 MHz). A larger compensation cap (16u) would also have given 60.6 deg at tt,
   but at a lower crossing and a slower response.
+
+## Mismatch of the untrimmed trip (ota; trim bench, design review R12)
+- Failed: trim_range picked codes 10 to 21 over 8 samples at each corner (sigma about 3.6
+  codes). The gain stage alone gave 4.06 mV sigma of input-referred offset (benches/ota_dc.sp,
+  tt, 30 samples).
+- Cause: the fold sinks (6u x 4u, 1.49 uA, near weak inversion) had 3.8 times a pair
+  device's gm, so their threshold mismatch referred about 4.3 mV to dV.
+- Fix: each fold sink is three separate series units of 18u x 7.5u (405 um^2, W/L 0.8), at
+  the same inversion level, so it stays saturated with the folds at 0.16 V; the folded-up
+  current went from 0.53 to 0.29 uA, and the output sink has its own diode. 270 um^2 left the
+  total too close to 2 codes. The gain stage's offset is 1.09, 1.08 and 1.10 mV sigma at tt,
+  slow and fast (ota_dc, 30 samples, schematic with estimated wire loads). The trim search
+  over 8 samples on that schematic gave sigma 2.42 codes at tt (mean 16.1) and 2.39 at fast
+  (mean 16.4). The 30-sample record on the drawn core's schematic is in doc/mismatch.md.
+
+Contributors at tt, sigma of dV (one code is 0.97 mV). The estimate uses A_VT 3.9 mV um
+(NMOS) and 2.2 mV um (PMOS) with gm ratios from the operating point; the group run is ota_dc
+with 30 samples and mismatch on that group alone (a hold-node DC deck for the rectifier
+parts).
+
+| contributor | estimate (mV) | group run (mV) | codes |
+|---|---|---|---|
+| fold sinks (405 um^2, gm 3.3 gm_A) | 0.90 | 0.88 | 0.93 |
+| both input pairs (4u x 4u) | 1.10 | 0.93 | 1.13 |
+| PMOS mirror (0.29 uA, gm 0.44 gm_A) | 0.34 | 0.37 | 0.35 |
+| cascodes | small | 0.10 | 0.10 |
+| tails, bias branches, output | about 0 | 0.013 or less | about 0 |
+| DTMOS pair | 0.62 or less | 0.46 | 0.47 to 0.64 |
+| IL sinks | 0.55 | 0.59 | 0.6 |
+| comparator | 0.33 (1.6 mV at VD over G) | about 0.16 (9 samples) | 0.17 to 0.34 |
+| total | about 1.7 | | about 1.75 |
+
+On the 8 tt samples the picked code follows the static dV-referred offset (tone off, same
+seeds) with correlation 0.97, at 1.17 codes a millivolt. Over 30 seeds of the whole macro the
+static offset is 1.58 mV sigma, about 1.9 codes. In the macro the gain stage's own offset is
+1.64 mV sigma against 1.09 mV in ota_dc; the cause of that difference has not been found.
+The input pairs are now the largest contributor.
+
+## Larger input pairs slow the downward tone start (ota; resp bench)
+- Failed: with 5u x 5u input pairs the downward start flagged after 2.05 us at slow (limit
+  2 us), against 1.35 us with 4u x 4u; VD first crossed VTH at 1.65 us instead of 1.24 us.
+  6u x 6u pairs cost about 3 deg of phase margin.
+- Cause: more gate capacitance on the hold nodes and FB, and more drain capacitance on the
+  fold nodes, slow VD by enough to miss a tone crest.
+- Fix: the pairs stay 4u x 4u. A larger pair needs the compensation retuned first.
+
+## A trim search that stalled on one mismatch sample (trimsearch; trim bench)
+- Failed: with 5u x 5u pairs, one mismatch sample at tt stopped with 'timestep too small' on
+  a ladder node after both retries (reltol 1e-4, then the trapezoidal rule).
+- Cause: not found; the log shows singular-matrix warnings in the ladder string first.
+- Fix: none. It did not recur on the final netlist, and the search has no further fallback.
