@@ -1,11 +1,12 @@
 * cmp_ramp: the comparator with its real drivers under a slow ramp of the hold difference
 * (design review R5): ota with fb drives VD, the ladder at code 16 gives VTH and VR, the
-* bias block gives PB. The main hold node ramps from dV = 19.5 to 21.5 mV over 20 us (VD
-* about 0.05 mV a clock) after 3 us at 19.5 mV; the replica sits at the quiet level. Both
+* bias block gives PB. The main hold node ramps from dV = 19.5 to 22.5 mV over 10 us (VD
+* about 0.15 mV a clock) after 3 us at 19.5 mV; the replica sits at the quiet level. Both
 * hold nodes are driven through 1 MOhm onto hold-sized cmim.
 * CLK 10 MHz through 100 Ohm, 1 ns edges; FLAG loaded by 10 fF.
 * Figure: err_mv, VD - VTH at the rising CLK edge that first raised FLAG (the comparator's
-* offset with kickback, as its drivers see it, within one ramp step of 0.05 mV).
+* offset with kickback, as its drivers see it, within two ramp steps of 0.15 mV: the
+* preamplifier lags the ramp by some 60 ns).
 * reltol=1e-4 and the trapezoidal rule: with gear, at the default tolerance and at 1e-4, the
 * 0 C, 1.32 V end stopped with "timestep too small" on the bias input at a clock edge.
 * bias, ota and fb are simulated from their schematics
@@ -21,7 +22,7 @@ Cib ib 0 20f
 XB avdd 0 ib ilm ilr pb bias
 Vilm ilm 0 {vq}
 Vilr ilr 0 {vq}
-VM vms 0 PWL(0 {vq+0.0195} 3u {vq+0.0195} 23u {vq+0.0215})
+VM vms 0 PWL(0 {vq+0.0195} 3u {vq+0.0195} 13u {vq+0.0225})
 RM vms inap 1meg
 XHM inap 0 cap_cmim w=19u l=19u
 VR0 vrs0 0 {vq}
@@ -45,7 +46,7 @@ Bhalf half 0 V = {vdd/2}
 .save v(flag) v(vd) v(vth) v(half)
 .option reltol=1e-4 method=trap
 .control
-tran 10n 23u 0 10n
+tran 10n 13u 0 10n
 meas tran tf when v(flag)=v(half) rise=1 from=1u
 let tc = floor((tf - 0.5n)/100n)*100n + 0.5n
 let dd = v(vd) - v(vth)

@@ -10,19 +10,24 @@ import howrip_tb as tb
 import sweep
 
 CODE = 16
+# The rectified output settles with Rb*Cc after the tone starts (about 4.3 us at tt): after
+# 15 us it was still 1.4 mV short at VD, so after 20 us about 0.45 mV, some 0.13 mV of trip.
+# That residue is the same at the three frequencies and cancels in their ratio, so these
+# runs settle 20 us instead of the 30 us that the absolute trips use.
+SETTLE = 20e-6
 
 
 def main():
     c = tb.corner()
     hdr = tb.header()
-    t1, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=1e6, tag="hf1")
+    t1, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=1e6, tag="hf1", settle=SETTLE)
     # the high-frequency trips lie some 0.5 to 0.9 dB above the 1 MHz one, where the hold
     # ripple no longer adds to the peaks: two runs 2% either side of 0.7 dB up bracket
     # them, and FLAG confirms each within 3% as at 1 MHz
     guess = t1 * 10 ** (0.7 / 20)
     t50, t100 = (r[0] for r in tb.parallel(
         lambda freq, tag: sweep.find_trip(hdr, CODE, c["vdd"], freq=freq, tag=tag,
-                                          start=(guess * 0.98, guess * 1.02)),
+                                          start=(guess * 0.98, guess * 1.02), settle=SETTLE),
         [(50e6, "hf50"), (100e6, "hf100")]))
     print(f"trip1_mv = {t1 * 1e3:.4g}")
     print(f"trip50_mv = {t50 * 1e3:.4g}")

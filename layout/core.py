@@ -587,7 +587,7 @@ name_net("FB", fb_lane, fb_top + 1.0)
 
 # feed-forward cap across R2, left of the divider: bottom plate on VD, top plate on FB
 cff_x = fb_left - 21.0
-cff_top, cff_bottom = cap(cff_x, vd_y - 9.6, 7, "d")
+cff_top, cff_bottom = cap(cff_x, vd_y - 8.1, 5.5, "d")
 stack("Metal3", "Metal5", *cff_bottom)
 rect("Metal3", cff_bottom[0], vd_y - 0.15, vd_x + 0.25, vd_y + 0.15)
 via2(vd_x, vd_y)
@@ -715,12 +715,27 @@ ly.write(out)
 print(f"core {bbox.width():.1f} x {bbox.height():.1f} um, ring {width:.1f} x {height:.1f} um")
 
 # well junctions to the substrate: neither the MOS model nor the extraction holds them, so
-# the benches add them beside the extracted core from these drawn sizes
-WELL_NETS = {"a1": "VOM", "a2": "VOM", "b1": "VOR", "b2": "VOR", "SA": "SA", "SB": "SB"}
+# the benches add them beside the extracted core. They are written as their capacitance at
+# the node's quiet bias, from the kit's n-well to substrate junction (ddnwpsub: 70.13 aF/um^2,
+# mj 0.3874, vj 0.3357 V; 471.3 aF/um of edge, mjsw 0.2843, php 0.6372 V; 389.8 aF/um over
+# 14.4 um of corners, mjsw 0.3029, php 0.51 V). The kit's subcircuit itself stalled transients
+# at clock edges in its leakage diode (500 kOhm in series, no capacitance), and the leakage,
+# some pA, is nothing against IL.
+WELL_NETS = {"a1": ("VOM", 0.26), "a2": ("VOM", 0.26), "b1": ("VOR", 0.26), "b2": ("VOR", 0.26),
+             "SA": ("SA", 0.65), "SB": ("SB", 0.45)}
+
+
+def junction_ff(w, l, v):
+    area = 0.07013 * w * l / (1 + v / 0.3357) ** 0.3874
+    edge = 0.4713 * 2 * (w + l) / (1 + v / 0.6372) ** 0.2843
+    corners = 0.3898 * 14.4 / (1 + v / 0.51) ** 0.3029
+    return area + edge + corners
+
+
 with open(os.path.join("build", "layout", "core_wells.spice"), "w") as f:
     f.write("* core_wells: n-well junctions of the drawn core, written by layout/core.py\n")
     f.write(".subckt core_wells VOM VOR SA SB AVSS\n")
-    for group, net in WELL_NETS.items():
+    for group, (net, bias) in WELL_NETS.items():
         a, b, c, d = wells[group]
-        f.write(f"XJ{group} {net} AVSS ddnwpsub w={c - a:.3f}u l={d - b:.3f}u\n")
+        f.write(f"XJ{group} {net} AVSS cparasitic c={junction_ff(c - a, d - b, bias):.2f}f\n")
     f.write(".ends core_wells\n")
