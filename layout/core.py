@@ -587,7 +587,7 @@ name_net("FB", fb_lane, fb_top + 1.0)
 
 # feed-forward cap across R2, left of the divider: bottom plate on VD, top plate on FB
 cff_x = fb_left - 21.0
-cff_top, cff_bottom = cap(cff_x, vd_y - 8.1, 5.5, "d")
+cff_top, cff_bottom = cap(cff_x, vd_y - 6.6, 4, "d")
 stack("Metal3", "Metal5", *cff_bottom)
 rect("Metal3", cff_bottom[0], vd_y - 0.15, vd_x + 0.25, vd_y + 0.15)
 via2(vd_x, vd_y)
@@ -600,8 +600,8 @@ via2(fb_x, cff_top[1])
 cap_y = 4.5
 hold_tabs = []
 for sign, net, lane_at in [(-1, "VOM", vom_x), (1, "VOR", vor_x)]:
-    x0 = -20.7 if sign < 0 else 1.7
-    top_at, bottom_at = cap(x0, cap_y, 19, "d")
+    x0 = -18.7 if sign < 0 else 1.7
+    top_at, bottom_at = cap(x0, cap_y, 17, "d")
     rect("Metal2", min(lane_at, top_at[0]) - 0.15, top_at[1] - 0.15,
          max(lane_at, top_at[0]) + 0.15, top_at[1] + 0.15)
     stack("Metal3", "Metal5", *bottom_at)

@@ -12,9 +12,10 @@
 *   sit on equal caps and equal resistors, so the latch kick there stays common-mode.
 *
 * Signal path:
-*   INP/INN -> XP1/XP2 (PMOS pair, tail XPT 1 uA copied from PB, rhigh loads 690 kOhm) -> PN/PP.
+*   INP/INN -> XP1/XP2 (PMOS pair, tail XPT 2 uA copied from PB, rhigh loads 345 kOhm) -> PN/PP.
 *     Gain simulated 7.4 to 7.6 (tt), 9.8 to 10.5 (slow), 4.5 to 4.6 (fast) over inputs
-*     0.15 to 0.4 V. INP up -> PN down. Output time constant about 60 ns (690 kOhm x 85 fF):
+*     0.15 to 0.4 V with 1 uA and 690 kOhm (the same at 2 uA and 345 kOhm, not simulated again).
+*     INP up -> PN down. Output time constant about 17 ns (345 kOhm x 49 fF):
 *     a step at the inputs reaches the latch one or two clocks later.
 *   CLK -> three inverters -> CLKB (low = evaluate).
 *   StrongARM: tail XMT (gate CLKB) -> XM1 (gate PP) / XM2 (gate PN) -> X1/X2 ->
@@ -40,13 +41,13 @@ XCIP INP AVSS cap_cmim w=12u l=12u               ; 0.22 pF, the size fixed by R5
 XCIN INN AVSS cap_cmim w=12u l=12u               ; same as XCIP: kick charge lands on equal caps
 
 * --- preamplifier: continuous, isolates the inputs from the latch kick
-XPT  TP PB AVDD AVDD sg13_lv_pmos w=2u l=4u ng=1           ; tail 1 uA: the PB diode's twin, so the current holds over corners and supply
+XPT  TP PB AVDD AVDD sg13_lv_pmos w=4u l=4u ng=1           ; tail 2 uA: twice the PB diode, so the current holds over corners and supply
 XP1  PN INP TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; input: WL = 4 um2 sets offset sigma 1.6 mV; weak inversion, gm about 15 uS
 XP2  PP INN TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; matched to XP1 (separate instance, own mismatch draw)
-XRL1 PN AVSS AVSS rhigh w=0.5u l=26u b=7                    ; load 690 kOhm (folded): 0.5 uA x 690 kOhm = 0.35 V out; keeps the gain at fast above 4.4 with 1 uA
-XRL2 PP AVSS AVSS rhigh w=0.5u l=26u b=7                    ; matched to XRL1
-XCPN PN AVSS cap_cmim w=7u l=7u                             ; 73 fF: absorbs the latch kick (about 5 fC) to some 60 mV, common-mode
-XCPP PP AVSS cap_cmim w=7u l=7u                             ; equal to XCPN so the kick stays common-mode
+XRL1 PN AVSS AVSS rhigh w=0.5u l=13u b=7                    ; load about 345 kOhm (folded): 1 uA x 345 kOhm = 0.35 V out; twice the tail current keeps the gain that 690 kOhm gave at 1 uA
+XRL2 PP AVSS AVSS rhigh w=0.5u l=13u b=7                    ; matched to XRL1
+XCPN PN AVSS cap_cmim w=5u l=5u                             ; 37 fF: absorbs the latch kick (about 5 fC) to some 120 mV, common-mode; 73 fF with 690 kOhm lagged a steep crest of VD by 6 mV
+XCPP PP AVSS cap_cmim w=5u l=5u                             ; equal to XCPN so the kick stays common-mode
 
 * --- clock buffer: CLK -> CK1 -> CK2 -> CLKB (inverted, drives tail and resets)
 XB1P CK1 CLK AVDD AVDD sg13_lv_pmos w=0.5u l=0.13u ng=1    ; small: about 1 fF on the CLK pin
