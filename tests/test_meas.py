@@ -130,3 +130,37 @@ def test_flags_counts_samples_above_half_supply():
     flag = [0.0, 1.2, 1.2, 0.0]
     assert trip.flags(t, flag, [0.0, 1.0, 2.0, 3.0], 1.2) == 2
     assert trip.confirmed(0, 2) and not trip.confirmed(1, 2) and not trip.confirmed(0, 0)
+
+
+# --- wiring capacitance from an extracted netlist
+from meas import netcap  # noqa: E402
+
+
+def test_netcap_known_sums_inside_the_subckt_only():
+    caps = netcap.capacitances(os.path.join(CASES, "netcap_core.spice"), "core", ["VOM", "vor"])
+    # vom: 20 fF to AVSS and 5 fF to vor; vor: 12 fF and the same 5 fF; the 1 pF in `other`
+    # does not count
+    assert caps["VOM"] == pytest.approx(25e-15)
+    assert caps["vor"] == pytest.approx(17e-15)
+
+
+def test_netcap_missing_and_garbled():
+    with pytest.raises(netcap.NetlistError, match="no netlist"):
+        netcap.capacitances(os.path.join(CASES, "no_such.spice"), "core", ["vom"])
+    with pytest.raises(netcap.NetlistError, match="no subcircuit"):
+        netcap.capacitances(os.path.join(CASES, "netcap_core.spice"), "ladder", ["vom"])
+    with pytest.raises(netcap.NetlistError, match="not a capacitance"):
+        netcap.capacitances(os.path.join(CASES, "netcap_garbled.spice"), "core", ["vom"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_netcap_spread_in_both_orders(capsys, order):
+    nets = ["vom", "vor"][::order]
+    assert netcap.main([os.path.join(CASES, "netcap_core.spice"), "core"] + nets) == 0
+    out = capsys.readouterr().out
+    assert "spread_ff = 8" in out and "vom_ff = 25" in out and "vor_ff = 17" in out
+
+
+def test_netcap_cli_fails_on_garbled_input(capsys):
+    assert netcap.main([os.path.join(CASES, "netcap_garbled.spice"), "core", "vom"]) != 0
+    assert "_ff" not in capsys.readouterr().out

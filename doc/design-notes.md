@@ -139,6 +139,17 @@ unless a note says that they come from the extracted core.
   stepping had failed; source stepping completed and the transient ran to its end, but the
   bench had taken the gmin warning as a failure. It now fails on a source stepping that
   fails, not on a gmin stepping that source stepping follows.
+- Once the bias block lost its estimated wire loads, benches/cmp_ramp.sp stopped with
+  'timestep too small' on the bias input node at a clock edge at tt, 0 C, 1.32 V, with gear at
+  the default tolerance and at reltol 1e-4. The deck now gives the bias source's pin and wire
+  20 fF and runs with the trapezoidal rule; benches/cmp_pulse.sp gets the same 20 fF.
+
+## The supply-ripple shift read where the comparator looks (ripple bench, design review R14)
+- Seen: the first cut read the shift on VO_M - VO_R, which has no path to AVDD in the schematic
+  and moved by 3 to 4 uV (0.015 to 0.026% of its value at trip), so the row could not fail.
+- Fix: benches/ripple.py reads |VD - VD quiet| peak over (VD at trip - VD quiet), edge spikes
+  included, and prints the hold-node move beside it. On the schematic at tt: 4.9 mV over
+  92.6 mV, 5.3%; the hold-node move was 2.8 uV.
 
 ## The half-step ladder offset does not centre the trimmed error (ladder; codes bench)
 - Seen: every VTH tap was moved half a step up (half a string unit from the VTH(31)-VB stretch
@@ -171,10 +182,36 @@ unless a note says that they come from the extracted core.
 - Cause: the drawn wiring adds some 30 to 60 fF to FB, VDA, Y1, YD and the fold nodes. Added one
   at a time to the schematic at tt, FB's 55 fF cost 1.7 deg (a pole near 17 MHz against
   160 kOhm), YD's 0.7, VDA's 0.7, Y1's 0.65 and X2's 0.5 deg; coupling between nets the rest.
-- Fix: a 73 fF cap_cmim (7u x 7u) across R2 in fb, drawn beside the divider. The divider then
-  leads above a few MHz: 64.9, 68.1 and 63.3 deg on the extracted core at the same crossing
-  (0.52 to 0.58 MHz). A larger compensation cap (16u) would also have given 60.6 deg at tt,
-  but at a lower crossing and a slower response.
+- Fix: a cap_cmim across R2 in fb, drawn beside the divider, so that the divider leads above a
+  few MHz. 73 fF gave 64.9, 68.1 and 63.3 deg, but the response then failed (below), so it is
+  24 fF (4u x 4u): 60.7, 62.3 and 60.7 deg at the same crossing (0.52 to 0.58 MHz). The margin
+  at tt and fast is under 1 deg; the next cut of the core should shorten FB's route instead.
+
+## The response to a downward tone start on the extracted core (fb, rect, cmp; resp bench)
+- Failed: with the feed-forward cap at 73 fF a tone 50% above the trip that starts downward was
+  flagged after 2.1 us at tt and slow (limit 2 us); 45 fF still gave 2.1 us at slow.
+- Cause: three things took the margin. The feed-forward cap removes the closed loop's slight
+  peaking near 1 MHz, which had lifted the hold ripple's crests at VD: at slow the second crest
+  cleared VTH at a rising clock edge by 8.5 mV without it, 4.0 mV with 18 fF and 1.4 mV with
+  30 fF. The comparator's preamplifier (690 kOhm on 73 fF, about 60 ns) lagged that steep crest
+  by some 6 mV, so even 4 mV was not taken. And once drawn, the hold nodes carried 71 fF of
+  wiring and 37 fF of n-well junction that the schematic did not, so Ch_eff grew from 0.62 to
+  about 0.72 pF and the attack slowed.
+- Fix: the hold caps from 19u to 17u x 17u (Ch_eff about 0.61 pF again), the feed-forward cap
+  at 24 fF, and the preamplifier at 2 uA into 345 kOhm loads on 37 fF caps (same gain, about a
+  quarter of the time constant). The downward start was then flagged after 1.25 us at slow
+  and the worst phase after 1.4 us (benches/resp.py on the extracted core).
+
+## The kit's well junction stalled transients (layout/core.py, benches)
+- Failed: with the n-well junctions beside the extracted core written as the kit's ddnwpsub
+  subcircuit, one trim search (tt, mismatch sample 2) stopped with 'timestep too small' in
+  the junction's leakage diode at a clock edge, at the default tolerance, at reltol 1e-4 and
+  with the trapezoidal rule.
+- Cause: that diode has 500 kOhm in series and no capacitance of its own, so its inner node
+  is stiff at picoampere currents.
+- Fix: each junction is written as its capacitance at the node's quiet bias, from the kit's
+  area, edge and corner figures for that junction (19 fF a DTMOS finger well, 75 and 80 fF for
+  the pair wells). Its leakage, a few pA, is nothing against IL.
 
 ## Mismatch of the untrimmed trip (ota; trim bench, design review R12)
 - Failed: trim_range picked codes 10 to 21 over 8 samples at each corner (sigma about 3.6
