@@ -23,7 +23,10 @@ Vvr vrs 0 0.03
 Rvr vrs vr 20k
 
 XK avdd 0 inm inr ib vr vda vd pb core
-XWELLS xk.vom xk.vor xk.xa_sa xk.xa_sb 0 core_wells
+* hold-node well junctions beside the core; the pair sources' junctions are left out (their
+* ends both on ground), since the extracted and the schematic core name those nodes apart
+* and the loop barely moves them
+XWELLS xk.vom xk.vor 0 0 0 core_wells
 
 * loop break
 LBRK vda vd 1e6

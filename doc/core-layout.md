@@ -2,19 +2,24 @@
 
 ![core layout](core-layout.png)
 
-The core (rect x2, bias, ota, fb) is drawn by `layout/core.py` and pictured by
-`layout/plot.py` (`make plot`). The GDS is built by `make layout` into
-build/layout/core.gds. From the top down come the two hold caps, the rectifier row
+The core (rect x2, bias, ota, fb) is drawn by `layout/core.py` into build/layout/core.gds
+(`make layout`) and pictured by `layout/plot.py` (`make plot`, from the extracted layout's GDS,
+not from a simulation). From the top down come the two hold caps, the rectifier row
 (A B B A), the two gain-stage quads, the cascodes with the output sink, the fold sinks with
 their diode, the gain stage's PMOS row, the bias cascodes, the feedback divider with the
-cascode bias resistor, the IL sink row between the halves of the input diode, and the 1 uA
-copy of the input diode. A substrate tie ring runs around it.
-
-## Figures
+cascode bias resistor and, to its left, the feed-forward cap across R2, the IL sink row
+between the halves of the input diode, and the 1 uA copy of the input diode. A substrate tie
+ring runs around it. The script also writes build/layout/core_wells.spice, the n-well
+junction capacitances that the benches add beside the extracted netlist.
 
 | figure | value | source |
 |---|---|---|
-| core area | 78757 um^2 (substrate tie ring 429.4 x 183.3 um) | signoff run signoff/core.toml, core.area_um2 |
-| DRC errors | 0 | signoff run signoff/core.toml, drc |
-| LVS | matched | signoff run signoff/core.toml, lvs |
-| wiring capacitance on VO_M and VO_R | 71.2 fF and 71.0 fF | signoff extract signoff/core.toml core |
+| core area | AREA um^2 (substrate tie ring 429.4 x 180.8 um) | RUN, core.area_um2 |
+| DRC errors | 0 | RUN, drc |
+| LVS | matched | RUN, lvs |
+| wiring capacitance on VO_M and VO_R | 69.3 fF and 69.0 fF (spread 0.28 fF) | RUN, hold_wiring_balance |
+| closed-loop gain error on the extracted core | GAIN % at tt, slow and fast | RUN, gain_stage_gain |
+| planted layout fault (a DTMOS well tie on its source) | caught by LVS | RUN, faults |
+
+The core is far larger than the plan's 120 x 80 um, mostly because the feedback divider's
+five rppd units are drawn straight (384 um each) and the fold sinks are 405 um^2 each.
