@@ -1,38 +1,145 @@
-Design review: cases from a second reading of the plan
-======================================================
+Design review
+=============
 
-Two cases found by reading the plan and the specification. Each was checked by the shortest
-run that shows it, where its part exists.
+The plan was reviewed before design work (R1 to R9), and the first cut was reviewed after
+the whole macro first worked at typical (R10 to R22); a second reading of the plan found two
+cases, and drawing the core found one more fault in the plan (R23). Each row gives the failing
+case, its severity, the fix or the reason for none, and the run that covers it with its
+figure. Figures come from the clean-clone CI run of commit d3b5454 (`.ci/run`) unless another run is named; tt is 1.2 V and 27 C, slow is
+ss with wcs passives at 1.08 V and 0 C, and fast is ff with bcs passives at 1.32 V and 85 C.
+Figures marked extracted come from benches that simulate the drawn core's extracted netlist.
 
-1. Trim search started soon after power-up
-------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
 
-*Case.* After a fast ramp of the core rail the hold node VO_M sits far above its settled
-level and falls only at IL/Ch_eff (about 17 mV/us with IL = 10.75 nA and Ch_eff = 0.62 pF),
-so FLAG stays high for tens of microseconds. A search that waits only 256 clocks (25.6 us)
-after start keeps every bit and reports code 31.
-
-*Held for the plan:* yes, by the same arithmetic (a 1 V lift takes about 60 us to discharge).
-
-*Status: not built yet.* The trim logic (rtl/howrip_trim.sv) does not exist. Its rule, for
-when it is written: the wait after start is at least 2048 clocks (205 us), checked against
-the slowest discharge of the hold node at the corners, and the production step gets one case
-that starts with a fast rail ramp. The case stands in signoff/pending. The transistor-level
-search in benches/trimsearch.py starts from a settled operating point, so it cannot show this
-case.
-
-2. The response bench left the tone's starting phase open
----------------------------------------------------------
-
-*Case.* A tone that starts downward leaves the diode off for the first half cycle; the flag
-comes about half a period later than for an upward start.
-
-*Held for the plan:* yes. benches/resp.py at tt (schematic) with IL = 8 nA: upward start
-1.60 us, crest 1.50 us, trough 1.80 us, downward start 2.05 us (limit 2 us).
-
-*Status: fixed.* The response figure is now the worst of four starting phases (0, 90, 180,
-270 degrees; 180 is the downward start) and two clock phases, and the project's own row
-``response_downward_start`` prints the downward start alone. IL was raised to 10.75 nA and
-the gain stage's compensation cap lowered to 0.34 pF (docs/design-notes.md), so that the
-downward start is flagged at the tone's second crest; the figures at each corner are in the
-README's results table.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and figure
+   * - R1 response
+     - Typical, Ch 1 pF, IL 8 nA: attack, filter lag and a clock add to 1.9 to 2.2 us against 2 us.
+     - Serious
+     - Ch_eff 0.5 to 0.7 pF counted with gates, well and wiring; Cc at least 8 Ch_eff; loop crossing near 0.55 MHz; response tone 1.5 times the trip measured at that point. On the drawn core the hold caps went from 19u to 17u to keep Ch_eff near 0.61 pF.
+     - benches/resp.py, four tone phases and two clock phases, extracted: 1.40, 1.40 and 1.40 us at tt, slow and fast (limit 2 us).
+   * - R2 coupling corner
+     - Rhigh bcs at 85 C with cmim -10%: the corner reaches 0.85 MHz and hf_50mhz fails at fast.
+     - Serious
+     - Flat coupling, Rb*Cc of 4.1 us at tt.
+     - benches/cpl_ac.sp: -0.064, -0.055 and -0.086 dB at 1 MHz; hf_50mhz, extracted: 0.83, 0.72 and 1.02 dB (limit 1.5 dB).
+   * - R3 DTMOS Is spread
+     - Is/IL reaches about 16 at fast, 85 C, and the replica sink leaves saturation at slow.
+     - Serious
+     - VB 0.45 V; W/L 4 so that Is/IL <= 0.2 at fast and VO_R >= 0.17 V at slow.
+     - benches/dtmos_dc.sp: Is/IL 0.0008, 0.00003 and 0.053; VO_R 0.256, 0.193 and 0.350 V.
+   * - R4 pair B headroom
+     - Pair B on an NMOS mirror at 30 to 70 mV inputs has no source-drain voltage.
+     - Serious
+     - First stage folded into NMOS sources near 0.16 V; VR 30 mV.
+     - benches/ota_dc.sp (schematic): headroom 137, 200 and 37 mV; gain error -0.23, -0.32 and +0.20 %. On the extracted core (signoff/core.toml): -0.23, -0.32 and +0.21 %.
+   * - R5 comparator kickback
+     - Kickback lands on unequal source impedances at VD and VTH: several mV of offset.
+     - Serious
+     - Equal cap_cmim on both inputs and a continuous preamplifier before the latch.
+     - benches/cmp_ramp.sp at tt, 1.08 and 1.32 V, 0 and 85 C: 0.07 to 0.17 (limit 1 mV) mV.
+   * - R6 trim search
+     - Stale and unsettled decisions: the MSB judged 17% low, or a stale 1 keeps bit 3.
+     - Serious
+     - Ignore FLAG for 256 clocks after start, blank 8 clocks after each bit, read FLAG over 16 clocks at falling edges, reset to code 16.
+     - Transistor search against a static-code sweep at tt (benches/codes.py): code 16, 50 mV less trip(16) 1.00 mV, trip(17) less 50 mV 0.44 mV (both rows met). The Icarus bench waits for the trim logic (signoff/pending).
+   * - R7 supply-ripple base
+     - 10% of VD at trip includes the G*VR pedestal, so the budget was 26% against the 20% limit.
+     - Serious
+     - The base is the replica-subtracted output at trip; PB decoupled to AVDD; indirect compensation.
+     - See R14.
+   * - R8 trim range at 85 C
+     - Taps uniform in dV leave 3 sigma, not 4, on the high side at fast.
+     - Serious
+     - Codes 0 and 31 at 23 and 70 mV tones; taps half a step above the formula (see R23).
+     - trim_range, 8 samples a corner, extracted: codes 16 to 18, 15 to 18 and 16 to 19 (limits 2 and 29). 30 samples a corner: doc/mismatch.md.
+   * - R9 CI time
+     - About 30 trips and 39 searches at 20 us each exceed the 30 minute aim.
+     - Serious
+     - Benches start from a DC point; trips interpolated from settled margins and confirmed by FLAG.
+     - See R17.
+   * - R10 FLAG pulses
+     - At fast, FLAG pulses for about 1.5 ns at some rising CLK edges.
+     - Serious
+     - Found to be the idle SR latch flipping within one solver step; the latch's stack order and 25 fF on Q and QB hold it (doc/design-notes.md).
+     - benches/cmp_pulse.sp with real drivers, ramps both ways and 60 mV overdrive both ways: 0, 0 and 0 pulses.
+   * - R11 preamplifier bias
+     - The preamplifier's tail follows AVDD and the corner (0.6 to 1.6 uA).
+     - Serious
+     - The tail copies PB (2 uA); the core has a PB port.
+     - cmp_ramp and cmp_pulse at every corner (above); supply current 14.2 uA.
+   * - R12 mismatch spread
+     - The untrimmed trip's sigma is 3.6 codes; 4 sigma passes code 29.
+     - Serious
+     - Fold sinks of 405 um^2 in three series units, 0.29 uA folded up, output sink on its own diode.
+     - trim_range, 8 samples a corner, extracted: codes 16 to 18, 15 to 18 and 16 to 19. 30 samples a corner on the schematic: see doc/mismatch.md.
+   * - R13 coupling cap plates
+     - The cap's bottom plate and its substrate capacitance sit on IN.
+     - Minor
+     - SIG on the bottom plate, IN on the top plate, in both couplers.
+     - benches/cpl_ac.sp (above).
+   * - R14 ripple read where it moves
+     - The hold-node difference has no path to AVDD in the schematic, so the row cannot fail.
+     - Serious
+     - The shift is read at VD; the hold-node move is printed beside it.
+     - benches/ripple.py at code 2, extracted: 4.4, 4.6 and 4.7% (limit 20%); flags 0, 0 and 0.
+   * - R15 hold ripple at VD
+     - 2.6 mV peak of ripple referred to dV against the plan's 1.5 mV.
+     - Minor
+     - None in the circuit: the model will carry the ripple term; the hf row is watched on the extracted core.
+     - hf_50mhz, extracted: 0.83, 0.72 and 1.02 dB (limit 1.5 dB).
+   * - R16 FLAG before the first clock
+     - The SR latch powers up either way.
+     - Minor
+     - A datasheet item; the trim search ignores FLAG after start.
+     - None.
+   * - R17 CI time
+     - 31 to 32 minutes on 8 cores before the core is extracted.
+     - Serious
+     - Independent runs of a bench side by side; trips started from a predicted bracket; high-frequency trips settle 20 us; a shorter comparator ramp.
+     - doc/ci-time.md: 33.4 minutes.
+   * - R18 fold-sink headroom
+     - Strong-inversion fold sinks leave pair B no headroom at fast.
+     - Serious
+     - The sinks stay near weak inversion and get area instead.
+     - ota_dc headroom at fast: 37 mV.
+   * - R19 mirror and phase margin
+     - A larger PMOS mirror costs 8 to 15 deg.
+     - Serious
+     - The mirror and the output device stay; the drawn wiring's loss is bought back with a 24 fF cap across R2.
+     - benches/stab.sp, loop broken between VDA and VD, extracted: 60.7, 62.3 and 60.7 (limit 60) deg.
+   * - R20 stability on the drawn core
+     - stab.sp breaks the loop between separate ota and fb instances.
+     - Serious
+     - The core has VDA and VD ports; howrip joins them; stab.sp breaks the loop between them.
+     - As R19.
+   * - R21 DTMOS wells
+     - About 21 fF of well junction on each hold node is in neither netlist.
+     - Minor
+     - layout/core.py writes each well's junction capacitance from its drawn size; the benches add it beside the extracted core (37 fF on each hold node, 75 and 80 fF on the pair sources).
+     - resp and hf, extracted (above).
+   * - R22 unequal rectifier routes
+     - The main nets reach both ends of the A B B A row, the replica's only the middle.
+     - Minor
+     - Equal dummy wire on VO_R and IN_R; IN_M beyond VO_M from VO_R.
+     - hold_wiring_balance (signoff/core.toml): VO_M 69.3 fF, VO_R 69.0 (spread 0.28 fF, run of commit 1ce481a) fF.
+   * - R23 half-step offset
+     - Shifting every tap half a step does not centre the trimmed error, because the search runs against the same taps.
+     - Minor
+     - None in the ladder: the offset is kept; centring needs a tap half a step lower while searching.
+     - benches/codes.py (R6 row above): the trimmed trip stays 0 to 1 step below 50 mV.
+   * - Case 1: search soon after power-up
+     - After a fast ramp of the core rail FLAG stays high for tens of microseconds; a 256-clock wait keeps every bit.
+     - Serious
+     - For the trim logic: a wait of at least 2048 clocks, checked against the slowest discharge, and a production case with a fast ramp.
+     - Not built yet (signoff/pending: trim_logic_wait).
+   * - Case 2: tone start phase
+     - A tone that starts downward is flagged half a period later.
+     - Serious
+     - The response is the worst of four start phases and two clock phases; response_downward_start prints the downward start.
+     - benches/resp.py, extracted: 1.25, 1.25 and 1.25 us.

@@ -30,10 +30,12 @@ def main(values_csv, readme, run_name):
     corners = table.corners_of(CONFIG)
     values = table.read_values(values_csv)
     pending = pending_keys()
+    simulated = table.netlists_of(CONFIG)
     lines = [BEGIN, "",
              f"Figures from {run_name}; each cell is the worst-case range over the row's supply and",
-             "temperature points at that corner. The netlist column says whether the core was",
-             "simulated from its extracted layout or from the schematic.", "",
+             "temperature points at that corner. The netlist column says whether the bench",
+             "simulated the core's extracted layout (the other blocks are schematics) or",
+             "schematics only.", "",
              "| row | limit | " + " | ".join(corners) + " | netlist | status |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
     for name, row in rows.items():
@@ -59,8 +61,10 @@ def main(values_csv, readme, run_name):
                 status += ", pending"
         if row.get("stretch"):
             status += " (stretch, gates nothing)"
+        bench = row["figure"].split(".")[0]
+        netlist = simulated.get(bench, "-") if got else "-"
         lines.append(f"| {name} | {table.limit_text(row)} | " + " | ".join(cells)
-                     + f" | {', '.join(sorted(netlists)) or '-'} | {status} |")
+                     + f" | {netlist} | {status} |")
     lines += ["", END]
     with open(readme) as f:
         text = f.read()

@@ -69,3 +69,22 @@ def cell(row, points):
     met = sum(within(row, v) for v in values)
     text = f"{min(values):.4g} to {max(values):.4g}"
     return text if met == len(values) else f"{text} ({met} of {len(values)} met)"
+
+
+def netlists_of(config):
+    """{bench: words} saying what each bench simulates: 'extracted core' where it instantiates
+    the drawn core (a command bench that lists it in `cell`, or a deck with a core instance),
+    else 'schematic'."""
+    import re
+    with open(config, "rb") as f:
+        data = tomllib.load(f)
+    out = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        drawn = "core" in cells
+        if "deck" in bench:
+            with open(bench["deck"]) as f:
+                drawn = bool(re.search(r"(?mi)^x\S*(\s+\S+)+\s+core\s*$", f.read()))
+        out[bench["name"]] = "extracted core" if drawn else "schematic"
+    return out
