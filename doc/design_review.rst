@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work (R1 to R9), and the first cut was reviewed after
 the whole macro first worked at typical (R10 to R22); a second reading of the plan found two
-cases, and drawing the core found one more fault in the plan (R23). Each row gives the failing
+cases, and applying R8 showed one more fault in the plan (R23). Each row gives the failing
 case, its severity, the fix or the reason for none, and the run that covers it with its
 figure. Figures come from the clean-clone CI run of commit d3b5454 (`.ci/run`) unless another run is named; tt is 1.2 V and 27 C, slow is
 ss with wcs passives at 1.08 V and 0 C, and fast is ff with bcs passives at 1.32 V and 85 C.
