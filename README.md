@@ -47,7 +47,7 @@ built yet. Everything not met or not built is listed in `signoff/pending`.
 | VREF | input | 0.6 V reference, about 4 uA |
 | CLK | input | 10 MHz comparator clock, AVDD level |
 | TRIM4..TRIM0 | input | static trim code, TRIM4 the MSB |
-| FLAG | output | high while the ripple's peak is above the trip, sampled on the falling CLK edge |
+| FLAG | output | high while the ripple's peak is above the trip; it changes a few ns after a rising CLK edge and holds for the cycle, so a reader samples it on the falling edge |
 
 ## Results
 
