@@ -39,8 +39,8 @@ sim: layout
 
 # records outside CI
 mismatch:
-	signoff sim signoff/howrip.toml trim --schematic --samples 30
-	$(PYTHON) scripts/mismatch.py build/signoff/howrip.sim.trim/spec/trim doc/mismatch.md
+	signoff sim signoff/howrip.toml trim --schematic --samples 30; status=$$?; \
+	  $(PYTHON) scripts/mismatch.py build/signoff/howrip.sim.trim/spec/trim doc/mismatch.md && exit $$status
 
 crossings:
 	signoff run crossings/crossings.toml | tee build/crossings.log

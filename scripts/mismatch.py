@@ -22,23 +22,31 @@ def codes(run_dir, corner):
         except OSError as e:
             raise SystemExit(f"mismatch: {log}: {e.strerror}")
         values = re.findall(r"(?m)^code = (\d+)$", text)
-        if len(values) != 1:
-            raise SystemExit(f"mismatch: {log}: no single 'code = N' line")
-        found[int(m.group(1))] = int(values[0])
+        if len(values) == 1:
+            found[int(m.group(1))] = int(values[0])
+            continue
+        failure = re.search(r"(?m)^trim: .*$", text)
+        if not failure:
+            raise SystemExit(f"mismatch: {log}: neither a code nor a failure")
+        found[int(m.group(1))] = failure.group(0)
     if not found:
         raise SystemExit(f"mismatch: no samples of {corner} in {run_dir}")
     return [found[k] for k in sorted(found)]
 
 
 def main(run_dir, out):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    # the run's commit, where the table is written later than the run
+    commit = os.environ.get("COMMIT") or subprocess.run(
+        ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     rows = []
+    failed = []
     for corner in CORNERS:
-        c = codes(run_dir, corner)
+        picked = codes(run_dir, corner)
+        failed += [(corner, k + 1, x) for k, x in enumerate(picked) if isinstance(x, str)]
+        c = [x for x in picked if not isinstance(x, str)]
         mean = sum(c) / len(c)
         sigma = math.sqrt(sum((x - mean) ** 2 for x in c) / (len(c) - 1))
-        rows.append((corner, c, mean, sigma))
+        rows.append((corner, picked, mean, sigma))
     lines = [
         "# Trim codes under mismatch",
         "",
@@ -50,12 +58,16 @@ def main(run_dir, out):
         "| corner | samples | mean code | sigma (codes) | sigma to code 2 | sigma to code 29 | lowest | highest |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for corner, c, mean, sigma in rows:
+    for corner, picked, mean, sigma in rows:
+        c = [x for x in picked if not isinstance(x, str)]
         lines.append(f"| {corner} | {len(c)} | {mean:.2f} | {sigma:.2f} | {(mean - LOW) / sigma:.1f} | "
                      f"{(HIGH - mean) / sigma:.1f} | {min(c)} | {max(c)} |")
-    lines += ["", "Codes, sample 1 first:", ""]
-    for corner, c, _, _ in rows:
-        lines.append(f"- {corner}: {', '.join(str(x) for x in c)}")
+    lines += ["", "Codes, sample 1 first (a dash is a sample whose search stopped):", ""]
+    for corner, picked, _, _ in rows:
+        lines.append(f"- {corner}: {', '.join('-' if isinstance(x, str) else str(x) for x in picked)}")
+    if failed:
+        lines += ["", "Samples whose search stopped, left out of the figures above:", ""]
+        lines += [f"- {corner} sample {k}: {reason}" for corner, k, reason in failed]
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
 
