@@ -77,7 +77,7 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
      - The untrimmed trip's sigma is 3.6 codes; 4 sigma passes code 29.
      - Serious
      - Fold sinks of 405 um^2 in three series units, 0.29 uA folded up, output sink on its own diode.
-     - trim_range, 8 samples a corner, extracted: codes 16 to 18, 15 to 18 and 16 to 19. 30 samples a corner on the schematic: see doc/mismatch.md.
+     - trim_range, 8 samples a corner, extracted: codes 16 to 18, 15 to 18 and 16 to 19. 30 samples a corner on the schematic (`make mismatch`): sigma 1.87, 1.88 and 1.90 codes, every sample at least 6.6 sigma inside codes 2 and 29 (doc/mismatch.md).
    * - R13 coupling cap plates
      - The cap's bottom plate and its substrate capacitance sit on IN.
      - Minor

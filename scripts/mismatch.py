@@ -52,7 +52,7 @@ def main(run_dir, out):
         "",
         "The code that the trim search picks for a 50 mV-peak 1 MHz tone at 27 C and 1.2 V, on the",
         f"schematic, for {len(rows[0][1])} fixed-seed mismatch samples at each process corner. Made by",
-        f"`make mismatch` at commit {commit} (`signoff sim signoff/howrip.toml trim --samples N`",
+        f"`make mismatch` at commit {commit} (`signoff sim signoff/howrip.toml trim --schematic --samples 30`",
         "at each corner); this file is written by scripts/mismatch.py from that run.",
         "",
         "| corner | samples | mean code | sigma (codes) | sigma to code 2 | sigma to code 29 | lowest | highest |",

@@ -225,7 +225,8 @@ unless a note says that they come from the extracted core.
   total too close to 2 codes. The gain stage's offset is 1.09, 1.08 and 1.10 mV sigma at tt,
   slow and fast (ota_dc, 30 samples, schematic with estimated wire loads). The trim search
   over 8 samples on that schematic gave sigma 2.42 codes at tt (mean 16.1) and 2.39 at fast
-  (mean 16.4). The 30-sample record on the drawn core's schematic is in doc/mismatch.md.
+  (mean 16.4). Over 30 samples a corner on the drawn core's schematic (`make mismatch`) the
+  sigma is 1.87, 1.88 and 1.90 codes at tt, slow and fast (doc/mismatch.md).
 
 Contributors at tt, sigma of dV (one code is 0.97 mV). The estimate uses A_VT 3.9 mV um
 (NMOS) and 2.2 mV um (PMOS) with gm ratios from the operating point; the group run is ota_dc

@@ -2,7 +2,7 @@
 
 The code that the trim search picks for a 50 mV-peak 1 MHz tone at 27 C and 1.2 V, on the
 schematic, for 30 fixed-seed mismatch samples at each process corner. Made by
-`make mismatch` at commit d3b5454 (`signoff sim signoff/howrip.toml trim --samples N`
+`make mismatch` at commit d3b5454 (`signoff sim signoff/howrip.toml trim --schematic --samples 30`
 at each corner); this file is written by scripts/mismatch.py from that run.
 
 | corner | samples | mean code | sigma (codes) | sigma to code 2 | sigma to code 29 | lowest | highest |
