@@ -227,6 +227,8 @@ unless a note says that they come from the extracted core.
   over 8 samples on that schematic gave sigma 2.42 codes at tt (mean 16.1) and 2.39 at fast
   (mean 16.4). Over 30 samples a corner on the drawn core's schematic (`make mismatch`) the
   sigma is 1.87, 1.88 and 1.90 codes at tt, slow and fast (doc/mismatch.md).
+  The 8 samples a corner that CI runs on the extracted core spread less (codes 15 to 19,
+  sample sigma under 1 code); the cause of that difference has not been looked into.
 
 Contributors at tt, sigma of dV (one code is 0.97 mV). The estimate uses A_VT 3.9 mV um
 (NMOS) and 2.2 mV um (PMOS) with gm ratios from the operating point; the group run is ota_dc
