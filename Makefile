@@ -4,9 +4,6 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= sweep
 C ?= tt
-# twice the cores: the benches wait on single-threaded ngspice runs, and the longest bench
-# (hf) then starts at once instead of behind the trim searches
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
@@ -25,7 +22,7 @@ pytest: deps
 signoff: layout
 	@for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run -j $(JOBS) $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  rc=$${PIPESTATUS[0]}; [ $$rc -eq 0 ] || exit $$rc; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
 	done

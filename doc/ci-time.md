@@ -25,7 +25,8 @@ read from its folder. Written by scripts/minutes.py.
 The whole run used 237 CPU minutes (ngspice runs are single-threaded), so 8 cores need at
 least 29.6 minutes even when fully packed. signoff starts the benches in the order of the
 locked rows, so hf, the longest chain (a 1 MHz trip, then the 50 and 100 MHz trips whose
-100 MHz runs take 5 to 6 minutes each), started only after the trip and trim benches had
-filled the cores. Since that run, `make signoff` gives signoff twice as many jobs as cores,
-so hf starts at once. That change has not yet been timed in a whole run, and the aim of 30
-minutes is not met on the figures above.
+100 MHz runs take 5 to 6 minutes each), starts only after the trip and trim benches have
+filled the cores. A later run of the same benches with twice as many jobs as cores
+(`signoff run -j 16`) started hf later still (after 16 minutes), since every run then
+shared the cores with more others, so the default is kept. The aim of 30 minutes is not met:
+it needs less CPU time, not other scheduling.
