@@ -42,7 +42,7 @@ XCIN INN AVSS cap_cmim w=12u l=12u               ; same as XCIP: kick charge lan
 
 * --- preamplifier: continuous, isolates the inputs from the latch kick
 XPT  TP PB AVDD AVDD sg13_lv_pmos w=4u l=4u ng=1           ; tail 2 uA: twice the PB diode, so the current holds over corners and supply
-XP1  PN INP TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; input: WL = 4 um2 sets offset sigma 1.6 mV; weak inversion, gm about 15 uS
+XP1  PN INP TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; input: WL = 4 um2 sets offset sigma 1.6 mV; weak inversion, gm about 30 uS at 1 uA
 XP2  PP INN TP AVDD sg13_lv_pmos w=4u l=1u ng=2             ; matched to XP1 (separate instance, own mismatch draw)
 XRL1 PN AVSS AVSS rhigh w=0.5u l=13u b=7                    ; load about 345 kOhm (folded): 1 uA x 345 kOhm = 0.35 V out; twice the tail current keeps the gain that 690 kOhm gave at 1 uA
 XRL2 PP AVSS AVSS rhigh w=0.5u l=13u b=7                    ; matched to XRL1
