@@ -27,6 +27,7 @@ least 29.6 minutes even when fully packed. signoff starts the benches in the ord
 locked rows, so hf, the longest chain (a 1 MHz trip, then the 50 and 100 MHz trips whose
 100 MHz runs take 5 to 6 minutes each), starts only after the trip and trim benches have
 filled the cores. A later run of the same benches with twice as many jobs as cores
-(`signoff run -j 16`) started hf later still (after 16 minutes), since every run then
-shared the cores with more others, so the default is kept. The aim of 30 minutes is not met:
+(`signoff run -j 16`, the clean-clone CI run of commit 9f13db7) started hf later still, after
+16 minutes, and took 39.3 minutes in all, since every run then shared the cores with more
+others, so the default is kept. The aim of 30 minutes is not met:
 it needs less CPU time, not other scheduling.
