@@ -31,6 +31,16 @@ def crossings(t, y, level, start):
     return found
 
 
+def count_pulses(t, flag, vdd, start):
+    """Largest count, over levels at 20, 50 and 80% of vdd, of successive crossings of one
+    level less than half a clock period apart."""
+    pulses = 0
+    for fraction in (0.2, 0.5, 0.8):
+        edges = crossings(t, flag, fraction * vdd, start)
+        pulses = max(pulses, sum(1 for a, b in zip(edges, edges[1:]) if b - a < HALF_PERIOD))
+    return pulses
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     path = os.path.join(os.environ["SIGNOFF_DIR"], "cmp_pulse.txt")
@@ -44,10 +54,7 @@ def main():
             raise wave.WaveError(f"FLAG is {level:.3f} V at {at * 1e6:g} us, expected "
                                  f"{'high' if state else 'low'}")
 
-    pulses = 0
-    for fraction in (0.2, 0.5, 0.8):
-        edges = crossings(t, w["flag"], fraction * vdd, START)
-        pulses = max(pulses, sum(1 for a, b in zip(edges, edges[1:]) if b - a < HALF_PERIOD))
+    pulses = count_pulses(t, w["flag"], vdd, START)
 
     clock = [c for c in crossings(t, w["clk"], vdd / 2, 0.0)
              if wave.sample(t, w["clk"], c + 0.2e-9) > vdd / 2]

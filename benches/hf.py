@@ -10,10 +10,11 @@ import howrip_tb as tb
 import sweep
 
 CODE = 16
-# The rectified output settles with Rb*Cc after the tone starts (about 4.3 us at tt): after
-# 15 us it was still 1.4 mV short at VD, so after 20 us about 0.45 mV, some 0.13 mV of trip.
-# That residue is the same at the three frequencies and cancels in their ratio, so these
-# runs settle 20 us instead of the 30 us that the absolute trips use.
+# The rectified output settles with Rb*Cc after the tone starts (about 4.3 us at tt), so these
+# runs settle 20 us instead of the 30 us that the absolute trips use. In the clean-clone CI run
+# of d3b5454 the 1 MHz trip at code 16 read 0.02 to 0.16 mV above the 30 us sweep's at the
+# three corners (under 0.03 dB); the residue at 50 and 100 MHz is expected to be alike and to
+# cancel in the ratio, which no run has checked.
 SETTLE = 20e-6
 
 

@@ -12,7 +12,7 @@ import sweep
 import trimsearch
 
 
-TRIMMED = 0.0493  # tone peak at the trimmed trip, 27 C: half a step below 50 mV
+TRIMMED = 0.0493  # where the search starts looking (half a step below 50 mV at 27 C), not a figure
 
 
 def predicted(temp_c):

@@ -164,3 +164,41 @@ def test_netcap_spread_in_both_orders(capsys, order):
 def test_netcap_cli_fails_on_garbled_input(capsys):
     assert netcap.main([os.path.join(CASES, "netcap_garbled.spice"), "core", "vom"]) != 0
     assert "_ff" not in capsys.readouterr().out
+
+
+# --- FLAG pulse count of the comparator bench (its post script)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import cmp_pulse  # noqa: E402
+
+
+def flag_wave(pulses, vdd=1.2, step=1e-9, length=2e-6):
+    """FLAG low, with (start, width, height) pulses; time on a 1 ns grid."""
+    t = [k * step for k in range(int(length / step) + 1)]
+    y = [0.0] * len(t)
+    for start, width, height in pulses:
+        for k, x in enumerate(t):
+            if start <= x < start + width:
+                y[k] = height * vdd
+    return t, y
+
+
+def test_pulse_count_known_and_long_edges_not_counted():
+    t, y = flag_wave([(0.8e-6, 20e-9, 1.0), (1.2e-6, 200e-9, 1.0)])
+    assert cmp_pulse.count_pulses(t, y, 1.2, 0.5e-6) == 1
+    # 60 ns is longer than half a 100 ns clock: not a pulse (catches a period taken for half)
+    t, y = flag_wave([(0.8e-6, 60e-9, 1.0)])
+    assert cmp_pulse.count_pulses(t, y, 1.2, 0.5e-6) == 0
+    # a runt that never reaches half the supply still counts, at the 20% level
+    t, y = flag_wave([(0.8e-6, 10e-9, 0.3)])
+    assert cmp_pulse.count_pulses(t, y, 1.2, 0.5e-6) == 1
+    # a pulse before the start is left out
+    t, y = flag_wave([(0.2e-6, 20e-9, 1.0)])
+    assert cmp_pulse.count_pulses(t, y, 1.2, 0.5e-6) == 0
+
+
+def test_pulse_bench_fails_without_its_waveform(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(cmp_pulse.wave.WaveError, match="no waveform"):
+        cmp_pulse.main()
+    assert "pulses" not in capsys.readouterr().out
