@@ -129,8 +129,9 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
          ripple_pp=0.0, ripple_delay=0.0, probes=("flag", "vd", "vth", "vom", "vor"),
          control="", tstep=None):
     """The text of one run's deck. `control` goes into .control after the transient."""
-    # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points)
-    tmax = tstep or min(10e-9, 0.05 / freq)
+    # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points),
+    # and 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns)
+    tmax = tstep or min(25e-9, 0.05 / freq)
     b = code_bits(code)
     trims = "\n".join(trim_pin(4 - i, bit) for i, bit in enumerate(b))
     if ripple_pp:

@@ -37,7 +37,7 @@ def control(vdd):
     for i, (bit, w0, dec) in enumerate(sched):
         t_dec = dec * PERIOD
         lines.append(f"stop when time = {t_dec:g}")
-        lines.append("tran 10n {:g} 0 10n".format(sched[-1][2] * PERIOD + PERIOD) if i == 0
+        lines.append("tran 25n {:g} 0 25n".format(sched[-1][2] * PERIOD + PERIOD) if i == 0
                      else "resume")
         lines.append("let hit = 0")
         for k in range(WINDOW):
