@@ -127,8 +127,9 @@ def trim_alter(bit, value):
 
 def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_start=0.0,
          ripple_pp=0.0, ripple_delay=0.0, probes=("flag", "vd", "vth", "vom", "vor"),
-         control="", tstep=None):
-    """The text of one run's deck. `control` goes into .control after the transient."""
+         control="", tstep=None, analysis=None):
+    """The text of one run's deck. `control` goes into .control after the transient, or
+    after `analysis` where that replaces it."""
     # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points),
     # and 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns)
     tmax = tstep or min(25e-9, 0.05 / freq)
@@ -172,7 +173,7 @@ XLD flagb flag avdd 0 sg13g2_inv_1
 XWF flag 0 cparasitic c=10f
 .save {saves}
 .control
-tran {tmax:g} {tstop:g} 0 {tmax:g}
+{analysis or f"tran {tmax:g} {tstop:g} 0 {tmax:g}"}
 {control}
 .endc
 .end
