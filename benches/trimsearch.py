@@ -1,30 +1,52 @@
 """The trim search on the transistors, by the rule of the trim logic (rtl/howrip_trim.sv):
-trim resets to code 16; FLAG is ignored for 256 clocks after start; then from the MSB, each
-bit is kept if FLAG is 1 at any falling CLK edge of a 16-clock window; after each bit change
-8 clocks are blanked before the next window (design review R6).
+trim resets to code 16; FLAG is ignored for WAIT clocks after start; then from the MSB, each
+bit is kept if FLAG is 1 at any falling CLK edge of a WINDOW-clock window; after each bit
+change BLANK clocks are blanked before the next window (design review R6). The three counts
+are read from the logic's source, so bench and logic cannot drift apart.
 
 It runs as one transient: ngspice stops at each decision, the control script samples FLAG
 at the window's falling edges, sets the bit, sets the next trial bit and resumes.
 The tone (peak `amp` at 1 MHz) runs from t = 0; the transient starts from the DC operating
 point with SENSE at DC, at 27 C and 1.2 V at the corner's process (trimming conditions).
 """
+import os
 import re
 
 import howrip_tb as tb
 
-IGNORE = 256   # clocks after start
-BLANK = 8      # clocks after each bit change
-WINDOW = 16    # clocks over which FLAG is read
+
+def rule():
+    """WAIT, BLANK and WINDOW from rtl/howrip_trim.sv."""
+    path = os.path.join(tb.ROOT, "rtl", "howrip_trim.sv")
+    with open(path) as f:
+        text = f.read()
+    out = {}
+    for name in ("WAIT", "BLANK", "WINDOW"):
+        m = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if len(m) != 1:
+            raise tb.BenchError(f"{path}: no single {name} parameter")
+        out[name] = int(m[0])
+    return out
+
+
+RULE = rule()
+WAIT, BLANK, WINDOW = RULE["WAIT"], RULE["BLANK"], RULE["WINDOW"]
+# The wait covers the hold node's discharge after a fast power-up. A run that starts from the
+# DC operating point has none pending, and the tone settles within about 10 us (Rb*Cc and the
+# hold node's attack), so the transient runs only the last LEAD clocks of the wait.
+LEAD = 256
 PERIOD = tb.CLK_PERIOD
 # The comparator's clock starts 20 clocks before the first window (its edges fall on the
 # grid of a clock running from t = 0): before that the rule ignores FLAG, and the
 # comparator rests in reset with its preamplifier loading VD and VTH as in operation.
-CLK_START = (IGNORE - 20) * PERIOD
+CLK_START = (LEAD - 20) * PERIOD
 
 
 def schedule():
     """(bit, window start clock, decision clock) for bits 4..0."""
-    out, clk = [], IGNORE
+    if WAIT < LEAD:
+        raise tb.BenchError(f"the logic waits {WAIT} clocks, fewer than the bench's {LEAD}")
+    out, clk = [], LEAD
     for bit in (4, 3, 2, 1, 0):
         out.append((bit, clk, clk + WINDOW))
         clk += WINDOW + BLANK

@@ -17,6 +17,7 @@ import re
 
 import howrip_tb as tb
 import sweep
+import trimsearch
 from model import howrip as model
 
 CODE = 16
@@ -125,15 +126,6 @@ def parameters(hdr):
     return p, op
 
 
-def wait_clocks():
-    """The trim logic's wait after start, from rtl/howrip_trim.sv."""
-    with open(os.path.join(tb.ROOT, "rtl", "howrip_trim.sv")) as f:
-        m = re.findall(r"parameter\s+int\s+WAIT\s*=\s*(\d+)", f.read())
-    if len(m) != 1:
-        raise tb.BenchError("rtl/howrip_trim.sv: no single WAIT parameter")
-    return int(m[0])
-
-
 def main():
     c = tb.corner()
     hdr = tb.header()
@@ -146,7 +138,7 @@ def main():
     # a fast ramp of the core rail pushes IN_M up by the coupling's high-frequency gain
     v_start = op["v(xdut.vb)"] + c["vsense"] * abs(p.coupling(10e6))
     t_dis = model.discharge_time(p, v_start, op["v(xdut.xk.vom)"], CODE)
-    wait = wait_clocks() * tb.CLK_PERIOD
+    wait = trimsearch.WAIT * tb.CLK_PERIOD
 
     print(f"error_pct = {abs(err):.4g}")
     print(f"error_signed_pct = {err:.4g}")
@@ -154,8 +146,8 @@ def main():
     print(f"trip_mv = {measured * 1e3:.4g}")
     print(f"model50_mv = {model.trip(p, CODE, 50e6) * 1e3:.4g}")
     print(f"model100_mv = {model.trip(p, CODE, 100e6) * 1e3:.4g}")
-    ripple = model.hold_ripple(p, predicted * abs(p.coupling(1e6)), 1e6)
-    print(f"ripple_mv = {ripple * 1e3:.4g}")
+    wave = model.hold_wave(p, predicted * abs(p.coupling(1e6)), 1e6)
+    print(f"ripple_mv = {(max(wave) - min(wave)) / 2 * 1e3:.4g}")
     print(f"n = {p.n:.4g}")
     print(f"is_over_il = {p.i_s / p.i_l:.4g}")
     print(f"il_na = {p.i_l * 1e9:.4g}")
