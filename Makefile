@@ -8,7 +8,7 @@ C ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
 
-.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results
+.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results records
 
 bench: layout
 	signoff sim signoff/howrip.toml sweep --corner tt
@@ -42,6 +42,13 @@ mismatch:
 crossings:
 	signoff run crossings/crossings.toml | tee build/crossings.log
 	$(PYTHON) scripts/crossings.py build/signoff/crossings/spec/values.csv doc/crossings.md
+
+records: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	for c in tt slow fast; do \
+	  signoff sim records/records.toml records --corner $$c --out build/records/$$c || exit 1; \
+	done
+	$(PYTHON) scripts/records.py build/records build/signoff/howrip/spec/values.csv "$(RUN)"
 
 RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
 results:

@@ -25,12 +25,12 @@ TAPS = [f"v(xdut.xl.t{c})" for c in range(32)]
 NODES = ["v(xdut.vd)", "v(xdut.vb)", "v(xdut.xk.vom)"]
 
 
-def dc_bench(hdr):
-    """n, Is, IL from the DTMOS DC bench (benches/dtmos_dc.sp) at this corner."""
+def dc_bench(hdr, tag=""):
+    """n, Is, IL from the DTMOS DC bench (benches/dtmos_dc.sp) with this header."""
     with open(os.path.join(tb.ROOT, "benches", "dtmos_dc.sp")) as f:
         deck = f.read().replace("$ROOT", tb.ROOT)
     title, body = deck.split("\n", 1)
-    out = tb.run(f"{title}\n{hdr}\n.include {tb.env('SIGNOFF_NETLIST')}\n{body}", "dtmos_dc")
+    out = tb.run(f"{title}\n{hdr}\n.include {tb.env('SIGNOFF_NETLIST')}\n{body}", "dtmos_dc" + tag)
     return {k: printed(out, k) for k in ("n", "is_pa", "il_na")}
 
 
@@ -82,9 +82,8 @@ def interpolated(freq, values):
     return h
 
 
-def macro_runs(hdr):
+def macro_runs(hdr, tag=""):
     """Operating point and small-signal runs of the macro at code 16, SENSE quiet."""
-    c = tb.corner()
     control = "\n".join([
         "print " + " ".join(NODES),
         "print " + " ".join(TAPS),
@@ -100,25 +99,26 @@ def macro_runs(hdr):
     text = text.replace("Vs senses 0 DC {vsense}", "Vs senses 0 DC {vsense} AC 1", 1)
     text = text.replace("Rs senses sense 50", "Rs senses sense 50\nIac 0 xdut.xk.vom DC 0 AC 0", 1)
     text = text.replace(".save v(flag)", ".save all", 1)
-    out = tb.run(text, "model_ac")
+    out = tb.run(text, "model_ac" + tag)
     op = {n: printed(out, re.escape(n)) for n in NODES + TAPS}
-    d = os.path.join(tb.env("SIGNOFF_DIR"), "model_ac")
+    d = os.path.join(tb.env("SIGNOFF_DIR"), "model_ac" + tag)
     fc, cpl = read_ac(os.path.join(d, "coupling.txt"), ["inm"])
     fh, hold = read_ac(os.path.join(d, "hold.txt"), ["vom", "vd"])
-    return c, op, interpolated(fc, cpl["inm"]), fh, hold
+    return op, interpolated(fc, cpl["inm"]), fh, hold
 
 
-def parameters(hdr):
-    c = tb.corner()
-    dc = dc_bench(hdr)
-    _, op, coupling, fh, hold = macro_runs(hdr)
+def parameters(hdr, temp_c, tag=""):
+    """The model's parameters from runs with this header (its temperature temp_c)."""
+    dc = dc_bench(hdr, tag)
+    op, coupling, fh, hold = macro_runs(hdr, tag)
     ratio = [vd / vom for vom, vd in zip(hold["vom"], hold["vd"])]
-    gain = abs(ratio[0])
+    # a negative gain (VO_M and VO_R swapped at the gain stage) fails the parameter check
+    gain = ratio[0].real
     # Ch_eff from the admittance 1/V of the 1 A source at 1 MHz, where IN_M is held by Cc
     y = 1 / interpolated(fh, hold["vom"])(1e6)
     c_hold = y.imag / (2 * math.pi * 1e6)
     p = model.Parameters(
-        temp_c=c["temp"], n=dc["n"], i_s=dc["is_pa"] * 1e-12, i_l=dc["il_na"] * 1e-9,
+        temp_c=temp_c, n=dc["n"], i_s=dc["is_pa"] * 1e-12, i_l=dc["il_na"] * 1e-9,
         c_hold=c_hold, gain=gain, loop=interpolated(fh, [r / gain for r in ratio]),
         coupling=coupling, vd_quiet=op["v(xdut.vd)"],
         vth=[op[t] for t in TAPS])
@@ -129,7 +129,7 @@ def parameters(hdr):
 def main():
     c = tb.corner()
     hdr = tb.header()
-    p, op = parameters(hdr)
+    p, op = parameters(hdr, c["temp"])
     predicted = model.trip(p, CODE, 1e6)
     measured, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], tag="model_trip",
                                      start=(predicted * 0.97, predicted * 1.03))

@@ -31,7 +31,7 @@ built yet. Everything not met or not built is listed in `signoff/pending`.
 | bias | spice/bias.spice | IBIAS 1 uA into a cascoded NMOS diode, two 10.75 nA IL sinks, PB for the gain stage and the comparator |
 | ota | spice/ota.spice | differential-difference amplifier: two PMOS pairs folded into NMOS cascodes, PMOS second stage, indirect compensation |
 | fb | spice/fb.spice | five rppd units, G = 1 + R2/R1 = 5, with a feed-forward cap across R2 |
-| ladder | spice/ladder.spice | rppd string from VREF (150 kOhm) with VB 0.45 V, VR 30 mV and 32 taps through a 5-level transmission-gate tree, written by spice/gen_ladder.py |
+| ladder | spice/ladder.spice | rppd string from VREF (150 kOhm) with VB 0.45 V, VR 30 mV and 32 taps through a 5-level tree of NMOS switches, written by spice/gen_ladder.py |
 | cmp | spice/cmp.spice | PMOS preamplifier biased from PB, StrongARM latch, SR latch and clock buffer, with equal cap_cmim on both inputs |
 | core | spice/core.spice, layout/core.py | rect x2, bias, ota and fb, drawn common-centroid with dummies |
 | howrip | spice/howrip.spice | the macro |

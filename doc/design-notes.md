@@ -266,3 +266,18 @@ The input pairs are now the largest contributor.
   a ladder node after both retries (reltol 1e-4, then the trapezoidal rule).
 - Cause: not found; the log shows singular-matrix warnings in the ladder string first.
 - Fix: none. It did not recur on the final netlist, and the search has no further fallback.
+
+## The ladder took most of every macro transient's time (ladder; CI time)
+- Failed: the whole CI took 33.4 minutes on 8 cores against its 30-minute aim (237 CPU
+  minutes), with the macro benches taking nearly all of it.
+- Cause: ngspice's statistics on a 10 us run of the macro at tt showed 9.2 of 11 s in
+  device evaluation, and removing the ladder from the deck cut a run from 9.6 s to 2.3 s.
+  Its 122 rppd pieces (each an r3_cmc instance with its own nodes) cost about 5 s, its
+  124-device transmission-gate tree about 2 s.
+- Fix: the four stretches outside the taps (92 units) are one rppd piece each, and the
+  selector is NMOS switches alone, since the taps (0.17 to 0.33 V) sit below a PMOS switch's
+  threshold. A DC run of the string alone moved VTH(0)/VREF by +0.09% and VR/VREF by +0.06%
+  from 27 to 85 C (the heads of a long piece do not track its body), against under 0.01% with
+  units: under 0.03 mV of dV at code 16. The sweep at tt read the same trip (49.0 mV) and
+  trim and codes the same code (16) and margins (0.436 mV above). The largest transient
+  step went from 10 ns to 25 ns at 1 MHz: a settled margin moved 0.02 mV at VD.
