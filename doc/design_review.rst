@@ -101,8 +101,8 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
    * - R17 CI time
      - 31 to 32 minutes on 8 cores before the core is extracted.
      - Serious
-     - Independent runs of a bench side by side; trips started from a predicted bracket; high-frequency trips settle 20 us; a shorter comparator ramp.
-     - doc/ci-time.md: 33.4 minutes.
+     - Independent runs of a bench side by side; trips started from a predicted bracket; high-frequency trips settle 20 us; a shorter comparator ramp; the ladder's outer stretches in one piece each and an NMOS-only selector (the ladder had taken three quarters of each macro transient); 25 ns steps at most at 1 MHz.
+     - doc/ci-time.md: 33.4 minutes at d3b5454, 23.6 minutes (170 CPU minutes) in the clean-clone CI run of bdf6eaf.
    * - R18 fold-sink headroom
      - Strong-inversion fold sinks leave pair B no headroom at fast.
      - Serious

@@ -53,26 +53,26 @@ built yet. Everything not met or not built is listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.py -->
 
-Figures from the clean-clone CI run of commit d3b5454 (.ci/run, 33.4 minutes on 8 cores); each cell is the worst-case range over the row's supply and
+Figures from the clean-clone CI run of commit bdf6eaf (.ci/run, 23.6 minutes on 8 cores); each cell is the worst-case range over the row's supply and
 temperature points at that corner. The netlist column says whether the bench
 simulated the core's extracted layout (the other blocks are schematics) or
 schematics only.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | >= 25 and <= 75 mV | 49 |  |  | extracted core | met |
-| function | >= 25 and <= 75 mV | 49 | 47.75 | 52.04 | extracted core | met |
-| trip_trimmed | >= 40 and <= 60 mV | 45.54 to 55.26 | 47.68 to 55.26 | 47.73 to 53.86 | extracted core | met |
-| trip_trimmed_10pct | >= 45 and <= 55 mV | 45.54 to 55.26 (3 of 4 met) | 47.68 to 55.26 (3 of 4 met) | 47.73 to 53.86 | extracted core | missed (stretch, gates nothing) |
-| trim_range | >= 2 and <= 29 | 16 to 18 | 15 to 18 | 16 to 19 | extracted core | met |
-| supply_ripple_shift | <= 20 % | 4.403 | 4.599 | 4.729 | extracted core | met |
+| function_tt | >= 25 and <= 75 mV | 48.99 |  |  | extracted core | met |
+| function | >= 25 and <= 75 mV | 48.99 | 47.7 | 52.05 | extracted core | met |
+| trip_trimmed | >= 40 and <= 60 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 55.26 | extracted core | met |
+| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 55.26 (3 of 4 met) | extracted core | missed (stretch, gates nothing) |
+| trim_range | >= 2 and <= 29 | 16 to 18 | 16 to 18 | 17 to 18 | extracted core | met |
+| supply_ripple_shift | <= 20 % | 4.413 | 4.605 | 4.721 | extracted core | met |
 | supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted core | met |
-| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.8339 | 0.717 | 1.024 | extracted core | met |
-| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.8516 | 0.7254 | 1.026 | extracted core | met (stretch, gates nothing) |
+| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.8351 | 0.7229 | 1.025 | extracted core | met |
+| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.85 | 0.7255 | 1.021 | extracted core | met (stretch, gates nothing) |
 | response | <= 2 us | 1.4 | 1.4 | 1.4 | extracted core | met |
 | supply_current | <= 60 uA | 14.16 |  |  | extracted core | met |
 | model_agreement | <= 10 % | not measured | not measured | not measured | - | not built |
-| gain_stage_stability | >= 60 deg | 60.73 | 62.32 | 60.7 | extracted core | met |
+| gain_stage_stability | >= 60 deg | 60.84 | 62.43 | 60.8 | extracted core | met |
 | logic_bench | <= 0 | not measured |  |  | - | not built |
 | logic_reset | <= 0 | not measured |  |  | - | not built |
 | flow_routed | <= 0 | not measured |  |  | - | not built |
@@ -81,15 +81,16 @@ schematics only.
 | dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | schematic | met |
 | dtmos_is_over_il | <= 0.2 | 0.000814 | 3.097e-05 | 0.05269 | schematic | met |
 | replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | schematic | met |
-| rectifier_law | >= -10 and <= 10 % | -8.369 | -7.556 | -9.311 | extracted core | met |
+| rectifier_law | >= -10 and <= 10 % | -7.86 | -7.015 | -9.197 | extracted core | met |
 | coupling_flat | >= -0.1 dB | -0.06429 | -0.05527 | -0.08628 | schematic | met |
 | gain_stage_gain | >= -1 and <= 1 % | -0.2325 | -0.3206 | 0.1959 | schematic | met |
 | gain_stage_headroom | >= 0 mV | 137.4 | 199.7 | 37.07 | schematic | met |
-| comparator_offset | >= -1 and <= 1 mV | 0.07009 to 0.1662 |  |  | schematic | met |
+| comparator_offset | >= -1 and <= 1 mV | 0.117 to 0.2398 |  |  | schematic | met |
 | comparator_pulses | <= 0 | 0 | 0 | 0 | schematic | met |
-| search_below | >= 0 mV | 0.9956 |  |  | extracted core | met |
-| search_above | >= 0 mV | 0.4406 |  |  | extracted core | met |
+| search_below | >= 0 mV | 1.005 |  |  | extracted core | met |
+| search_above | >= 0 mV | 0.421 |  |  | extracted core | met |
 | response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted core | met |
+| trim_wait | >= 0 us | not measured | not measured | not measured | - | not measured |
 
 <!-- end of results -->
 

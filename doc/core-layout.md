@@ -14,12 +14,12 @@ junction capacitances that the benches add beside the extracted netlist.
 
 | figure | value | source |
 |---|---|---|
-| core area | 77684 um^2 (substrate tie ring 429.4 x 180.8 um) | CI run of d3b5454, core.area_um2 |
-| DRC errors | 0 | CI run of d3b5454, drc |
-| LVS | matched | CI run of d3b5454, lvs |
+| core area | 77684 um^2 (substrate tie ring 429.4 x 180.8 um) | CI runs of d3b5454 and bdf6eaf, core.area_um2 |
+| DRC errors | 0 | CI runs of d3b5454 and bdf6eaf, drc |
+| LVS | matched | CI runs of d3b5454 and bdf6eaf, lvs |
 | wiring capacitance on VO_M and VO_R | 69.3 fF and 69.0 fF (spread 0.28 fF) | `signoff run signoff/core.toml` at commit 1ce481a |
-| closed-loop gain error on the extracted core | -0.23, -0.32 and +0.21 % at tt, slow and fast | CI run of d3b5454, gain_stage_gain |
-| planted layout fault (a DTMOS well tie on its source) | caught by LVS | CI run of d3b5454, faults |
+| closed-loop gain error on the extracted core | -0.23, -0.32 and +0.21 % at tt, slow and fast | CI run of bdf6eaf, gain_stage_gain |
+| planted layout fault (a DTMOS well tie on its source) | caught by LVS | CI runs of d3b5454 and bdf6eaf, faults |
 
 The core is far larger than the plan's 120 x 80 um, mostly because the feedback divider's
 five rppd units are drawn straight (384 um each) and the fold sinks are 405 um^2 each.
