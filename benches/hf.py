@@ -1,13 +1,15 @@
 """hf: the trip amplitude at 50 and 100 MHz against the one at 1 MHz, at trim code 16.
 
 Each trip is found as in benches/sweep.py (settled margin at a few amplitudes, confirmed by
-FLAG). Figures: delta50_db = 20*log10(trip(50 MHz)/trip(1 MHz)), delta100_db likewise, and
-the three trips in mV.
+FLAG), starting from the model's prediction at this corner. Figures: delta50_db =
+20*log10(trip(50 MHz)/trip(1 MHz)), delta100_db likewise, and the three trips in mV.
 """
 import math
 
+import agreement
 import howrip_tb as tb
 import sweep
+from model import howrip as model
 
 CODE = 16
 # The rectified output settles with Rb*Cc after the tone starts (about 4.3 us at tt), so these
@@ -21,15 +23,16 @@ SETTLE = 20e-6
 def main():
     c = tb.corner()
     hdr = tb.header()
-    t1, _, _ = sweep.find_trip(hdr, CODE, c["vdd"], freq=1e6, tag="hf1", settle=SETTLE)
-    # the high-frequency trips lie some 0.5 to 0.9 dB above the 1 MHz one, where the hold
-    # ripple no longer adds to the peaks: two runs 2% either side of 0.7 dB up bracket
-    # them, and FLAG confirms each within 3% as at 1 MHz
-    guess = t1 * 10 ** (0.7 / 20)
-    t50, t100 = (r[0] for r in tb.parallel(
+    # the model places each search's first two amplitudes, so the three searches run side by
+    # side from the start; its 50 and 100 MHz trips read 3.5% low at tt, so they start at
+    # and 4% above it
+    p, _ = agreement.parameters(hdr, c["temp"], tag="_hf")
+    starts = {f: model.trip(p, CODE, f) for f in (1e6, 50e6, 100e6)}
+    t1, t50, t100 = (r[0] for r in tb.parallel(
         lambda freq, tag: sweep.find_trip(hdr, CODE, c["vdd"], freq=freq, tag=tag,
-                                          start=(guess * 0.98, guess * 1.02), settle=SETTLE),
-        [(50e6, "hf50"), (100e6, "hf100")]))
+                                          start=(starts[freq], starts[freq] * 1.04),
+                                          settle=SETTLE),
+        [(1e6, "hf1"), (50e6, "hf50"), (100e6, "hf100")]))
     print(f"trip1_mv = {t1 * 1e3:.4g}")
     print(f"trip50_mv = {t50 * 1e3:.4g}")
     print(f"trip100_mv = {t100 * 1e3:.4g}")

@@ -131,8 +131,9 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
     """The text of one run's deck. `control` goes into .control after the transient, or
     after `analysis` where that replaces it."""
     # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points),
-    # and 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns)
-    tmax = tstep or min(25e-9, 0.05 / freq)
+    # 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns), and 1 ns at least:
+    # at 100 MHz the margin then moved 0.61 mV at VD against 0.5 ns, 0.03 dB of its trip
+    tmax = tstep or min(25e-9, max(1e-9, 0.05 / freq))
     b = code_bits(code)
     trims = "\n".join(trim_pin(4 - i, bit) for i, bit in enumerate(b))
     if ripple_pp:

@@ -2,8 +2,8 @@
 
 Figure: trip_mv, the untrimmed trip amplitude (tone peak at the SENSE source), interpolated
 from the settled margin VD - VTH at the comparator's decision edges at a few amplitudes and
-confirmed by FLAG within 3% below (no flag) and within 3% above (flags): the nearest runs
-on either side serve where they are that close, else two more runs are made. Where FLAG disagrees with the
+confirmed by FLAG 1.5 to 3% below (no flag) and 1.5 to 3% above (flags): the nearest runs
+on either side serve where they lie there, else two more runs are made. Where FLAG disagrees with the
 interpolation, the bracket is narrowed on FLAG alone until it is within 2%.
 Also printed: flags_below, flags_above (the confirming runs' flag counts).
 """
@@ -47,12 +47,13 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), settl
             lo /= step
             at(lo)
     est = trip.interpolate(pts)
-    # the runs nearest the estimate on either side confirm it if they lie within 3% of it
+    # the runs nearest the estimate on either side confirm it if they lie 1.5 to 3% from it;
+    # nearer than that, FLAG may follow the comparator's offset rather than the margin
     lo_a = max(a for a, m in pts if m < 0)
     hi_a = min(a for a, m in pts if m >= 0)
-    if lo_a < est * 0.97:
+    if not est * 0.97 <= lo_a <= est * 0.985:
         lo_a = est * 0.97
-    if hi_a > est * 1.03:
+    if not est * 1.015 <= hi_a <= est * 1.03:
         hi_a = est * 1.03
     below, above = run_all([lo_a, hi_a])
     fb, fa = below["flags"], above["flags"]

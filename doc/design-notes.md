@@ -281,3 +281,13 @@ The input pairs are now the largest contributor.
   units: under 0.03 mV of dV at code 16. The sweep at tt read the same trip (49.0 mV) and
   trim and codes the same code (16) and margins (0.436 mV above). The largest transient
   step went from 10 ns to 25 ns at 1 MHz: a settled margin moved 0.02 mV at VD.
+
+## A confirming run too near the trip (sweep's find_trip; hf bench)
+- Failed: with the three hf searches started from the model's prediction, hf at fast read
+  1.479 dB at 50 MHz (1.025 dB in the CI run of bdf6eaf).
+- Cause: a starting run 0.3% from the margin's zero crossing served as FLAG's confirmation.
+  So near the threshold FLAG follows the comparator's offset: one flag at -0.16 mV of margin
+  at 1 MHz, none at +0.29 mV at 50 MHz. The search then fell back to the middle of a 5% wide
+  FLAG bracket, 1.3 mV below the crossing at 1 MHz and 1.5 mV above it at 50 MHz.
+- Fix: a run confirms the estimate only if it lies 1.5 to 3% from it; otherwise a new run is
+  made at 3%.
