@@ -13,8 +13,8 @@
 *
 * Signal path:
 *   INP/INN -> XP1/XP2 (PMOS pair, tail XPT 2 uA copied from PB, rhigh loads 345 kOhm) -> PN/PP.
-*     Gain simulated 7.4 to 7.6 (tt), 9.8 to 10.5 (slow), 4.5 to 4.6 (fast) over inputs
-*     0.15 to 0.4 V with 1 uA and 690 kOhm (the same at 2 uA and 345 kOhm, not simulated again).
+*     Gain 6.1 at tt with both inputs at VTH(16) (the noise bench's preamplifier run); with
+*     the earlier 1 uA and 690 kOhm it was 7.4 to 7.6 (tt), 9.8 to 10.5 (slow), 4.5 to 4.6 (fast).
 *     INP up -> PN down. Output time constant about 17 ns (345 kOhm x 49 fF):
 *     a step at the inputs reaches the latch one or two clocks later.
 *   CLK -> three inverters -> CLKB (low = evaluate).

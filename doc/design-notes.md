@@ -291,3 +291,18 @@ The input pairs are now the largest contributor.
   FLAG bracket, 1.3 mV below the crossing at 1 MHz and 1.5 mV above it at 50 MHz.
 - Fix: a run confirms the estimate only if it lies 1.5 to 3% from it; otherwise a new run is
   made at 3%.
+
+## .noise ran no analysis under a .save of node voltages (noise bench)
+- Failed: the comparator's first noise run stopped with "no data saved for Noise analysis;
+  analysis not run".
+- Cause: a `.save` of node voltages also filters out the noise vectors.
+- Fix: the noise decks carry no `.save` (the macro deck's `.save v(flag)` is removed there).
+
+## Noise of the trip amplitude (noise bench)
+The trip amplitude's noise sigma is 354 to 470 uV at the SENSE source over the corners, 0.7 to
+0.9% of 50 mV, estimated from .noise at the quiet operating point (ngspice has no periodic
+noise analysis). The gain stage with the threshold string gives most of it (303 to 397 uV),
+its power mostly between 100 kHz and 10 MHz around the closed loop's bandwidth; the hold
+nodes give about sqrt(2nkT/Ch_eff), and the comparator's preamplifier 51 to 101 uV. A tone at
+90% of the trip stays 10.7 to 12.9 sigma below it. The estimate leaves out the noise that the
+crests mix down onto the hold node, the levels of VO_M and VD at the trip, and the latch.
