@@ -8,7 +8,7 @@ C ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
 
-.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results
+.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results logic flow
 
 bench: layout
 	signoff sim signoff/howrip.toml sweep --corner tt
@@ -33,6 +33,13 @@ test: pytest
 
 sim: layout
 	signoff sim signoff/howrip.toml $(B) --corner $(C)
+
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+flow:
+	flow/run.sh build/flow
 
 # records outside CI
 mismatch:
