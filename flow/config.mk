@@ -17,10 +17,13 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
+# The platform's routing tracks miss the cells' pin grid, and pin access then took some
+# 20 s in each routing step; on the cells' pitches the flow runs in half the time.
+export MAKE_TRACKS   = $(HOWRIP_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(HOWRIP_FLOW)/fastroute.tcl
+
 # the library's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
-export NUM_CORES ?= 2

@@ -14,7 +14,8 @@ run=$(cd "$1" && pwd)
 mkdir -p "$run/home"
 touch "$run/started"
 
-# the tools keep their settings and caches in the run folder, never in HOME or FLOW_HOME
+# the tools keep their settings and caches in the run folder, never in HOME or FLOW_HOME;
+# two threads at most
 cd "$run"
 status=0
 HOME="$run/home" XDG_CACHE_HOME="$run/home/.cache" PYTHONDONTWRITEBYTECODE=1 \
