@@ -36,8 +36,8 @@ def tool(*args, cwd):
 def version_check(work):
     out = tool("iverilog", "-V", cwd=work)
     m = re.match(r"Icarus Verilog version (\d+)", out)
-    if not m or int(m.group(1)) < 12:
-        raise BenchError(f"iverilog 12 or later needed, found: {out.splitlines()[:1]}")
+    if not m or int(m.group(1)) < 13:
+        raise BenchError(f"Icarus Verilog 13 or later needed, found: {out.splitlines()[:1]}")
 
 
 def simulate(name, work):
