@@ -11,6 +11,10 @@ module howrip_trim_tb;
     localparam int  TIMEOUT    = 3000;
     localparam real SURGE      = 40.0;
     localparam real QUIET      = -5.0;   // hold with no tone, below code 0's threshold
+    // the hold ripple that the comparator sees, peak, at the 1 MHz tone: FLAG rises only at
+    // some clocks of a tone period, so a window shorter than a period misses the tone
+    localparam real RIPPLE     = 3.0;
+    localparam real TONE       = 1000.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -54,7 +58,7 @@ module howrip_trim_tb;
     always @(posedge clk) begin
         advance();
         flag <= #FLAG_DELAY decision;
-        decision = hold > vth;
+        decision = hold + RIPPLE * $sin(2.0 * 3.14159265358979 * $realtime / TONE) > vth;
     end
 
     int failures = 0;
@@ -65,14 +69,16 @@ module howrip_trim_tb;
         $display("FAIL at %0t: %s", $realtime, what);
     endtask
 
-    // the tone is switched on as start rises; after a power-up the hold starts SURGE codes
-    // up instead and falls linearly, reaching its level two clocks before the wait ends
+    // the tone is switched on as start rises; its largest sample at the comparator (a decision
+    // falls on its crest) lies halfway between two thresholds. After a power-up the hold
+    // starts SURGE codes up instead and falls linearly, reaching its level two clocks before
+    // the wait ends
     task automatic search(input int code, input bit powerup);
         int clocks, error;
         logic [4:0] picked;
         @(negedge clk);
         advance();
-        hold_target = code + 0.5;
+        hold_target = code + 0.5 - RIPPLE;
         if (powerup) begin
             hold = hold_target + SURGE;
             fall_rate = SURGE / ((WAIT - 2) * PERIOD);

@@ -306,3 +306,14 @@ its power mostly between 100 kHz and 10 MHz around the closed loop's bandwidth; 
 nodes give about sqrt(2nkT/Ch_eff), and the comparator's preamplifier 51 to 101 uV. A tone at
 90% of the trip stays 10.7 to 12.9 sigma below it. The estimate leaves out the noise that the
 crests mix down onto the hold node, the levels of VO_M and VD at the trip, and the latch.
+
+## Blanking against VTH's settling (trim logic; Icarus bench)
+With the behavioural FLAG of the logic bench (one clock of latency, VTH settling with the
+design review's 0.25 us), the first sample of a window after an 8-code trial step sees the
+decision taken 7 clocks after the change, when VTH is still 0.486 codes short of its target
+against the half code where the tone lies. The search turns wrong above 0.2525 us, so BLANK
+= 8 holds about 1% of margin at that time constant; 10 clocks would cover 0.32 us. The ladder
+settles faster than that (within 0.5 mV 0.11 us after an 8-code step at tt with the earlier
+selector), and the transistor search at tt picked the code that the static-code trips call
+for (codes bench). The bench's FLAG carries a 3-code hold ripple at the 1 MHz tone, so a
+window shorter than a tone period fails it (WINDOW = 8 gave 8 failures, 10 none).
