@@ -14,7 +14,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-BEGIN = "<!-- records: written by scripts/records.py -->"
 
 
 def table(path):
@@ -67,7 +66,7 @@ def main(base, values_csv, run):
     ax.axhline(50, color="grey", lw=0.6)
     ax.set_xlabel("TRIM code")
     ax.set_ylabel("1 MHz trip amplitude (mV peak)")
-    ax.set_title(f"Trip against code ({run})", fontsize=8)
+    ax.set_title(f"Trip against code\n{run}", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -79,7 +78,7 @@ def main(base, values_csv, run):
         ax.semilogx([r[0] for r in rows], [r[1] for r in rows], label=f"model, {c}")
     ax.set_xlabel("tone frequency (Hz)")
     ax.set_ylabel("trip amplitude at code 16 (mV peak)")
-    ax.set_title(f"Trip against frequency, model ({run})", fontsize=8)
+    ax.set_title(f"Trip against frequency, model\n{run}", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
     fig.tight_layout()
@@ -97,11 +96,12 @@ def main(base, values_csv, run):
     a2.set_ylabel("V")
     a2.set_xlabel("time after the tone starts (us)")
     a2.grid(alpha=0.3)
-    a1.set_title(f"Response to a 1 MHz tone 1.5x the trip, tt, extracted core ({run})", fontsize=8)
+    a1.set_title(f"Response to a 1 MHz tone 1.5x the trip, tt, extracted core\n{run}", fontsize=8)
     fig.tight_layout()
     fig.savefig("doc/response.png")
 
-    lines = [BEGIN, "", "# Records", "",
+    lines = ["# Records", "",
+             "This file is written by scripts/records.py from a run of `make records`.", "",
              f"Figures from the model with its parameters from block runs at each point "
              f"(DTMOS DC bench; operating point and small-signal runs of the macro with the "
              f"extracted core), and transistor trips at tt, all from {run}.", "",

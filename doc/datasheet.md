@@ -120,8 +120,9 @@ crests, so a tone that starts on a falling half-cycle is flagged half a period l
   discharges at IL/Ch_eff, so FLAG stays high for tens of microseconds (the model's upper
   bound is given above as the trim wait's margin). The trim logic's 2048-clock wait covers
   it.
-- The trip moves with temperature through phit at a fixed threshold, by about +8% at 85 C
-  and -4% at 0 C against 27 C before the other terms.
+- Trimmed at 27 C, the trip moves with temperature through phit at a fixed threshold: the
+  model gives -4.3% at 0 C and +9.5% at 85 C at tt (doc/records.md); supply moves it by
+  under 0.5%.
 - Noise is an estimate from .noise at the quiet operating point: ngspice has no periodic
   noise analysis.
 

@@ -1,6 +1,6 @@
-<!-- records: written by scripts/records.py -->
-
 # Records
+
+This file is written by scripts/records.py from a run of `make records`.
 
 Figures from the model with its parameters from block runs at each point (DTMOS DC bench; operating point and small-signal runs of the macro with the extracted core), and transistor trips at tt, all from the records run of commit 5305c36 (make records).
 
