@@ -8,7 +8,7 @@ C ?= tt
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
 
-.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results records logic flow
+.PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results records logic flow datasheet
 
 bench: layout
 	signoff sim signoff/howrip.toml sweep --corner tt
@@ -56,6 +56,9 @@ records: layout
 	  signoff sim records/records.toml records --corner $$c --out build/records/$$c || exit 1; \
 	done
 	$(PYTHON) scripts/records.py build/records build/signoff/howrip/spec/values.csv "$(RUN)"
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/howrip/spec "$(RUN)"
 
 RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
 results:

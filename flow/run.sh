@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# flow/run.sh RUN_FOLDER: howrip_trim through the kit's stock OpenROAD flow, routed and timed
 set -euo pipefail
 
 if [ $# -ne 1 ]; then

@@ -10,8 +10,11 @@ VD with one of 32 taps of a resistor string chosen by the trim code.
 
 The analog blocks are transistor schematics. The core (both rectifiers, the bias mirror and
 the gain stage) is drawn by a klayout.db script, and every macro bench simulates its extracted
-netlist. The trim logic, the behavioural model, the production step and the datasheet are not
-built yet. Everything not met or not built is listed in `signoff/pending`.
+netlist. The trim search is synthesisable SystemVerilog (`rtl/howrip_trim.sv`), checked in
+Icarus and taken through the kit's stock OpenROAD flow on sg13g2_stdcell. A Python model
+(`model/`) predicts the trip from the rectifier equation with parameters from block
+simulations at each corner, and estimates its noise. The datasheet is doc/datasheet.md.
+Everything not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -117,12 +120,16 @@ On a fresh machine of this kind (ngspice, KLayout, signoff and the IHP SG13G2 ki
     make bench    # draws the core, then the main function at tt: a 1 MHz tone swept in amplitude at trim code 16
     make test     # pytest on meas/, then `signoff run` whole on each configuration in signoff/
 
-`make sim B=resp C=slow` runs one bench at one corner while working. `make plot` renders
+`make sim B=resp C=slow` runs one bench at one corner while working, `make logic` the trim
+logic's Icarus benches and `make flow` its OpenROAD flow. `make plot` renders
 doc/core-layout.png. Records too long for CI are make targets whose results are kept in
 doc/: `make mismatch` (30 mismatch samples of the trim code at each corner,
-doc/mismatch.md) and `make crossings` (each block's shortest bench at the crossings of
-process, supply, temperature and passives, doc/crossings.md). `make results` writes the
-table above from the values of a whole sign-off run.
+doc/mismatch.md), `make crossings` (each block's shortest bench at the crossings of
+process, supply, temperature and passives, doc/crossings.md) and `make records` (the
+model's trip against code, frequency, temperature and supply with transistor points at tt,
+doc/records.md and the datasheet's curves). `make results` writes the table above, and
+`make datasheet` the datasheet's tables, from the values of a whole sign-off run. The plots
+need matplotlib, which `make records` installs.
 
 ## Layout of the tree
 
@@ -133,8 +140,12 @@ table above from the values of a whole sign-off run.
   trim logic's rule.
 - `meas/`: the measurements (tone peak, trip from margins and flags, formula (1)), tested in
   `tests/`.
-- `signoff/`: the configurations, the locked limits and the pending list; `crossings/` holds
-  the configuration of the crossings, which CI does not run.
+- `model/`: the model of the trip (the rectifier equation, the gain stage's response, the
+  comparator's decisions) and of its noise, tested in `tests/`.
+- `rtl/`: the trim search; `benches/howrip_trim_tb.sv` and `benches/howrip_trim_reset_tb.sv`
+  are its Icarus benches, and `flow/` runs the OpenROAD flow on it.
+- `signoff/`: the configurations, the locked limits and the pending list; `crossings/` and
+  `records/` hold the configurations of the crossings and the records, which CI does not run.
 - `scripts/`: writers of the recorded tables in doc/ and of the results above.
 - `tests/faults/`: planted faults, patches that signoff applies to a copy.
 - `doc/`: the design review table (`design_review.rst`), design notes, layout figures and
