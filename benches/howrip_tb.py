@@ -23,6 +23,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -127,14 +128,16 @@ def trim_alter(bit, value):
 
 def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_start=0.0,
          ripple_pp=0.0, ripple_delay=0.0, probes=("flag", "vd", "vth", "vom", "vor"),
-         control="", tstep=None, analysis=None):
+         control="", tstep=None, analysis=None, trims=None, sense=None):
     """The text of one run's deck. `control` goes into .control after the transient, or
-    after `analysis` where that replaces it."""
+    after `analysis` where that replaces it. `trims` and `sense`, where given, replace the
+    static TRIM pins (nodes t4..t0) and the SENSE source (node senses)."""
     # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points),
     # and 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns)
     tmax = tstep or min(25e-9, 0.05 / freq)
     b = code_bits(code)
-    trims = "\n".join(trim_pin(4 - i, bit) for i, bit in enumerate(b))
+    if trims is None:
+        trims = "\n".join(trim_pin(4 - i, bit) for i, bit in enumerate(b))
     if ripple_pp:
         h = ripple_pp / 2
         # the operating point is taken at the square's starting (low) level: no step at t = 0
@@ -142,14 +145,15 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
                 f"{ripple_delay:g} 10n 10n 490n 1u)")
     else:
         avdd = "Vdd avdds 0 DC {vdd}"
-    sense = "Vs senses 0 DC {vsense}"
-    if amp and (t_on or phase):
-        # a tone switched on at t_on at the given phase (a step of amp*sin(phase) there);
-        # ngspice's SIN would hold amp*sin(phase) from t = 0 instead
-        sense = (f"Bs senses 0 V = vsense + (time >= {t_on:g} ? {amp:g}*sin(6.283185307*"
-                 f"{freq:g}*(time - {t_on:g}) + {math.radians(phase):.9g}) : 0)")
-    elif amp:
-        sense += f" SIN({{vsense}} {amp:g} {freq:g} 0 0 0)"
+    if sense is None:
+        sense = "Vs senses 0 DC {vsense}"
+        if amp and (t_on or phase):
+            # a tone switched on at t_on at the given phase (a step of amp*sin(phase) there);
+            # ngspice's SIN would hold amp*sin(phase) from t = 0 instead
+            sense = (f"Bs senses 0 V = vsense + (time >= {t_on:g} ? {amp:g}*sin(6.283185307*"
+                     f"{freq:g}*(time - {t_on:g}) + {math.radians(phase):.9g}) : 0)")
+        elif amp:
+            sense += f" SIN({{vsense}} {amp:g} {freq:g} 0 0 0)"
     saves = " ".join(PROBES[p] for p in probes)
     return f"""* {title}
 {hdr}
@@ -182,15 +186,20 @@ XWF flag 0 cparasitic c=10f
 
 RETRIES = (".option reltol=1e-4", ".option method=trap")
 
+# HOWRIP_RUNS caps the ngspice runs that one bench keeps going at once (no cap when unset),
+# for a machine whose cores are shared; a run's folder is written only once it may start
+SLOTS = threading.BoundedSemaphore(int(os.environ.get("HOWRIP_RUNS") or 1024))
+
 
 def run(text, name, retry=0):
     """Run one deck in its own folder under SIGNOFF_DIR; return ngspice's output."""
     d = os.path.join(env("SIGNOFF_DIR"), name)
     os.makedirs(d, exist_ok=True)
     path = os.path.join(d, "run.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
+    with SLOTS:
+        with open(path, "w") as f:
+            f.write(text)
+        p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)
     out = p.stdout + p.stderr
     with open(os.path.join(d, "run.log"), "w") as f:
         f.write(out)

@@ -202,3 +202,46 @@ def test_pulse_bench_fails_without_its_waveform(tmp_path, monkeypatch, capsys):
     with pytest.raises(cmp_pulse.wave.WaveError, match="no waveform"):
         cmp_pulse.main()
     assert "pulses" not in capsys.readouterr().out
+
+
+# --- the trim logic's outputs printed by eprint (production bench)
+from meas import events  # noqa: E402
+
+OUTPUTS = ["doned", "td4", "td3", "td2", "td1", "td0"]
+
+
+def eprint_case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_eprint_known_code_and_done():
+    # a search whose comparator flagged at codes 19 and below: it ends at 10011 with done
+    rows = events.read_eprint(eprint_case("eprint_search.txt"), OUTPUTS)
+    assert len(rows) == 7 and rows[0][0] == 0.0
+    last = events.final(rows)
+    assert last["doned"] == "1s"
+    assert events.word(last, OUTPUTS[1:]) == 19
+    # the first change after the operating point is reset's code 16, done low
+    assert events.word(rows[1][1], OUTPUTS[1:]) == 16 and rows[1][1]["doned"] == "0s"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_word_takes_the_first_name_as_the_top_bit(order):
+    values = {"a": "1s", "b": "0s", "c": "0s"}
+    names = ["a", "b", "c"][::order]
+    assert events.word(values, names) == (4 if order == 1 else 1)
+
+
+def test_eprint_missing_garbled_and_undriven():
+    with pytest.raises(events.EventError, match="no eprint block"):
+        events.read_eprint("tran simulation interrupted\n", OUTPUTS)
+    # the block lists its nodes in another order: never read by position
+    with pytest.raises(events.EventError, match="no eprint block"):
+        events.read_eprint(eprint_case("eprint_search.txt"), OUTPUTS[::-1])
+    with pytest.raises(events.EventError, match="6 fields"):
+        events.read_eprint(eprint_case("eprint_garbled.txt"), OUTPUTS)
+    with pytest.raises(events.EventError, match="not a driven"):
+        events.word({"a": "1s", "b": "Uu"}, ["a", "b"])
+    with pytest.raises(events.EventError, match="not a digital value"):
+        events.read_eprint("**** Results Data ****\n\nTime or Step\na\n\n\n0.0    2s\n", ["a"])
