@@ -15,6 +15,7 @@ import subprocess
 
 import howrip_tb as tb
 import sweep
+import trimsearch
 import trip
 from meas import events
 
@@ -25,7 +26,12 @@ RAMP = 1e-6
 PERIOD = tb.CLK_PERIOD
 RESET_RELEASE = 2.25 * PERIOD
 # start edge to done: the wait, the first window, then a blank and a window for each bit
-SEARCH_CLOCKS = 2048 + 16 + 4 * (8 + 16)
+SEARCH_CLOCKS = trimsearch.WAIT + trimsearch.WINDOW + 4 * (trimsearch.BLANK + trimsearch.WINDOW)
+# The logic runs on its own copy of the clock from t = 0, and the macro's CLK pin starts 20
+# clocks before the first window, as in benches/trimsearch.py: the logic ignores FLAG until
+# then, and the comparator rests in reset with its preamplifier loading VD and VTH as in
+# operation. A comparator clocked through the whole wait made a run take some 30 minutes.
+LEAD_CLOCKS = 20
 OUTPUTS = ("doned", "td4", "td3", "td2", "td1", "td0")
 
 # d_cosim maps one input and one output vector by position, the first node on the top bit
@@ -67,11 +73,12 @@ def logic(vvp, start_at):
 .model trim_search d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=150p
 Alogic [clkd rstd startd flagbd] [{' '.join(OUTPUTS)}] trim_search
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-Ain [clk rstn start flagb] [clkd rstd startd flagbd] to_logic
+Ain [lclk rstn start flagb] [clkd rstd startd flagbd] to_logic
 .model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 Aout [{' '.join(OUTPUTS)}] [donea ta4 ta3 ta2 ta1 ta0] to_pins
 * flip-flop input and its wire
 XWB flagb 0 cparasitic c=5f
+Vlclk lclk 0 PULSE(0 {{vdd}} 0 1n 1n 49n {PERIOD:g})
 Vrst rstn 0 PWL(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {{vdd}})
 Vstart start 0 PWL(0 0 {t1:g} 0 {t1 + 1e-9:g} {{vdd}} {t2:g} {{vdd}} {t2 + 1e-9:g} 0)
 * output stages of the trim register and the pins' wires
@@ -87,8 +94,10 @@ def search(hdr, vvp, name, start_at, sense=None):
     control = (f"stop when v(donea) > {VDD / 2:g}\n"
                f"tran 25n {tstop:g} 0 25n\n"
                f"eprint {' '.join(OUTPUTS)}")
+    clk_start = (first + trimsearch.WAIT - LEAD_CLOCKS) * PERIOD
     text = tb.deck(name, hdr, UNTRIMMED, tstop, amp=TONE, freq=1e6, probes=("flag", "vd"),
-                   trims=logic(vvp, start_at), sense=sense, analysis=control)
+                   trims=logic(vvp, start_at), sense=sense, analysis=control,
+                   clk_start=clk_start)
     out = tb.run(text, name)
     values = events.final(events.read_eprint(out, OUTPUTS))
     if values["doned"] != "1s":
