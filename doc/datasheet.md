@@ -89,7 +89,10 @@ The search picks the highest code whose trip lies below the tone, so the trimmed
 to 1 step (about 1.5 mV) below 50 mV at the trimming conditions. The table gives the
 production step of the sign-off run, where the logic ran in Icarus (through ngspice's
 d_cosim) against the transistor macro with its extracted core; the trips were then measured
-with a static code at 27 C and 1.2 V.
+with a static code at 27 C and 1.2 V. In that bench the logic's clock runs from the start,
+while the macro's CLK pin starts 20 clocks before the first window (the logic ignores FLAG
+until then), which shortens the simulation. The second code is from a run that starts with
+a 1 us ramp of the core rail from 0 V, start raised right after it.
 
 <!-- production: written by scripts/datasheet.py -->
 <!-- end of production -->

@@ -317,3 +317,14 @@ settles faster than that (within 0.5 mV 0.11 us after an 8-code step at tt with 
 selector), and the transistor search at tt picked the code that the static-code trips call
 for (codes bench). The bench's FLAG carries a 3-code hold ripple at the 1 MHz tone, so a
 window shorter than a tone period fails it (WINDOW = 8 gave 8 failures, 10 none).
+
+## A production run clocked through the whole wait (production bench)
+- Failed: with the comparator clocked from t = 0, one d_cosim run of the production step (the
+  2048-clock wait and five bits, about 217 us) took about 30 minutes at tt, more than the
+  whole CI's aim.
+- Cause: every clock edge makes the comparator's latch regenerate, which costs the solver
+  many small steps, although the logic ignores FLAG for the whole wait.
+- Fix: the logic runs on its own copy of the clock from t = 0, and the macro's CLK pin starts
+  20 clocks before the first window, as in the transistor trim search; a run then takes
+  about 5 minutes at tt. Case B (a 1 us ramp of the core rail before start) still picks the
+  same code as case A, so the wait covers the hold node's discharge on the transistors.
