@@ -46,8 +46,8 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
    * - R6 trim search
      - Stale and unsettled decisions: the MSB judged 17% low, or a stale 1 keeps bit 3.
      - Serious
-     - Ignore FLAG for 256 clocks after start, blank 8 clocks after each bit, read FLAG over 16 clocks at falling edges, reset to code 16.
-     - Transistor search against a static-code sweep at tt (benches/codes.py): code 16, 50 mV less trip(16) 1.00 mV, trip(17) less 50 mV 0.44 mV (both rows met). The Icarus bench waits for the trim logic (signoff/pending).
+     - Ignore FLAG after start (256 clocks, then 2048 after case 1), blank 8 clocks after each bit, read FLAG over 16 clocks at falling edges, reset to code 16; rtl/howrip_trim.sv, and benches/trimsearch.py reads its counts from it.
+     - Transistor search against a static-code sweep at tt (benches/codes.py, CI run of 1453bdd): code 16, 50 mV less trip(16) 1.01 mV, trip(17) less 50 mV 0.42 mV. Icarus bench (logic_bench) with FLAG one clock late, VTH 0.25 us, hold 3.4 us and a 3-code hold ripple: every true code 0 to 31 picked, 0 failures; BLANK = 8 holds about 1% of margin at 0.25 us (doc/design-notes.md).
    * - R7 supply-ripple base
      - 10% of VD at trip includes the G*VR pedestal, so the budget was 26% against the 20% limit.
      - Serious
@@ -91,18 +91,18 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
    * - R15 hold ripple at VD
      - 2.6 mV peak of ripple referred to dV against the plan's 1.5 mV.
      - Minor
-     - None in the circuit: the model will carry the ripple term; the hf row is watched on the extracted core.
-     - hf_50mhz, extracted: 0.83, 0.72 and 1.02 dB (limit 1.5 dB).
+     - None in the circuit: the model carries the hold ripple (the rectifier equation's periodic wave through the gain stage's response); the hf row is watched on the extracted core.
+     - hf_50mhz, extracted, CI run of 1453bdd: 0.84, 0.72 and 1.02 dB (limit 1.5 dB); model_agreement 1.45, 1.73 and 0.06%.
    * - R16 FLAG before the first clock
      - The SR latch powers up either way.
      - Minor
      - A datasheet item; the trim search ignores FLAG after start.
-     - None.
+     - doc/datasheet.md, known behaviour.
    * - R17 CI time
      - 31 to 32 minutes on 8 cores before the core is extracted.
      - Serious
      - Independent runs of a bench side by side; trips started from a predicted bracket; high-frequency trips settle 20 us; a shorter comparator ramp; the ladder's outer stretches in one piece each and an NMOS-only selector (the ladder had taken three quarters of each macro transient); 25 ns steps at most at 1 MHz.
-     - doc/ci-time.md: 33.4 minutes at d3b5454, 23.6 minutes (170 CPU minutes) in the clean-clone CI run of bdf6eaf.
+     - doc/ci-time.md: 33.4 minutes at d3b5454, 23.6 minutes (170 CPU minutes) at bdf6eaf, and 28.5 minutes (197 CPU minutes) with the model, the logic, its flow and the production step in the clean-clone CI run of 1453bdd.
    * - R18 fold-sink headroom
      - Strong-inversion fold sinks leave pair B no headroom at fast.
      - Serious
@@ -136,8 +136,8 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
    * - Case 1: search soon after power-up
      - After a fast ramp of the core rail FLAG stays high for tens of microseconds; a 256-clock wait keeps every bit.
      - Serious
-     - For the trim logic: a wait of at least 2048 clocks, checked against the slowest discharge, and a production case with a fast ramp.
-     - Not built yet (signoff/pending: trim_logic_wait).
+     - The trim logic waits 2048 clocks; the model checks the wait against the hold node's discharge at each corner, and the production step has a case that starts with a 1 us rail ramp.
+     - CI run of 1453bdd: trim_wait 127.9, 120.9 and 140.3 us of margin; production_ramp 0 (the same code after the ramp at every corner); logic_bench power-up cases picked their codes (in a copy with a 256-clock wait, codes 0, 7, 15 and 16 picked 31).
    * - Case 2: tone start phase
      - A tone that starts downward is flagged half a period later.
      - Serious

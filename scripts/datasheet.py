@@ -84,8 +84,6 @@ def characteristics(spec_dir, run):
         typ = got.get("tt", [])
         typ_text = number(typ[0]) if len(typ) == 1 else ""
         source = netlists.get(bench, "schematic")
-        if bench in ("model", "noise"):
-            source = "model, parameters from the " + source
         lines.append(f"| {label} | {conditions} | {number(min(everything))} | {typ_text} | "
                      f"{number(max(everything))} | {unit} | {source} |")
     lines += ["", f"Figures from {run}. Min and max are taken over the corners tt, slow and "

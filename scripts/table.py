@@ -71,6 +71,10 @@ def cell(row, points):
     return text if met == len(values) else f"{text} ({met} of {len(values)} met)"
 
 
+# command benches whose figures come from the model
+MODEL_BENCHES = ("model", "noise")
+
+
 def netlists_of(config):
     """{bench: words} saying what each bench simulates: 'extracted core' where it instantiates
     the drawn core (a command bench that lists it in `cell`, or a deck with a core instance),
@@ -86,5 +90,10 @@ def netlists_of(config):
         if "deck" in bench:
             with open(bench["deck"]) as f:
                 drawn = bool(re.search(r"(?mi)^x\S*(\s+\S+)+\s+core\s*$", f.read()))
-        out[bench["name"]] = "extracted core" if drawn else "schematic"
+        if bench["name"] in MODEL_BENCHES:
+            out[bench["name"]] = "model, parameters from the extracted core"
+        elif "command" in bench and not cells:
+            out[bench["name"]] = "RTL"
+        else:
+            out[bench["name"]] = "extracted core" if drawn else "schematic"
     return out

@@ -56,7 +56,7 @@ Everything not met or not built is listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.py -->
 
-Figures from the clean-clone CI run of commit bdf6eaf (.ci/run, 23.6 minutes on 8 cores); each cell is the worst-case range over the row's supply and
+Figures from the clean-clone CI run of commit 1453bdd (.ci/run, 28.5 minutes on 8 cores); each cell is the worst-case range over the row's supply and
 temperature points at that corner. The netlist column says whether the bench
 simulated the core's extracted layout (the other blocks are schematics) or
 schematics only.
@@ -65,22 +65,22 @@ schematics only.
 |---|---|---|---|---|---|---|
 | function_tt | >= 25 and <= 75 mV | 48.99 |  |  | extracted core | met |
 | function | >= 25 and <= 75 mV | 48.99 | 47.7 | 52.05 | extracted core | met |
-| trip_trimmed | >= 40 and <= 60 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 55.26 | extracted core | met |
-| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 55.26 (3 of 4 met) | extracted core | missed (stretch, gates nothing) |
+| trip_trimmed | >= 40 and <= 60 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 53.87 | extracted core | met |
+| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 53.87 | extracted core | met (stretch, gates nothing) |
 | trim_range | >= 2 and <= 29 | 16 to 18 | 16 to 18 | 17 to 18 | extracted core | met |
 | supply_ripple_shift | <= 20 % | 4.413 | 4.605 | 4.721 | extracted core | met |
 | supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted core | met |
-| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.8351 | 0.7229 | 1.025 | extracted core | met |
-| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.85 | 0.7255 | 1.021 | extracted core | met (stretch, gates nothing) |
+| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.837 | 0.7203 | 1.022 | extracted core | met |
+| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.8465 | 0.7376 | 1.024 | extracted core | met (stretch, gates nothing) |
 | response | <= 2 us | 1.4 | 1.4 | 1.4 | extracted core | met |
 | supply_current | <= 60 uA | 14.16 |  |  | extracted core | met |
-| model_agreement | <= 10 % | not measured | not measured | not measured | - | not built |
+| model_agreement | <= 10 % | 1.448 | 1.729 | 0.05641 | model, parameters from the extracted core | met |
 | gain_stage_stability | >= 60 deg | 60.84 | 62.43 | 60.8 | extracted core | met |
-| logic_bench | <= 0 | not measured |  |  | - | not built |
-| logic_reset | <= 0 | not measured |  |  | - | not built |
-| flow_routed | <= 0 | not measured |  |  | - | not built |
-| flow_setup | >= 0 ns | not measured |  |  | - | not built |
-| flow_hold | >= 0 ns | not measured |  |  | - | not built |
+| logic_bench | <= 0 | 0 |  |  | RTL | met |
+| logic_reset | <= 0 | 0 |  |  | RTL | met |
+| flow_routed | <= 0 | 0 |  |  | RTL | met |
+| flow_setup | >= 0 ns | 29.12 |  |  | RTL | met |
+| flow_hold | >= 0 ns | 0.0985 |  |  | RTL | met |
 | dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | schematic | met |
 | dtmos_is_over_il | <= 0.2 | 0.000814 | 3.097e-05 | 0.05269 | schematic | met |
 | replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | schematic | met |
@@ -93,7 +93,11 @@ schematics only.
 | search_below | >= 0 mV | 1.005 |  |  | extracted core | met |
 | search_above | >= 0 mV | 0.421 |  |  | extracted core | met |
 | response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted core | met |
-| trim_wait | >= 0 us | not measured | not measured | not measured | - | not measured |
+| trim_wait | >= 0 us | 127.9 | 120.9 | 140.3 | model, parameters from the extracted core | met |
+| trip_noise | <= 500 uV | 395.3 | 352.9 | 468.5 | model, parameters from the extracted core | met |
+| production_untrimmed | >= -50 and <= 50 % | -2.01 | -0.754 | -3.38 | extracted core | met |
+| production_trimmed | >= -20 and <= 20 % | -2.01 | -0.754 | -0.487 | extracted core | met |
+| production_ramp | <= 0 | 0 | 0 | 0 | extracted core | met |
 
 <!-- end of results -->
 
@@ -109,8 +113,9 @@ that run, and doc/design_review.rst the design review with the run behind each f
 runs every bench of `signoff/howrip.toml` at the corners of the locked limits
 (`signoff/howrip.limits.toml`, an equal copy of the lock) and judges each figure, and for
 the drawn core (`signoff/core.toml`, kind analog) it also runs DRC, LVS and extraction. Only
-its last line SIGNOFF PASS means signed off. While anything stands in `signoff/pending` the
-verdict is at best SIGNOFF OPEN, so the macro is not signed off.
+its last line SIGNOFF PASS means signed off. In the CI run of commit 1453bdd both
+configurations ended SIGNOFF PASS, with nothing left in `signoff/pending`; the stretch rows
+were met there too.
 
 ## Use
 

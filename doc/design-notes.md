@@ -291,6 +291,10 @@ The input pairs are now the largest contributor.
   FLAG bracket, 1.3 mV below the crossing at 1 MHz and 1.5 mV above it at 50 MHz.
 - Fix: a run confirms the estimate only if it lies 1.5 to 3% from it; otherwise a new run is
   made at 3%.
+- The same fallback made the stretch row trip_trimmed_10pct miss at 55.26 mV (fast, 85 C,
+  1.08 V) in the CI runs of d3b5454 and bdf6eaf: the run at 53.91 mV read +0.12 mV of margin
+  and no flag, and the answer became the middle of 53.91 and 56.61 mV. With the fix the same
+  point reads 53.87 mV (CI run of 1453bdd) and the stretch row is met.
 
 ## .noise ran no analysis under a .save of node voltages (noise bench)
 - Failed: the comparator's first noise run stopped with "no data saved for Noise analysis;
