@@ -130,16 +130,18 @@ a 1 us ramp of the core rail from 0 V, start raised right after it.
 
 ## Frequency response
 
-The trip rises with the tone's frequency, because at 1 MHz the hold ripple that passes the
-gain stage adds to the rectified level and the comparator trips on its peaks; at 50 MHz and
-above the ripple is filtered out. Below about 100 kHz the coupling network's high-pass corner
-raises the trip steeply. The curve is from the model (doc/records.md).
+The hold ripple that passes the gain stage adds to the rectified level, and the comparator
+trips on its peaks. The ripple grows as the frequency falls, so the trip is lower at 1 MHz
+than at 50 MHz and above, where the ripple is filtered out, and lower still near 100 kHz
+(about 31 mV at tt). Below about 30 kHz the coupling network's high-pass corner raises the
+trip steeply (about 170 mV at 10 kHz at tt). The curve is from the model (doc/records.md).
 
 ![trip against frequency](trip-frequency.png)
 
 ## Response
 
-A 1 MHz tone 50% above the trip is flagged within 1.5 us. The hold node charges at the tone's
+A 1 MHz tone 50% above the trip is flagged within 1.4 us at every corner, for the worst
+tone start and clock phase. The hold node charges at the tone's
 crests, so a tone that starts on a falling half-cycle is flagged half a period later.
 
 ![response](response.png)
@@ -151,9 +153,8 @@ crests, so a tone that starts on a falling half-cycle is flagged half a period l
 - A fast step of the core rail reaches the rectifier through the coupling capacitor and
   reads as ripple.
 - After a fast power-up ramp of the core rail the main hold node is charged high and
-  discharges at IL/Ch_eff, so FLAG stays high for tens of microseconds (the model's upper
-  bound is given above as the trim wait's margin). The trim logic's 2048-clock wait covers
-  it.
+  discharges at IL/Ch_eff, so FLAG stays high for tens of microseconds (at most 64 to 84 us
+  over the corners by the model). The trim logic's 2048-clock wait covers it.
 - Trimmed at 27 C, the trip moves with temperature through phit at a fixed threshold: the
   model gives -4.3% at 0 C and +9.5% at 85 C at tt (doc/records.md); supply moves it by
   under 0.5%.
