@@ -332,3 +332,18 @@ window shorter than a tone period fails it (WINDOW = 8 gave 8 failures, 10 none)
   20 clocks before the first window, as in the transistor trim search; a run then takes
   about 5 minutes at tt. Case B (a 1 us ramp of the core rail before start) still picks the
   same code as case A, so the wait covers the hold node's discharge on the transistors.
+
+## The hold node after a fast rail ramp (one run outside the benches)
+One transient at tt with a static code 16 and the comparator unclocked, 80 us, not part of
+any bench: a 1 us ramp of SENSE from 0 V charges VO_M - VO_R to 0.91 V on average. It falls
+by about 19 mV/us (IL over Ch_eff) and settles by about 60 us at 18.3 mV, while VD stays at
+1.12 V until about 40 us. So a 256-clock wait (25.6 us) would end with the node still high,
+and the 2048-clock wait (204.8 us) covers the discharge about 3.5 times over; the model's
+upper bound at tt is 76.9 us (trim_wait). The production bench's case B picks the same code
+as case A at every corner (CI run of 1453bdd).
+
+## XSPICE instances cost time points (production bench)
+With any event-driven instance in the deck, even one idle adc_bridge, ngspice takes smaller
+steps after every breakpoint: a 15-clock window of the macro took 1471 time points against
+756 with static pins. The production step keeps the macro's clock stopped through most of
+the wait for that reason as well.
