@@ -157,7 +157,7 @@ crests, so a tone that starts on a falling half-cycle is flagged half a period l
   over the corners by the model). The trim logic's 2048-clock wait covers it.
 - Trimmed at 27 C, the trip moves with temperature through phit at a fixed threshold: the
   model gives -4.3% at 0 C and +9.5% at 85 C at tt (doc/records.md); supply moves it by
-  under 0.5%.
+  0.6% at most.
 - Noise is an estimate from .noise at the quiet operating point: ngspice has no periodic
   noise analysis.
 
