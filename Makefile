@@ -42,9 +42,16 @@ flow:
 	flow/run.sh build/flow
 
 # records outside CI
-mismatch:
-	signoff sim signoff/howrip.toml trim --schematic --samples 30; status=$$?; \
-	  $(PYTHON) scripts/mismatch.py build/signoff/howrip.sim.trim/spec/trim doc/mismatch.md && exit $$status
+MISMATCH := build/mismatch
+mismatch: layout
+	signoff sim records/mismatch.toml trim --samples 30 --out $(MISMATCH)/trim; \
+	signoff sim records/mismatch.toml sweep --samples 30 --out $(MISMATCH)/sweep; \
+	samples=$$($(PYTHON) scripts/mismatch.py extremes $(MISMATCH)) || exit 1; \
+	for k in $$samples; do \
+	  HOWRIP_SAMPLE=$$k signoff sim records/mismatch.toml production --corner tt \
+	    --out $(MISMATCH)/production_$$k; \
+	done; \
+	$(PYTHON) scripts/mismatch.py write $(MISMATCH) doc/mismatch.md
 
 crossings:
 	signoff run crossings/crossings.toml | tee build/crossings.log

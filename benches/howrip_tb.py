@@ -62,10 +62,37 @@ def corner():
             "vsense": float(os.environ.get("SIGNOFF_VSENSE") or env("SIGNOFF_VDD"))}
 
 
+# the kit's corner libraries that a mismatch sample reads from their *_mismatch sections
+MISMATCH_LIBS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
+                 "cornerHBT.lib")
+
+
+def as_sample(text, seed):
+    """A nominal header made into the mismatch sample that signoff draws with `seed`: the
+    mismatch sections of the corner libraries and that seed."""
+    if "_mismatch" in text:
+        raise BenchError("the header is a mismatch sample already")
+    for lib in MISMATCH_LIBS:
+        text, k = re.subn(rf"(?m)^(\.lib\s+\S*/{re.escape(lib)}\s+)(\w+)\s*$",
+                          lambda m: f"{m.group(1)}{m.group(2)}_mismatch", text)
+        if k != 1:
+            raise BenchError(f"header has no single .lib line of {lib}")
+    text, k = re.subn(r"(?m)^(\.option\s.*\bseed=)\d+", rf"\g<1>{seed}", text)
+    if k != 1:
+        raise BenchError("header has no single seed option")
+    return text
+
+
 def header(vdd=None, temp=None):
-    """signoff's header, with supply and temperature replaced where asked (trim at 27 C, 1.2 V)."""
+    """signoff's header, with supply and temperature replaced where asked (trim at 27 C, 1.2 V).
+
+    HOWRIP_SAMPLE=k makes a nominal run into mismatch sample k, for the records that run one
+    chosen sample (make mismatch); signoff itself draws samples only from 1 up.
+    """
     with open(env("SIGNOFF_HEADER")) as f:
         text = f.read()
+    if os.environ.get("HOWRIP_SAMPLE"):
+        text = as_sample(text, int(os.environ["HOWRIP_SAMPLE"]))
     if temp is not None:
         text, k = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
         if k != 1:
@@ -187,9 +214,17 @@ XWF flag 0 cparasitic c=10f
 
 RETRIES = (".option reltol=1e-4", ".option method=trap")
 
-# HOWRIP_RUNS caps the ngspice runs that one bench keeps going at once (no cap when unset),
-# for a machine whose cores are shared; a run's folder is written only once it may start
-SLOTS = threading.BoundedSemaphore(int(os.environ.get("HOWRIP_RUNS") or 1024))
+# signoff gives each bench one core and runs up to one bench a core, so a bench keeps at most
+# RUNS of its own ngspice runs going (HOWRIP_RUNS overrides); a run's folder is written only
+# once it may start
+RUNS = int(os.environ.get("HOWRIP_RUNS") or 2)
+SLOTS = threading.BoundedSemaphore(RUNS)
+
+
+def allow_runs(count):
+    """Let this bench keep `count` ngspice runs going at once (HOWRIP_RUNS still overrides)."""
+    global SLOTS
+    SLOTS = threading.BoundedSemaphore(int(os.environ.get("HOWRIP_RUNS") or count))
 
 
 def run(text, name, retry=0):
@@ -252,7 +287,7 @@ def parallel(function, calls):
     """Run function(*args) for each args in `calls` side by side; results in order.
 
     Each call is one ngspice run in its own folder, so independent runs of one bench
-    overlap instead of queueing behind each other.
+    overlap instead of queueing behind each other, at most RUNS of them at once.
     """
     calls = list(calls)
     if len(calls) <= 1:

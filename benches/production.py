@@ -3,6 +3,8 @@ ngspice (d_cosim) against the transistor macro and trims it on a 50 mV-peak 1 MH
 through 50 Ohm, at 27 C and 1.2 V at the corner's process.
 
 Case A starts from the DC operating point with the tone on, releases reset and pulses start.
+Its logic is built with a shorter wait (WAIT_FROM_OP clocks, the transistor search's lead),
+since from the operating point no discharge is pending; case B keeps the logic's own wait.
 Case B starts with SENSE at 0 V and ramps the rail to its DC level in 1 us (a fast power-up,
 AVDD already up), tone on, and pulses start right after the ramp. The trip before trim (code
 16) and after trim (case A's code) are then measured with static codes as in
@@ -10,6 +12,7 @@ benches/sweep.py, at 27 C and 1.2 V.
 Figures: code, code_ramp, ramp_code_diff = |code_ramp - code|, trip_untrimmed_mv,
 trip_trimmed_mv, error_untrimmed_pct and error_trimmed_pct (trip against 50 mV, signed).
 """
+import concurrent.futures
 import os
 import subprocess
 
@@ -25,8 +28,8 @@ VDD = 1.2
 RAMP = 1e-6
 PERIOD = tb.CLK_PERIOD
 RESET_RELEASE = 2.25 * PERIOD
-# start edge to done: the wait, the first window, then a blank and a window for each bit
-SEARCH_CLOCKS = trimsearch.WAIT + trimsearch.WINDOW + 4 * (trimsearch.BLANK + trimsearch.WINDOW)
+# the tone settles within about 10 us of the operating point, as in benches/trimsearch.py
+WAIT_FROM_OP = trimsearch.LEAD
 # The logic runs on its own copy of the clock from t = 0, and the macro's CLK pin starts 20
 # clocks before the first window, as in benches/trimsearch.py: the logic ignores FLAG until
 # then, and the comparator rests in reset with its preamplifier loading VD and VTH as in
@@ -36,24 +39,31 @@ OUTPUTS = ("doned", "td4", "td3", "td2", "td1", "td0")
 
 # d_cosim maps one input and one output vector by position, the first node on the top bit
 WRAPPER = """`timescale 1ns / 1ps
-module production_logic (
+module production_logic #(
+    parameter int WAIT = {wait}
+) (
     input  logic [3:0] in,
     output logic [5:0] out
 );
     // the bridge reads the output of FLAG's input inverter
-    howrip_trim search (.clk(in[3]), .rst_n(in[2]), .start(in[1]), .flag(!in[0]),
+    howrip_trim #(.WAIT(WAIT)) search (.clk(in[3]), .rst_n(in[2]), .start(in[1]), .flag(!in[0]),
                         .trim(out[4:0]), .done(out[5]));
 endmodule
 """
 
 
-def compile_logic():
-    """Compile the wrapper and the trim logic for Icarus; return the vvp file's path."""
-    d = os.path.join(tb.env("SIGNOFF_DIR"), "logic")
+def search_clocks(wait):
+    """Start edge to done: the wait, the first window, then a blank and a window for each bit."""
+    return wait + trimsearch.WINDOW + 4 * (trimsearch.BLANK + trimsearch.WINDOW)
+
+
+def compile_logic(wait):
+    """Compile the wrapper with `wait` and the trim logic for Icarus; return the vvp file's path."""
+    d = os.path.join(tb.env("SIGNOFF_DIR"), f"logic_wait{wait}")
     os.makedirs(d, exist_ok=True)
     source = os.path.join(d, "production_logic.sv")
     with open(source, "w") as f:
-        f.write(WRAPPER)
+        f.write(WRAPPER.replace("{wait}", str(wait)))
     vvp = os.path.join(d, "production_logic.vvp")
     p = subprocess.run(["iverilog", "-g2012", "-o", vvp, source,
                         os.path.join(tb.ROOT, "rtl", "howrip_trim.sv")],
@@ -86,15 +96,16 @@ Vstart start 0 PWL(0 0 {t1:g} 0 {t1 + 1e-9:g} {{vdd}} {t2:g} {{vdd}} {t2 + 1e-9:
 .save v(donea)"""
 
 
-def search(hdr, vvp, name, start_at, sense=None):
-    """The code that the trim logic leaves on its outputs when done."""
+def search(hdr, wait, name, start_at, sense=None):
+    """The code that the trim logic, built with `wait`, leaves on its outputs when done."""
+    vvp = compile_logic(wait)
     # the first rising edge with start high, then the whole search and ten clocks spare
     first = int(start_at / PERIOD) + 1
-    tstop = (first + SEARCH_CLOCKS + 10) * PERIOD
+    tstop = (first + search_clocks(wait) + 10) * PERIOD
     control = (f"stop when v(donea) > {VDD / 2:g}\n"
                f"tran 25n {tstop:g} 0 25n\n"
                f"eprint {' '.join(OUTPUTS)}")
-    clk_start = (first + trimsearch.WAIT - LEAD_CLOCKS) * PERIOD
+    clk_start = (first + wait - LEAD_CLOCKS) * PERIOD
     text = tb.deck(name, hdr, UNTRIMMED, tstop, amp=TONE, freq=1e6, probes=("flag", "vd"),
                    trims=logic(vvp, start_at), sense=sense, analysis=control,
                    clk_start=clk_start)
@@ -106,21 +117,24 @@ def search(hdr, vvp, name, start_at, sense=None):
 
 
 def main():
+    # three independent searches in a bench that signoff starts last
+    tb.allow_runs(3)
     hdr = tb.header(vdd=VDD, temp=27)
-    vvp = compile_logic()
     ramp = (f"Vs senses tone PWL(0 0 {RAMP:g} {{vsense}})\n"
             f"Vtone tone 0 SIN(0 {TONE:g} 1e6 0 0 0)")
-    jobs = [
-        lambda: search(hdr, vvp, "case_a", 4.25 * PERIOD),
-        lambda: search(hdr, vvp, "case_b", RAMP + 0.25 * PERIOD, sense=ramp),
-        lambda: sweep.find_trip(hdr, UNTRIMMED, VDD, tag="untrimmed")[0],
-    ]
-    code, code_ramp, untrimmed = tb.parallel(lambda job: job(), [(j,) for j in jobs])
-    if code == UNTRIMMED:
-        trimmed = untrimmed
-    else:
-        trimmed = sweep.find_trip(hdr, code, VDD, tag="trimmed",
-                                  start=trip.predicted(27.0))[0]
+    # the power-up case is the longest run: the trimmed trip is found while it goes on
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        ramp_job = pool.submit(search, hdr, trimsearch.WAIT, "case_b", RAMP + 0.25 * PERIOD,
+                               sense=ramp)
+        untrimmed_job = pool.submit(sweep.find_trip, hdr, UNTRIMMED, VDD, tag="untrimmed")
+        code = search(hdr, WAIT_FROM_OP, "case_a", 4.25 * PERIOD)
+        if code == UNTRIMMED:
+            trimmed = untrimmed_job.result()[0]
+        else:
+            trimmed = sweep.find_trip(hdr, code, VDD, tag="trimmed",
+                                      start=trip.predicted(27.0))[0]
+        untrimmed = untrimmed_job.result()[0]
+        code_ramp = ramp_job.result()
     print(f"code = {code}")
     print(f"code_ramp = {code_ramp}")
     print(f"ramp_code_diff = {abs(code_ramp - code)}")

@@ -10,7 +10,11 @@ Figures (worst over the eight runs, in us after t_on):
             logic reads it);
   vd_us     VD first above VTH;
   hold_us   VO_M - VO_R first above its trip level (VTH - VD quiet)/G, G = 5;
-  down_us   FLAG's delay for the downward start (phase 180), worst clock phase.
+  down_us   FLAG's delay for the downward start (phase 180), worst clock phase;
+  down_crest_mv  VD - VTH at the best rising CLK edge of the downward start's second crest
+            (the tone's first positive peak, 0.75 us after t_on, as it reaches VD before
+            the next one does), worst clock phase: the margin that keeps down_us a whole
+            tone period short of 2 us.
 """
 import sys
 
@@ -20,6 +24,9 @@ import sweep
 import trimsearch
 
 T_ON = 1e-6
+# VD carries a crest some 0.45 us after the tone's; the next positive crest reaches VD after
+# about 2.2 us
+CREST_WINDOW = 1.7e-6
 SPAN = 5e-6        # the run lasts T_ON + SPAN; no flag by then is a failure
 G = 5.0
 
@@ -43,6 +50,21 @@ def first_flag(t, flag, half, t0):
     return None
 
 
+def crest(t, vd, vth, t0):
+    """Highest VD - VTH at a rising CLK edge from t0 to t0 + CREST_WINDOW."""
+    k = int(t0 / tb.CLK_PERIOD)
+    best = None
+    while tb.rising(0.0, k) <= min(t[-1], t0 + CREST_WINDOW):
+        s = tb.rising(0.0, k)
+        if s >= t0:
+            m = wave.sample(t, vd, s) - wave.sample(t, vth, s)
+            best = m if best is None else max(best, m)
+        k += 1
+    if best is None:
+        raise tb.BenchError("no rising CLK edge in the crest window")
+    return best
+
+
 def main():
     c = tb.corner()
     code = trimsearch.search(0.050)
@@ -51,6 +73,7 @@ def main():
     amp = 1.5 * t_trip
     worst = {"delay": 0.0, "vd": 0.0, "hold": 0.0}
     down = 0.0
+    down_crest = None
     cases = [(phase, k, clk_off) for phase in (0, 90, 180, 270)
              for k, clk_off in enumerate((0.0, 0.5 * tb.CLK_PERIOD))]
 
@@ -77,12 +100,15 @@ def main():
               f"FLAG {1e6 * (tf - t_on):.3f} us", file=sys.stderr)
         if phase == 180:
             down = max(down, tf - t_on)
+            m = crest(t, w["vd"], w["vth"], t_on)
+            down_crest = m if down_crest is None else min(down_crest, m)
         for key, tx in (("delay", tf), ("vd", tv), ("hold", th)):
             worst[key] = max(worst[key], tx - t_on)
     print(f"delay_us = {worst['delay'] * 1e6:.4g}")
     print(f"vd_us = {worst['vd'] * 1e6:.4g}")
     print(f"hold_us = {worst['hold'] * 1e6:.4g}")
     print(f"down_us = {down * 1e6:.4g}")
+    print(f"down_crest_mv = {down_crest * 1e3:.4g}")
     print(f"code = {code}")
     print(f"tone_mv = {amp * 1e3:.4g}")
     return 0

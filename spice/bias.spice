@@ -1,18 +1,5 @@
-* bias: distributes the external bias current (IBIAS, 1 uA into the pin).
-* IBIAS feeds an NMOS diode; two matched sinks copy it down to IL = 10.75 nA for the main and
-* replica hold nodes (ILM, ILR); a 1 uA copy feeds the PMOS diode PB that biases the gain
-* stage (its current sources copy PB with l = 4 um, 1 uA for each 2 um of width).
-*
-* The mirror NMOS are 2 um x 10 um units (same W and L per finger, so the ratio holds over
-* corners; the two cascode diodes XN0C, XN3C are a matched pair of their own):
-*   diode: 31 units in parallel (W/L = 6.2); IL sink: 3 units in series (W/L = 0.0667);
-*   IL = 1 uA * 0.0667/6.2 = 10.75 nA. Both run at about the same inversion level.
-* IL sets the hold node's attack, 0.42*n*phit*Ch_eff/IL = 0.63 us with Ch_eff 0.62 pF: with
-* 8 nA (4 units) a tone starting downward was flagged after 2.05 us at tt (limit 2 us);
-* 10.75 nA brought it to 1.30 us. More IL means more hold ripple (IL*T/Ch_eff) at 1 MHz.
-* Each IL sink is 3 separate instances (60 um^2 of gate) so the two sinks draw apart and
-* average: sigma(dIL/IL) about 1.7 % with A_VT about 4 mV um (an estimate, not a kit figure).
-* The sinks stay saturated down to about 0.12 V on ILM/ILR (4*phit plus the stack's drop).
+* bias: IBIAS (1 uA into the pin) mirrored into the two IL sinks and the PMOS bias line PB
+
 .subckt bias AVDD AVSS IBIAS ILM ILR PB
 * input diode: 31 units, 1 uA in weak inversion (VGS 0.09 V at fast, 0.23 V at slow), drawn
 * as two halves either side of the IL sinks
@@ -28,12 +15,17 @@ XN0C3 IBIAS IBIAS NB AVSS sg13_lv_nmos w=5u l=2u ng=1
 XN0C4 IBIAS IBIAS NB AVSS sg13_lv_nmos w=5u l=2u ng=1
 * decoupling of the mirror gate line: 0.3 pF keeps pin noise and ripple off both sinks alike
 XC0 NB AVSS cap_cmim w=14u l=14u
-* main IL sink: 3 units in series, the top one sets the output resistance
-XN1A ILM NB n1a AVSS sg13_lv_nmos w=2u l=10u ng=1
+* IL sinks
+* every mirror NMOS is a 2u x 10u unit, so the ratio holds over corners: 3 units in series
+* against the diode's 31 in parallel give IL = 1 uA x 0.0667/6.2 = 10.75 nA, which sets the hold
+* node's attack 0.42*n*phit*Ch_eff/IL near 0.63 us (8 nA flagged a downward start only after
+* 2.05 us at tt); more IL means more hold ripple at 1 MHz. Each sink is three separate instances
+* (60 um^2 of gate), sigma(dIL/IL) about 1.7% with an estimated A_VT of 4 mV um, and it stays
+* saturated down to about 0.12 V on ILM and ILR
+XN1A ILM NB n1a AVSS sg13_lv_nmos w=2u l=10u ng=1       ; main sink, top unit: sets the output resistance
 XN1B n1a NB n1b AVSS sg13_lv_nmos w=2u l=10u ng=1
 XN1C n1b NB AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
-* replica IL sink: the twin of the main one
-XN2A ILR NB n2a AVSS sg13_lv_nmos w=2u l=10u ng=1
+XN2A ILR NB n2a AVSS sg13_lv_nmos w=2u l=10u ng=1       ; replica sink, the main one's twin
 XN2B n2a NB n2b AVSS sg13_lv_nmos w=2u l=10u ng=1
 XN2C n2b NB AVSS AVSS sg13_lv_nmos w=2u l=10u ng=1
 * 1 uA copy for the PMOS bias line: the diode's twin (31 units) under the cascode's twin

@@ -128,6 +128,14 @@ a 1 us ramp of the core rail from 0 V, start raised right after it.
 
 <!-- end of production -->
 
+Mismatch moves the untrimmed trip of each part around the nominal figures above. The spread
+over 30 fixed-seed samples a corner at the corner's supply and temperature, and the
+production step on the two typical samples whose codes lie furthest from 16, are:
+
+<!-- mismatch: written by scripts/mismatch.py -->
+
+<!-- end of mismatch -->
+
 ## Frequency response
 
 The hold ripple that passes the gain stage adds to the rectified level, and the comparator
