@@ -2,7 +2,7 @@
 
 Each block's shortest bench at the crossings of process, supply, temperature and
 passives that the operating ranges allow beyond the three sign-off corners, on the
-schematic. Made by `make crossings` (`signoff run crossings/crossings.toml`) at commit 1dc2baa;
+schematic. Made by `make crossings` (`signoff run crossings/crossings.toml`) at commit c457c6b;
 this file is written by scripts/crossings.py from that run.
 
 | corner | process | supply | temperature | resistors and caps |
@@ -18,13 +18,8 @@ this file is written by scripts/crossings.py from that run.
 | dtmos_slope | >= 0.9 and <= 1.2 | 1.019 | 1.015 | 1.019 | 1.015 |
 | dtmos_is_over_il | <= 0.2 | 3.09e-05 | 0.05281 | 3.095e-05 | 0.05272 |
 | replica_hold_level | >= 0.17 V | 0.1929 | 0.3503 | 0.1966 | 0.3468 |
-| gain_stage_gain | >= -1 and <= 1 % | -0.1072 | -0.6304 | -0.5212 | 0.9637 |
-| gain_stage_headroom | >= 0 mV | 194.3 | 41.45 | 227.5 | 8.271 |
-| gain_stage_stability | >= 60 deg | 68.2 | 66.01 | 64.02 | 69.81 |
-| comparator_offset | >= -1 and <= 1 mV | 0.1675 | 0.06351 | 0.1083 | 0.2782 |
-| function | >= 25 and <= 75 mV | 47.86 | 52.42 | 46.7 | 53.35 |
-
-Every row holds at the four crossings. The closest are the gain stage's gain error with fast
-devices and slow passives (+0.96% against 1%) and pair B's headroom there (8 mV above
-4*phit + 50 mV): the feedback divider's rppd and the cascode bias resistor run high while
-the devices run fast. Both stay rows of the crossing configuration; no block stopped working.
+| gain_stage_gain | >= -1 and <= 1 % | 0.2814 | -0.3951 | 0.2119 | 0.194 |
+| gain_stage_headroom | >= 0 mV | 110.4 | 54.68 | 115.2 | 51.93 |
+| gain_stage_stability | >= 60 deg | 68.55 | 66.34 | 65.1 | 69 |
+| comparator_offset | >= -1 and <= 1 mV | 0.09167 | -0.05849 | 0.1728 | 0.1204 |
+| function | >= 25 and <= 75 mV | 47.72 | 52.41 | 46.6 | 53.4 |

@@ -347,3 +347,31 @@ With any event-driven instance in the deck, even one idle adc_bridge, ngspice ta
 steps after every breakpoint: a 15-clock window of the macro took 1471 time points against
 756 with static pins. The production step keeps the macro's clock stopped through most of
 the wait for that reason as well.
+
+## Fold nodes set by a resistor (ota; ota_dc at the crossings, design review R25)
+- Failed: with fast devices and slow passives (ff, 1.32 V, 85 C, wcs) pair B kept 8.3 mV above
+  4*phit + 50 mV and the gain error reached +0.96% (doc/crossings.md at 1dc2baa, schematic).
+- Cause: the fold nodes sat at a PB copy times a 300 kOhm rppd, which rises with wcs passives,
+  while pair B's source (VR + Vsg) falls with fast devices.
+- Fix: an NMOS diode (6u x 4u) in place of the rppd under the cascode bias diode, so the folds
+  sit at an NMOS Vgs: 0.14 V at ff and 85 C, 0.21 V at tt, 0.25 V at ss and 0 C. At 8u x 4u (and
+  10u x 2u) the folds fell to 0.105 to 0.127 V at ff and 85 C, the fold sinks left saturation
+  and the gain error reached -1.2 to -1.8%; at 5u pair B kept 44 mV. ota_dc on the schematic
+  at tt, slow, fast and the four crossings: headroom 51.9 to 115 mV, gain error -0.40 to
+  +0.34%.
+
+## Unequal tails at the low supply (ota; ota_dc at fast_hot_low)
+- Failed: gain error -0.63% with ff devices at 1.08 V and 85 C, -0.5% once the new fold bias
+  was in.
+- Cause: pair A's source sits 0.16 to 0.32 V above pair B's, so its tail had that much less
+  source-drain voltage and, with two equal 4u x 4u units in series, 0.57% less current.
+- Fix: each tail a long 4.4u x 8u source unit under a wide, short 10u x 1u unit that cascodes
+  it: -0.40% there.
+
+## Lower fold nodes cost phase margin at fast (ota; stab, schematic)
+- Failed: the new fold bias lost 1.5 to 2.3 deg of phase margin at ff.
+- Cause: with the folds lower at ff the fold sinks, near the edge of saturation, load X1.
+- Fix: the output stage from 1.19 to 1.58 uA (XPL 1u to 1.4u, XM2 5u to 6u to keep its current
+  density and the systematic offset). Each 0.2u of XPL costs about 0.28 uA and buys 0.6 to
+  1.1 deg; widening the output device with its current lowered the loop crossing like a larger
+  compensation cap, and a wider output sink lost margin.
