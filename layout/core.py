@@ -18,6 +18,7 @@ PITCH = 0.6      # track pitch
 TRACK = 0.3      # track width
 STUB = 0.26      # first-metal stub width
 ROW_SPACE = 1.2
+RES_PITCH = 0.86  # rppd columns side by side: their pSD and SalBlock abut
 
 
 def rect(name, x0, y0, x1, y1):
@@ -87,12 +88,24 @@ def gap_between(a, b):
     return 0.8
 
 
+def slot(order, net):
+    for k, entry in enumerate(order):
+        if net in entry.split("|"):
+            return k
+    raise ValueError(f"{net} has no track in {order}")
+
+
+# a row of devices with second-metal tracks above ('u') and below ('d') and a substrate-tie
+# strip on one side; the next row may share its track channel or its tie strip
 class Row:
-    def __init__(self, name, items, above, below, ptap=False):
+
+    def __init__(self, name, items, above=(), below=(), ptap=None, offset=1.6, ptap_gap=1.42):
         self.name, self.items, self.ptap = name, items, ptap
+        self.owner, self.partner = ptap is not None, None
+        self.twin = {"u": None, "d": None}
+        self.offset, self.ptap_gap = offset, ptap_gap
         self.order = {"u": list(above), "d": list(below)}
         self.stubs = {"u": {}, "d": {}}
-        self.extend = {"u": {}, "d": {}}
         self.height = max(it["w"] / it["ng"] if "ng" in it else 1.0
                           for it in items if it["type"] != "lane")
         self.width = 0.0
@@ -104,15 +117,44 @@ class Row:
             self.width += it["width"] if it["type"] == "lane" else size(it)
             previous = it
 
-    def band(self, way):
-        return 1.6 + PITCH * len(self.order["u"]) if way == "u" else \
-            1.6 + PITCH * len(self.order["d"]) + (1.8 if self.ptap else 0.0)
-
     def track_y(self, way, net):
-        k = self.order[way].index(net)
+        k = slot(self.order[way], net)
         if way == "u":
-            return self.y + self.height + 1.6 + PITCH * k
-        return self.y - 1.6 - PITCH * k
+            return self.y + self.height + self.offset + PITCH * k
+        return self.y - self.offset - PITCH * k
+
+    def ptap_distance(self, way):
+        n = len(self.order[way])
+        return self.offset + PITCH * (n - 1) + 0.42 if n else self.ptap_gap
+
+    def ptap_y(self):
+        if self.ptap == "d":
+            return self.y - self.ptap_distance("d") - 0.78
+        return self.y + self.height + self.ptap_distance("u")
+
+    def band(self, way):
+        if self.ptap == way:
+            return self.ptap_distance(way) + 1.08
+        return self.offset + PITCH * len(self.order[way])
+
+
+def share_channel(upper, lower, nets):
+    upper.order["d"], lower.order["u"] = list(nets), list(nets)[::-1]
+    upper.twin["d"], lower.twin["u"] = lower, upper
+
+
+def share_ptap(upper, lower):
+    upper.ptap, lower.ptap = "d", "u"
+    upper.owner, lower.owner = True, False
+    upper.partner = lower
+
+
+def spacing(upper, lower):
+    if upper.twin["d"] is lower:
+        return upper.offset + lower.offset + PITCH * (len(upper.order["d"]) - 1)
+    if upper.partner is lower:
+        return upper.ptap_distance("d") + 0.78 + lower.ptap_distance("u")
+    return upper.band("d") + ROW_SPACE + lower.band("u")
 
 
 SIZE_CACHE = {}
@@ -143,22 +185,35 @@ def add_well(group, box):
                                             max(old[2], box[2]), max(old[3], box[3]))
 
 
+tracks = {}
+
+
+def hit(row, way, net, x, cut):
+    owner = row.twin["u"] if way == "u" and row.twin["u"] is not None else row
+    y = row.track_y(way, net)
+    xs, cuts = tracks.setdefault((owner.name, round(y, 3), net), ([], []))
+    xs.append(x)
+    if cut:
+        cuts.append(x)
+    return y
+
+
 def stub(row, way, net, x, y_from):
-    if row.ptap and net == "AVSS" and way == "d":
-        end = row.ptap_y + 0.5
-    else:
-        y_track = row.track_y(way, net)
-        end = y_track + TRACK / 2 if way == "u" else y_track - TRACK / 2
+    if row.ptap == way and net == "AVSS":
+        end = row.ptap_y() + (0.5 if way == "d" else 0.28)
+        rect("Metal1", x - STUB / 2, y_from, x + STUB / 2, end)
+        obstacles.append((x - STUB / 2, x + STUB / 2, min(y_from, end), max(y_from, end), net))
+        return
+    y_track = row.track_y(way, net)
+    end = y_track + TRACK / 2 if way == "u" else y_track - TRACK / 2
     rect("Metal1", x - STUB / 2, y_from, x + STUB / 2, end)
     obstacles.append((x - STUB / 2, x + STUB / 2, min(y_from, end), max(y_from, end), net))
-    if row.ptap and net == "AVSS" and way == "d":
-        return
     row.stubs[way].setdefault(net, []).append(x)
+    hit(row, way, net, x, True)
 
 
 def draw_row(row, x, y):
     row.x, row.y = x, y
-    row.ptap_y = y - 1.6 - PITCH * (len(row.order["d"]) - 1) - 1.2
     for it in row.items:
         x0 = x + it["x"]
         if it["type"] == "lane":
@@ -200,21 +255,24 @@ def draw_row(row, x, y):
                 stub(row, "d", it["gate"], gx, edge - 0.17)
 
 
-def draw_tracks(row):
-    for way in "ud":
-        for net in row.order[way]:
-            xs = row.stubs[way].get(net, []) + row.extend[way].get(net, [])
-            if not xs:
-                continue
-            y = row.track_y(way, net)
-            rect("Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
-            for sx in row.stubs[way].get(net, []):
-                via1(sx, y)
+def column(rows, y_top, xs):
+    y = y_top - rows[0].band("u") - rows[0].height
+    for k, row in enumerate(rows):
+        draw_row(row, xs[k], y)
+        if k + 1 < len(rows):
+            y -= spacing(row, rows[k + 1]) + rows[k + 1].height
+    return y - rows[-1].band("d")
+
+
+def draw_tracks():
+    for (owner, y, net), (xs, cuts) in tracks.items():
+        rect("Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+        for x in cuts:
+            via1(x, y)
 
 
 def reach(row, way, net, x):
-    row.extend[way].setdefault(net, []).append(x)
-    return row.track_y(way, net)
+    return hit(row, way, net, x, False)
 
 
 def label(net, x, y, metal="Metal2"):
@@ -254,14 +312,17 @@ def riser_at(net, x, ends, ys=()):
         via1(x, y)
     low, high = min(points) - TRACK / 2, max(points) + TRACK / 2
     rect("Metal1", x - STUB / 2, low, x + STUB / 2, high)
-    crossings.append((x, min(points), max(points)))
+    crossings.append((x, low, high))
     obstacles.append((x - STUB / 2, x + STUB / 2, low, high, net))
     return x
 
 
 def ptap_strips(row):
-    a, b = row.x - 0.5, row.x + row.width + 0.5
-    cuts = sorted(x for x, y0, y1 in crossings if a < x < b and y0 < row.ptap_y < y1)
+    rows = [row] + ([row.partner] if row.partner else [])
+    a = min(r.x for r in rows) - 0.5
+    b = max(r.x + r.width for r in rows) + 0.5
+    y = row.ptap_y()
+    cuts = sorted(x for x, y0, y1 in crossings if a < x < b and y0 < y + 0.78 and y1 > y)
     spans, start = [], a
     for x in cuts:
         spans.append((start, x - 0.7))
@@ -269,28 +330,26 @@ def ptap_strips(row):
     spans.append((start, b))
     row.ptap_spans = [(p, q) for p, q in spans if q - p > 2]
     for p, q in row.ptap_spans:
-        place("ptap1", {"w": f"{round(q - p, 3)}u", "l": "0.78u"}, p, row.ptap_y)
+        place("ptap1", {"w": f"{round(q - p, 3)}u", "l": "0.78u"}, p, y)
 
 
-def rppd_unit(x_left, y, length):
-    place("rppd", {"w": "0.5u", "l": f"{length}u"}, x_left + length, y, rot=90)
-    return (x_left - 0.28, y + 0.25), (x_left + length + 0.28, y + 0.25)
-
-
-def cap(x, y, side, top_way):
-    """cap_cmim with its top-plate tab below (top_way 'd') or above, bottom-plate tab opposite"""
-    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-    cx = x + side / 2
-    if top_way == "d":
-        top_at, bottom_at = (cx, y - 2.6), (cx, y + side + 2.6)
-        rect("TopMetal1", cx - 1.0, top_at[1], cx + 1.0, y + 1.0)
-        rect("Metal5", cx - 0.5, y + side - 0.5, cx + 0.5, bottom_at[1])
+def tab(metal, half, x, y, side, inset, at):
+    ax, ay = at
+    if ay < y or ay > y + side:
+        edge = y + inset if ay < y else y + side - inset
+        rect(metal, ax - half, min(ay, edge), ax + half, max(ay, edge))
     else:
-        top_at, bottom_at = (cx, y + side + 2.6), (cx, y - 2.6)
-        rect("TopMetal1", cx - 1.0, y + side - 1.0, cx + 1.0, top_at[1])
-        rect("Metal5", cx - 0.5, bottom_at[1], cx + 0.5, y + 0.5)
-    stack("Metal1", "TopMetal1", *top_at)
-    return top_at, bottom_at
+        edge = x + inset if ax < x else x + side - inset
+        rect(metal, min(ax, edge), ay - half, max(ax, edge), ay + half)
+
+
+def cap(x, y, side, top_at, bottom_at, top_from="Metal2", bottom_from="Metal3"):
+    """cap_cmim with its corner at (x, y), each plate strapped straight to a via stack at the point given"""
+    place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    tab("TopMetal1", 1.0, x, y, side, 1.0, top_at)
+    tab("Metal5", 0.5, x, y, side, 0.5, bottom_at)
+    stack(top_from, "TopMetal1", *top_at)
+    stack(bottom_from, "Metal5", *bottom_at)
 
 
 def pm(w, l, strips, gate, well, dirs, gate_way="u", ng=1):
@@ -307,6 +366,10 @@ def alternate(ng, first, second):
 
 def ways(nets, up):
     return "".join("u" if n in up else "d" for n in nets)
+
+
+def n_dummy(w, l, way="d", ng=1):
+    return nm(w, l, ["AVSS"] * (ng + 1), "AVSS", way * (ng + 1), gate_way=way, ng=ng)
 
 
 # rectifiers: DTMOS main A and replica B, two fingers each, A B B A with a dummy at each end;
@@ -328,6 +391,48 @@ rect_row = Row("rect", [
     dtmos("VOM", "INM", "a2", True, "u"), ntap("VOM", "a2"),
     dtmos_dummy("dr"), ntap("AVSS", "dr"),
 ], above=["VOM", "INM", "AVSS"], below=["VOR", "INR"])
+
+
+# input diode, its 1 uA copy and the IL sinks: 2u x 10u fingers in rows that share their
+# track channels and substrate-tie strips in pairs; the XN0 and XN3 pieces swap sides from
+# row to row
+def diode_piece(drain, ng, way, tie):
+    strips = alternate(ng, "AVSS", drain)
+    dirs = "".join(way if n == drain else tie for n in strips)
+    return nm(2 * ng, 10, strips, "NB", dirs, gate_way=way, ng=ng)
+
+
+def mirror_row(name, pieces, way, tie):
+    items = [n_dummy(2, 10, tie)] + [diode_piece(d, n, way, tie) for d, n in pieces]
+    return Row(name, items + [n_dummy(2, 10, tie)], offset=1.0, ptap_gap=0.9)
+
+
+# each channel carries NB on both sides of N3, so that no stub of one row can meet a stub of
+# the other row on its way to a farther track
+MIRROR_ROWS = [[("NB", 5), ("N3", 4)], [("N3", 5), ("NB", 4)], [("NB", 5), ("N3", 4)],
+               [("N3", 5), ("NB", 4)], [("NB", 5), ("N3", 4)], [("N3", 5), ("NB", 4)],
+               [("NB", 4), ("N3", 4)]]
+mirror_rows = [mirror_row(f"mirror{k}", pieces, "d" if k % 2 == 0 else "u",
+                          "u" if k % 2 == 0 else "d") for k, pieces in enumerate(MIRROR_ROWS)]
+
+# the six sink units interleaved A B A B A B under the mirror block, the top units (on the
+# hold nodes) in the middle and dummies at the ends; the hold nodes leave downwards
+sink_row = Row("sink", [
+    n_dummy(2, 10),
+    nm(2, 10, ["n1b", "n1a"], "NB", "dd"),
+    nm(2, 10, ["n2b", "n2a"], "NB", "dd"),
+    nm(2, 10, ["n1a", "VOM"], "NB", "dd"),
+    nm(2, 10, ["VOR", "n2a"], "NB", "dd"),
+    nm(2, 10, ["n1b", "AVSS"], "NB", "dd"),
+    nm(2, 10, ["n2b", "AVSS"], "NB", "dd"),
+    n_dummy(2, 10),
+], below=["VOM|VOR", "-", "n1a", "n2a", "n1b", "n2b"], ptap="d", offset=1.0)
+
+mirror_rows[0].ptap, mirror_rows[0].owner = "u", True
+for k in range(0, 6, 2):
+    share_channel(mirror_rows[k], mirror_rows[k + 1], ["NB", "N3", "NB"])
+    share_ptap(mirror_rows[k + 1], mirror_rows[k + 2])
+share_channel(mirror_rows[6], sink_row, ["NB", "N3", "NB"])
 
 
 # gain-stage pairs: each a quad ABBA over BAAB in its own well on the common source
@@ -359,72 +464,85 @@ quad_top = quad_row("quad_top", False)
 quad_bottom = quad_row("quad_bottom", True)
 
 
-# gain stage: cascodes, output sink and its diode, cascode bias; the fold nodes pass the
-# middle lane on their way to the fold sinks
-def n_dummy(w, l, ng=1):
-    return nm(w, l, ["AVSS"] * (ng + 1), "AVSS", "d" * (ng + 1), gate_way="d", ng=ng)
+# PMOS devices: tails and the bias diode under the pairs; mirror, output device and the
+# cascode and output-sink bias at the bottom, sharing a channel with the NMOS row above
+def p_unit(w, l, strips, gate, well):
+    return pm(w, l, strips, gate, well, ways(strips, {n for n in strips if n != "AVDD"}))
 
 
-ota_n = Row("ota_n", [
-    n_dummy(4, 4),
-    nm(4, 4, ["AVSS", "VDA"], "VL", "du"),
-    nm(2, 4, ["AVSS", "VL"], "VL", "du"),
-    n_dummy(4, 4),
-    nm(4, 4, ["X1", "Y1"], "VC", "uu"),
+def p_dummy(w, l, well, way="d"):
+    return pm(w, l, ["AVDD", "AVDD"], "AVDD", well, way * 2, gate_way=way)
+
+
+tail_row = Row("tails", [
+    ntap("AVDD", "P1", "d"), p_dummy(4.4, 8, "P1"),
+    p_unit(4.4, 8, ["AVDD", "TA"], "PB", "P1"),
+    p_unit(10, 1, ["TA", "SA"], "PB", "P1"), ntap("AVDD", "P1", "d"),
     lane(2.4),
-    nm(4, 4, ["YD", "X2"], "VC", "uu"),
-    n_dummy(4, 4),
-    nm(8, 4, ["NR", "VC", "NR"], "VC", "uuu", ng=2),
-    n_dummy(4, 4),
-], above=["NR", "VC", "VL", "-", "VDA", "-", "YD", "-", "Y1", "X2", "X1"], below=[], ptap=True)
+    ntap("AVDD", "P1", "d"), p_unit(10, 1, ["SB", "TB"], "PB", "P1"),
+    p_unit(4.4, 8, ["TB", "AVDD"], "PB", "P1"),
+    p_dummy(4.4, 8, "P1"), ntap("AVDD", "P1", "d"),
+    p_unit(1.2, 4, ["AVDD", "VN"], "PB", "P1"),
+    p_unit(2, 4, ["PB", "AVDD"], "PB", "P1"),
+    p_dummy(2, 4, "P1"), ntap("AVDD", "P1", "d"),
+], above=["TA", "TB", "SA", "SB", "VN", "PB"], below=["AVDD"])
 
 
-# fold sinks: three series units each, A B A B A B, then the VN diode's three units
-def fold_unit(drain, source):
+# fold sinks: three series units each, A B A B over A B, then the VN diode's three units
+def fold_unit(drain, source, up):
     strips = [source, drain, source]
-    return nm(18, 7.5, strips, "VN", ways(strips, {"X1", "X2"}), ng=2)
+    return nm(18, 7.5, strips, "VN", ways(strips, up), ng=2)
 
 
-fold_row = Row("fold", [
+fold_top = Row("fold_top", [
+    n_dummy(9, 7.5, "u"),
+    fold_unit("X1", "S1", {"X1"}), fold_unit("X2", "S2", {"X2"}),
+    lane(2.4),
+    fold_unit("S1", "S1B", set()), fold_unit("S2", "S2B", set()),
+    n_dummy(9, 7.5, "u"),
+], above=["VN", "X2", "X1"], ptap="u")
+
+fold_bottom = Row("fold_bottom", [
     n_dummy(9, 7.5),
-    fold_unit("X1", "S1"), fold_unit("X2", "S2"),
-    fold_unit("S1", "S1B"), fold_unit("S2", "S2B"),
-    fold_unit("S1B", "AVSS"), fold_unit("S2B", "AVSS"),
-    n_dummy(9, 7.5),
+    fold_unit("S1B", "AVSS", {"S1B"}), fold_unit("S2B", "AVSS", {"S2B"}),
+    lane(2.4),
     nm(9, 7.5, ["NN", "VN"], "VN", "du"),
     nm(9, 7.5, ["NNB", "NN"], "VN", "dd"),
     nm(9, 7.5, ["AVSS", "NNB"], "VN", "dd"),
     n_dummy(9, 7.5),
-], above=["VN", "X2", "X1"], below=["S1", "S2", "S1B", "S2B", "NN", "NNB"], ptap=True)
+], below=["NN", "NNB"], ptap="d")
+share_channel(fold_top, fold_bottom, ["S1", "S2", "S1B", "S2B", "VN"])
 
 
-# tails, mirror, output device and PMOS bias branches, one AVDD well
-def p_unit(w, l, strips, gate):
-    return pm(w, l, strips, gate, "AVDD", ways(strips, {n for n in strips if n != "AVDD"}))
+# cascodes, output sink and its diode, cascode bias: sources up, drains and gates down
+ota_n = Row("ota_n", [
+    n_dummy(4, 4, "u"),
+    nm(4, 4, ["AVSS", "VDA"], "VL", "ud", gate_way="d"),
+    nm(2, 4, ["AVSS", "VL"], "VL", "ud", gate_way="d"),
+    n_dummy(4, 4, "u"),
+    nm(4, 4, ["X1", "Y1"], "VC", "ud", gate_way="d"),
+    lane(2.4),
+    nm(4, 4, ["YD", "X2"], "VC", "du", gate_way="d"),
+    n_dummy(4, 4, "u"),
+    nm(8, 4, ["NR", "VC", "NR"], "VC", "udu", gate_way="d", ng=2),
+    nm(6, 4, ["NR", "AVSS"], "NR", "uu"),
+    n_dummy(4, 4, "u"),
+], above=["X1", "X2", "NR"])
+share_ptap(fold_bottom, ota_n)
 
-
-def p_dummy(w, l):
-    return pm(w, l, ["AVDD", "AVDD"], "AVDD", "AVDD", "dd", gate_way="d")
-
-
-pmos_row = Row("ota_p", [
-    ntap("AVDD", "AVDD", "d"), p_dummy(4, 4),
-    p_unit(4, 4, ["AVDD", "TA"], "PB"),
-    p_unit(4, 4, ["AVDD", "TB"], "PB"),
-    p_unit(4, 4, ["TA", "SA"], "PB"),
-    p_unit(4, 4, ["TB", "SB"], "PB"),
-    p_dummy(4, 4), ntap("AVDD", "AVDD", "d"), p_dummy(2, 8),
-    p_unit(2, 8, ["AVDD", "Y1"], "YD"),
-    p_unit(2, 8, ["YD", "AVDD"], "YD"),
-    p_dummy(2, 8), ntap("AVDD", "AVDD", "d"),
-    p_unit(5, 8, ["AVDD", "VDA"], "Y1"), ntap("AVDD", "AVDD", "d"),
-    p_unit(1.2, 4, ["AVDD", "VN"], "PB"),
-    p_unit(1, 4, ["AVDD", "VC"], "PB"),
-    p_unit(1, 4, ["AVDD", "VL"], "PB"),
-    p_unit(2, 4, ["PB", "AVDD"], "PB"),
-    p_dummy(2, 4), ntap("AVDD", "AVDD", "d"),
-], above=["TA", "TB", "SA", "SB", "Y1", "-", "YD", "-", "VDA", "-", "VN", "VC", "VL", "PB"],
-    below=["AVDD"])
+ota_p = Row("ota_p", [
+    ntap("AVDD", "P2", "d"),
+    p_unit(1.4, 4, ["AVDD", "VL"], "PB", "P2"),
+    p_unit(6, 8, ["AVDD", "VDA"], "Y1", "P2"),
+    ntap("AVDD", "P2", "d"),
+    p_dummy(2, 8, "P2"),
+    p_unit(2, 8, ["AVDD", "Y1"], "YD", "P2"),
+    p_unit(2, 8, ["YD", "AVDD"], "YD", "P2"),
+    p_dummy(2, 8, "P2"), ntap("AVDD", "P2", "d"),
+    p_unit(1, 4, ["AVDD", "VC"], "PB", "P2"),
+    ntap("AVDD", "P2", "d"),
+], below=["AVDD"])
+share_channel(ota_n, ota_p, ["VDA", "VC", "VL", "YD", "Y1", "PB"])
 
 
 # bias cascodes: XN0C and XN3C, four units each, A B A B B A B A
@@ -438,72 +556,37 @@ def cascode(diode, mirror):
 
 casc_row = Row("cascode", [n_dummy(5, 2)] + [cascode(k % 2 == 0, False) for k in range(4)]
                + [cascode(k % 2 == 1, True) for k in range(4)] + [n_dummy(5, 2)],
-               above=["IBIAS", "PB"], below=["NB", "N3"], ptap=True)
+               above=["IBIAS", "-", "PB"], below=["NB", "N3"], ptap="d")
 
 
-# IL sinks, three units each in series, A B A B A B between the halves of the input diode;
-# the top units, on the hold nodes, in the middle
-sink_row = Row("sink", [
-    n_dummy(2, 10),
-    nm(32, 10, alternate(16, "AVSS", "NB"), "NB", ways(alternate(16, "AVSS", "NB"), {"NB"}), ng=16),
-    lane(2.4),
-    nm(2, 10, ["n1b", "n1a"], "NB", "dd"),
-    nm(2, 10, ["n2b", "n2a"], "NB", "dd"),
-    nm(2, 10, ["n1a", "VOM"], "NB", "du"),
-    nm(2, 10, ["VOR", "n2a"], "NB", "ud"),
-    nm(2, 10, ["n1b", "AVSS"], "NB", "dd"),
-    nm(2, 10, ["n2b", "AVSS"], "NB", "dd"),
-    lane(2.4),
-    nm(30, 10, alternate(15, "NB", "AVSS"), "NB", ways(alternate(15, "NB", "AVSS"), {"NB"}), ng=15),
-    n_dummy(2, 10),
-], above=["VOM", "NB", "VOR"], below=["n1a", "n2a", "n1b", "n2b"], ptap=True)
-
-xn3_row = Row("xn3", [
-    n_dummy(2, 10),
-    nm(62, 10, alternate(31, "AVSS", "N3"), "NB", ways(alternate(31, "AVSS", "N3"), {"N3"}), ng=31),
-    n_dummy(2, 10),
-], above=["NB", "N3"], below=[], ptap=True)
-
-
-# feedback divider and the cascode bias resistor: rppd units side by side, R1 in the middle
-FB_UNITS = [
-    ("dummy", "AVSS", "AVSS", 384), ("R2A", "VD", "N1", 384), ("R2B", "N2", "N1", 384),
-    ("R1", "FB", "AVSS", 384), ("R2C", "N2", "N3F", 384), ("R2D", "FB", "N3F", 384),
-    ("dummy", "AVSS", "AVSS", 384), ("RCA", "NR", "NRM", 285), ("RCB", "AVSS", "NRM", 285),
+# feedback divider: series units of equal pieces side by side, R1 in the middle, a dummy at
+# each side; heads joined in first metal, and the unit ends all at the top
+UNITS = [
+    ("dummy", "AVSS", "AVSS", 1, 64), ("R2A", "VD", "N1", 6, 64), ("R2B", "N1", "N2", 6, 64),
+    ("R1", "AVSS", "FB", 6, 64), ("R2D", "FB", "N3F", 6, 64), ("R2C", "N3F", "N2", 6, 64),
+    ("dummy", "AVSS", "AVSS", 1, 64),
 ]
-FB_PITCH = 2.0
+ARRAY_TRACKS = ["AVSS", "N2", "VD", "-", "FB"]
 
 
-# floorplan: rows from the top down, each centred on x = 0
-y = 0.0
-for row in [rect_row, quad_top, quad_bottom, ota_n, fold_row, pmos_row, casc_row]:
-    y -= row.band("u") + row.height
+# floorplan: the mirror block on top, then the rectifier row and the gain stage on the axis
+# x = 0; the bias cascodes and the divider to the right
+ota_rows = [rect_row, quad_top, quad_bottom, tail_row, fold_top, fold_bottom, ota_n, ota_p]
+
+
+def centred(row, at=0.0):
+    return at - row.width / 2
+
+
+def on_lane(row, index=0, at=0.0):
     lanes = [it for it in row.items if it["type"] == "lane"]
-    # the gain stage's NMOS row is placed with its lane under the pairs' middle lane
-    x = -(lanes[0]["x"] + lanes[0]["width"] / 2) if row is ota_n else -row.width / 2
-    draw_row(row, x, y)
-    y -= row.band("d") + ROW_SPACE
+    return at - (lanes[index]["x"] + lanes[index]["width"] / 2)
 
-fb_top = y - 3.0
-fb_left = -192.0
-fb_heads = []
-for k, (unit, left, right, length) in enumerate(FB_UNITS):
-    fb_heads.append(rppd_unit(fb_left, fb_top - FB_PITCH * k, length) + (left, right))
-y = fb_top - FB_PITCH * len(FB_UNITS) - 3.0
 
-for row in [sink_row, xn3_row]:
-    y -= row.band("u") + row.height
-    x = -row.width / 2
-    if row is sink_row:
-        # the two top sink units straddle x = 0, so the hold nodes come in from either side
-        # over equal lengths
-        x = -(row.items[5]["x"] + row.items[6]["x"] + size(row.items[6])) / 2
-    draw_row(row, x, y)
-    y -= row.band("d") + ROW_SPACE
-
-ota_rows = [rect_row, quad_top, quad_bottom, ota_n, fold_row, pmos_row, casc_row]
-x_left = min(r.x for r in ota_rows) - 0.5
-x_right = max(r.x + r.width for r in ota_rows) + 0.5
+ota_xs = [centred(rect_row), centred(quad_top), centred(quad_bottom), on_lane(tail_row),
+          on_lane(fold_top), on_lane(fold_bottom), on_lane(ota_n), centred(ota_p)]
+x_left = min(ota_xs) - 0.5
+x_right = max(x + r.width for x, r in zip(ota_xs, ota_rows)) + 0.5
 
 
 def left_lane(k):
@@ -514,172 +597,210 @@ def right_lane(k):
     return x_right + 1.5 + 1.2 * k
 
 
-def lane_x(row, index):
-    lanes = [row.x + it["x"] + it["width"] / 2 for it in row.items if it["type"] == "lane"]
-    return lanes[index]
+array_x = right_lane(4) + 2.0
+array_right = array_x + RES_PITCH * sum(u[3] for u in UNITS)
+block_right = max(array_right + 1.5, right_lane(3) + 3.0 + casc_row.width)
+mirror_bottom = column(mirror_rows + [sink_row], 0.0,
+                       [block_right - r.width for r in mirror_rows] + [centred(sink_row)])
+ota_top = mirror_bottom - ROW_SPACE
+ota_bottom = column(ota_rows, ota_top, ota_xs)
+column([casc_row], ota_top, [block_right - 1.0 - casc_row.width])
 
 
 # hold nodes to the pair A gates and the IL sinks, mirror images of each other
-vom_x = riser_at("VOM", left_lane(0), [(rect_row, "u"), (quad_top, "u"), (quad_bottom, "u"),
-                                      (sink_row, "u")])
-vor_x = riser_at("VOR", right_lane(0), [(rect_row, "d"), (sink_row, "u")])
+vom_x = riser_at("VOM", sink_row.x - 1.2, [(sink_row, "d"), (rect_row, "u"), (quad_top, "u"),
+                                           (quad_bottom, "u")])
+vor_x = riser_at("VOR", sink_row.x + sink_row.width + 1.2, [(sink_row, "d"), (rect_row, "d")])
 
 # equal dummy wire on the replica nets: their tracks span the main ones
 for net, twin in [("VOR", "VOM"), ("INR", "INM")]:
-    rect_row.extend["d"].setdefault(net, []).extend(rect_row.stubs["u"][twin])
+    for x in rect_row.stubs["u"][twin]:
+        reach(rect_row, "d", net, x)
 
-# gain stage
-middle = lane_x(quad_top, 0)
-vor_middle = riser_at("VOR", middle - 1.6, [(rect_row, "d"), (quad_top, "u"), (quad_bottom, "u")])
+vor_middle = riser_at("VOR", -1.6, [(rect_row, "d"), (quad_top, "u"), (quad_bottom, "u")])
 
-# over the pairs VO_R's track runs on beyond its first gate as far as VO_M's runs to its riser
+# over the pairs VO_R's track runs on beyond its first gate as far as VO_M's runs to its riser,
+# and 7.5 um further: VO_M's riser crosses more tracks, and this evens the extracted wiring
 for row in (quad_top, quad_bottom):
     vom_length = max(row.stubs["u"]["VOM"]) - vom_x
-    row.extend["u"].setdefault("VOR", []).append(vor_middle - vom_length)
-riser_at("X1", middle - 0.45, [(quad_top, "d"), (quad_bottom, "d"), (ota_n, "u"), (fold_row, "u")])
-riser_at("X2", middle + 0.45, [(quad_top, "d"), (quad_bottom, "d"), (ota_n, "u"), (fold_row, "u")])
-riser_at("SA", left_lane(2), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
-                              (quad_bottom, "d"), (pmos_row, "u")])
-riser_at("SB", right_lane(2), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
-                               (quad_bottom, "d"), (pmos_row, "u")])
-riser_at("VR", right_lane(3), [(quad_top, "u"), (quad_bottom, "u")])
-fb_lane = right_lane(6)
-for k, net in enumerate(["Y1", "YD", "VDA", "VC", "VL"]):
-    riser_at(net, left_lane(4 + k), [(ota_n, "u"), (pmos_row, "u")])
-riser_at("VN", left_lane(9), [(fold_row, "u"), (pmos_row, "u")])
-riser_at("PB", right_lane(4), [(pmos_row, "u"), (casc_row, "u")])
-
-# bias
-riser_at("NB", lane_x(sink_row, 0), [(casc_row, "d"), (sink_row, "u"), (xn3_row, "u")])
-riser_at("N3", lane_x(sink_row, 1), [(casc_row, "d"), (xn3_row, "u")])
-
-# feedback divider ends: first-metal stubs out to second-metal columns
-fb_columns = {"left": {"N2": 0, "FB": 1, "AVSS": 2, "NR": 3},
-              "right": {"N1": 0, "NRM": 0, "N3F": 1, "AVSS": 2}}
-column_points = {}
-for (left_head, right_head, left_net, right_net) in fb_heads:
-    for side, head, net in [("left", left_head, left_net), ("right", right_head, right_net)]:
-        hx, hy = head
-        sign = -1 if side == "left" else 1
-        k = fb_columns[side].get(net, 0)
-        cx = hx + sign * (1.0 + PITCH * k)
-        rect("Metal1", hx - 0.15 * sign, hy - 0.23, cx + 0.15 * sign, hy + 0.23)
-        via1(cx, hy)
-        column_points.setdefault((side, net), []).append((cx, hy))
-for (side, net), points in column_points.items():
-    cx = points[0][0]
-    ys = [p[1] for p in points]
-    if net == "FB":
-        ys.append(fb_top + 1.0)
-    if net == "NR":
-        ys.append(fb_top + 3.0)
-    rect("Metal2", cx - 0.15, min(ys) - 0.25, cx + 0.15, max(ys) + 0.25)
-
-fb_x = column_points[("left", "FB")][0][0]
-nr_x = column_points[("left", "NR")][0][0]
-rect("Metal2", fb_x - 0.15, fb_top + 0.75, fb_lane + 0.25, fb_top + 1.25)
-rect("Metal2", nr_x - 0.15, fb_top + 2.75, left_lane(3) + 0.25, fb_top + 3.25)
-fb_lane = riser_at("FB", fb_lane, [(quad_top, "u"), (quad_bottom, "u")], ys=[fb_top + 1.0])
-riser_at("NR", left_lane(3), [(ota_n, "u")], ys=[fb_top + 3.0])
-vd_x, vd_y = column_points[("left", "VD")][0]
-label("VD", vd_x, vd_y)
-name_net("FB", fb_lane, fb_top + 1.0)
-
-# feed-forward cap across R2, left of the divider: bottom plate on VD, top plate on FB
-cff_x = fb_left - 21.0
-cff_top, cff_bottom = cap(cff_x, vd_y - 6.6, 4, "d")
-stack("Metal3", "Metal5", *cff_bottom)
-rect("Metal3", cff_bottom[0], vd_y - 0.15, vd_x + 0.25, vd_y + 0.15)
-via2(vd_x, vd_y)
-rect("Metal2", fb_x - 0.15, cff_top[1] - 0.25, fb_x + 0.15, fb_top - 9.5)
-rect("Metal3", cff_top[0], cff_top[1] - 0.15, fb_x + 0.25, cff_top[1] + 0.15)
-via2(fb_x, cff_top[1])
+    reach(row, "u", "VOR", vor_middle - vom_length - 7.5)
 
 
-# hold caps: equal, side by side, mirrored; bottom plates on AVSS
-cap_y = 4.5
-hold_tabs = []
-for sign, net, lane_at in [(-1, "VOM", vom_x), (1, "VOR", vor_x)]:
-    x0 = -18.7 if sign < 0 else 1.7
-    top_at, bottom_at = cap(x0, cap_y, 17, "d")
-    rect("Metal2", min(lane_at, top_at[0]) - 0.15, top_at[1] - 0.15,
-         max(lane_at, top_at[0]) + 0.15, top_at[1] + 0.15)
-    stack("Metal3", "Metal5", *bottom_at)
-    hold_tabs.append(bottom_at)
-    name_net(net, top_at[0], top_at[1])
-riser_at("VOM", vom_x, [], ys=[cap_y - 2.6, rect_row.track_y("u", "VOM")])
-riser_at("VOR", vor_x, [], ys=[cap_y - 2.6, rect_row.track_y("d", "VOR")])
+# gain stage
+for net, x in [("X1", -0.45), ("X2", 0.45)]:
+    riser_at(net, x, [(quad_top, "d"), (quad_bottom, "d"), (fold_top, "u"), (ota_n, "u")])
+riser_at("SA", left_lane(0), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
+                              (quad_bottom, "d"), (tail_row, "u")])
+riser_at("VN", left_lane(1), [(tail_row, "u"), (fold_top, "u"), (fold_top, "d")])
+riser_at("SB", right_lane(0), [(quad_top, "u"), (quad_top, "d"), (quad_bottom, "u"),
+                               (quad_bottom, "d"), (tail_row, "u")])
+riser_at("VR", right_lane(1), [(quad_top, "u"), (quad_bottom, "u")])
+riser_at("PB", right_lane(2), [(casc_row, "u"), (tail_row, "u"), (ota_n, "d")])
+
+# bias lines from the mirror block to the sinks and the cascodes
+mirror_ends = [(mirror_rows[k], "d") for k in (0, 2, 4, 6)]
+nb_x = riser_at("NB", block_right + 1.0, mirror_ends + [(mirror_rows[k], "u") for k in (1, 3, 5)]
+                + [(sink_row, "u"), (casc_row, "d")])
+riser_at("N3", block_right + 2.2, mirror_ends + [(casc_row, "d")])
 
 
-# bias decoupling on the left (NB to AVSS), PB decoupling and the compensation cap on the right
-nb_y = casc_row.track_y("d", "NB")
-xc0_x = left_lane(9) - 20.0
-xc0_top, xc0_bottom = cap(xc0_x, nb_y + 2.6, 14, "d")
-reach(casc_row, "d", "NB", xc0_top[0])
-stack("Metal3", "Metal5", *xc0_bottom)
+# the array
+array_top = casc_row.ptap_y() - ROW_SPACE - 1.0 - PITCH * len(ARRAY_TRACKS)
+array_bottom = array_top - max(u[4] for u in UNITS)
+array_ends = {}
 
-pb_y = pmos_row.track_y("u", "PB")
-xc1_x = right_lane(6) + 3.0
-xc1_top, xc1_bottom = cap(xc1_x, pb_y - 12.6, 10, "u")
-reach(pmos_row, "u", "PB", xc1_top[0])
-stack("Metal3", "Metal5", *xc1_bottom)
 
-x1_y = fold_row.track_y("u", "X1")
-xcc_x = xc1_x + 16.0
-xcc_top, xcc_bottom = cap(xcc_x, x1_y + 2.6, 15, "d")
-reach(fold_row, "u", "X1", xcc_top[0])
-stack("Metal1", "Metal5", *xcc_bottom)
-riser_at("VDA", xcc_bottom[0] + 2.0, [(ota_n, "u")], ys=[xcc_bottom[1]])
-rect("Metal2", xcc_bottom[0], xcc_bottom[1] - 0.15, xcc_bottom[0] + 2.15, xcc_bottom[1] + 0.15)
+def array_track(net):
+    return array_top + 1.0 + PITCH * slot(ARRAY_TRACKS, net)
+
+
+def head_up(x, net):
+    y = array_track(net)
+    rect("Metal1", x - STUB / 2, array_top + 0.13, x + STUB / 2, y + TRACK / 2)
+    obstacles.append((x - STUB / 2, x + STUB / 2, array_top, y, net))
+    via1(x, y)
+    array_ends.setdefault(net, []).append(x)
+
+
+def jumper(x0, x1, y):
+    rect("Metal1", x0 - 0.23, y - 0.15, x1 + 0.23, y + 0.15)
+
+
+heads = []
+count = 0
+for name, left, right, pieces, length in UNITS:
+    xs = []
+    for j in range(pieces):
+        x = array_x + RES_PITCH * count
+        place("rppd", {"w": "0.5u", "l": f"{length}u"}, x, array_top - length)
+        obstacles.append((x - 0.2, x + 0.7, array_top - length - 0.7, array_top + 0.7, None))
+        xs.append(x + 0.25)
+        count += 1
+        if j > 0:
+            jumper(xs[j - 1], xs[j], array_top - length - 0.28 if j % 2 else array_top + 0.28)
+    if name == "dummy":
+        head_up(xs[0], "AVSS")
+        rect("Metal1", xs[0] - STUB / 2, array_bottom - 1.15, xs[0] + STUB / 2,
+             array_top - length - 0.13)
+        via1(xs[0], array_bottom - 1.0)
+        array_ends.setdefault("AVSS below", []).append(xs[0])
+        heads.append(None)
+        continue
+    heads.append(((left, xs[0]), (right, xs[-1])))
+
+for k, ends in enumerate(heads):
+    if ends is None:
+        continue
+    (left, lx), (right, rx) = ends
+    following = heads[k + 1] if k + 1 < len(heads) else None
+    previous = heads[k - 1] if k > 0 else None
+    if following is not None and following[0][0] == right:
+        jumper(rx, following[0][1], array_top + 0.28)
+        if right == "FB":
+            head_up(rx, "FB")
+    else:
+        head_up(rx, right)
+    if previous is None or previous[1][0] != left:
+        head_up(lx, left)
+
+fb_y = array_track("FB")
+vd_y = array_track("VD")
+fb_x = riser_at("FB", right_lane(3), [(quad_top, "u"), (quad_bottom, "u")], ys=[fb_y])
+array_ends["FB"].append(fb_x)
+array_ends["VD"] += [array_x - 1.0, array_x + 4.3]
+for net, xs in array_ends.items():
+    y = array_bottom - 1.0 if net == "AVSS below" else array_track(net)
+    rect("Metal2", min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+name_net("FB", fb_x, fb_y)
+
+# feed-forward cap across R2 over the array's tracks: top plate on FB, bottom plate (substrate
+# side) on the driven VD
+cff_x = array_x + 1.0
+cff_y = array_top + 1.0 + PITCH * len(ARRAY_TRACKS) + 1.8
+cap(cff_x, cff_y, 4, (cff_x + 1.0, fb_y), (cff_x + 3.3, vd_y), bottom_from="Metal2")
+
+
+# caps over the mirror block and the gain stage; the bottom plates on AVSS reach a
+# substrate-tie strap in third metal
+tie_rows = [r for r in mirror_rows + [sink_row] if r.ptap and r.owner]
+strap_to = {}
+
+
+def strap_above(x, y):
+    row = min((r for r in tie_rows if r.ptap_y() + 0.39 > y), key=lambda r: r.ptap_y())
+    strap_to.setdefault(row.name, []).append(x)
+    return x, row.ptap_y() + 0.39
+
+
+# hold caps, mirrored; their top plates come down to the hold-node track under the sinks
+hold_y = sink_row.track_y("d", "VOM") + 1.8
+for net, x0 in [("VOM", -18.7), ("VOR", 1.7)]:
+    cx = x0 + 8.5
+    cap(x0, hold_y, 17, (cx, sink_row.track_y("d", net)), strap_above(cx, hold_y + 17.5))
+    reach(sink_row, "d", net, cx)
+    name_net(net, cx, sink_row.track_y("d", net))
+
+# bias decoupling: NB to AVSS, and PB to AVDD, whose plate reaches the AVDD bar in third metal
+xc0_x = nb_x - 3.6 - 14
+xc0_y = mirror_rows[4].y - 2.0
+cap(xc0_x, xc0_y, 14, (nb_x, mirror_rows[2].y + 1.0), strap_above(xc0_x + 7, xc0_y + 14.5),
+    top_from="Metal1")
+
+pb_track = casc_row.track_y("u", "PB")
+xc1_x = casc_row.x + 4.0
+xc1_y = pb_track + 2.2
+xc1_avdd = (xc1_x + 5.0, mirror_rows[1].y + 1.0)
+reach(casc_row, "u", "PB", xc1_x + 3.0)
+cap(xc1_x, xc1_y, 10, (xc1_x + 3.0, pb_track), xc1_avdd)
+
+# compensation cap over the fold sinks, top plate on X1, bottom plate on VDA
+x1_track = ota_n.track_y("u", "X1")
+vda_track = ota_n.track_y("d", "VDA")
+xcc_x = -25.0
+reach(ota_n, "u", "X1", xcc_x + 13.5)
+reach(ota_n, "d", "VDA", xcc_x + 3.0)
+cap(xcc_x, x1_track + 1.8, 15, (xcc_x + 13.5, x1_track), (xcc_x + 3.0, vda_track),
+    bottom_from="Metal2")
 
 
 # tracks, substrate ties and wells
-all_rows = ota_rows + [sink_row, xn3_row]
+all_rows = mirror_rows + [sink_row] + ota_rows + [casc_row]
 for row in all_rows:
-    if row.ptap:
+    if row.ptap and row.owner:
         ptap_strips(row)
 for group, (a, b, c, d) in wells.items():
     rect("NWell", a, b, c, d)
 
 
-# supplies: AVSS on the left (and the lower right), AVDD on the right, third metal
+# supplies in third metal: AVSS on the left, AVDD on the right
 bbox = top.dbbox()
-avss_x = bbox.left - 2.0
-avdd_x = bbox.right + 2.0
-avss_right_x = bbox.right + 4.0
-ring = db.DBox(bbox.left - 5.0, bbox.bottom - 3.0, bbox.right + 6.5, bbox.top + 3.0)
+avss_x = bbox.left - 1.5
+avdd_x = bbox.right + 1.5
+ring = db.DBox(bbox.left - 2.3, bbox.bottom - 1.6, bbox.right + 2.3, bbox.top + 1.6)
 
 for row in all_rows:
-    if row.ptap:
+    if row.ptap and row.owner:
+        y = row.ptap_y()
         starts = [span[0] + 0.6 for span in row.ptap_spans]
         for start in starts:
-            stack("Metal1", "Metal3", start, row.ptap_y + 0.39)
-        rect("Metal3", avss_x - 0.5, row.ptap_y + 0.09, starts[-1], row.ptap_y + 0.69)
-avss_track = reach(rect_row, "u", "AVSS", avss_x)
-via2(avss_x, avss_track)
-for tab in hold_tabs + [xc0_bottom]:
-    rect("Metal3", avss_x - 0.5, tab[1] - 0.3, tab[0], tab[1] + 0.3)
-column_x, column_y = column_points[("left", "AVSS")][-1]
-rect("Metal2", avss_x - 0.3, column_y - 0.15, column_x, column_y + 0.15)
-via2(avss_x, column_y)
-right_x, right_y = column_points[("right", "AVSS")][0]
-rect("Metal2", right_x, right_y - 0.15, avss_right_x + 0.3, right_y + 0.15)
-via2(avss_right_x, right_y)
-
-avdd_track = reach(pmos_row, "d", "AVDD", avdd_x)
-via2(avdd_x, avdd_track)
-rect("Metal3", xc1_bottom[0], xc1_bottom[1] - 0.3, avdd_x + 0.5, xc1_bottom[1] + 0.3)
-stack("Metal3", "Metal5", *xc1_bottom)
-rect("Metal3", avdd_x - 0.5, min(xc1_bottom[1], avdd_track) - 1.0,
-     avdd_x + 0.5, max(xc1_bottom[1], avdd_track) + 1.0)
+            stack("Metal1", "Metal3", start, y + 0.39)
+        end = max(starts + strap_to.get(row.name, []))
+        rect("Metal3", avss_x - 0.5, y + 0.09, end + 0.35, y + 0.69)
+        for x in strap_to.get(row.name, []):
+            stack("Metal3", "Metal5", x, y + 0.39)
+via2(avss_x, reach(rect_row, "u", "AVSS", avss_x))
+for y in (array_track("AVSS"), array_bottom - 1.0):
+    rect("Metal2", array_right - 1.0, y - TRACK / 2, ring.right - 0.25, y + TRACK / 2)
+    via1(ring.right - 0.39, y)
+for row in (tail_row, ota_p):
+    y = reach(row, "d", "AVDD", avdd_x)
+    via2(avdd_x, y)
+rect("Metal3", xc1_avdd[0], xc1_avdd[1] - 0.3, avdd_x + 0.5, xc1_avdd[1] + 0.3)
 
 rect("Metal3", avss_x - 0.5, ring.bottom + 0.4, avss_x + 0.5, ring.top - 0.4)
-rect("Metal3", avss_right_x - 0.5, ring.bottom + 0.4, avss_right_x + 0.5, right_y + 0.5)
-for x, at in [(avss_x, ring.bottom), (avss_x, ring.top - 0.78), (avss_right_x, ring.bottom)]:
-    stack("Metal1", "Metal3", x, at + 0.39)
-
-for row in all_rows:
-    draw_tracks(row)
+rect("Metal3", avdd_x - 0.5, ring.bottom + 0.9, avdd_x + 0.5, ring.top - 0.9)
+for at in (ring.bottom, ring.top - 0.78):
+    stack("Metal1", "Metal3", avss_x, at + 0.39)
 
 # substrate tie ring
 width = ring.right - ring.left
@@ -696,23 +817,39 @@ rect("Metal1", ring.right - 0.64, ring.bottom + 0.14, ring.right - 0.14, ring.to
 
 # ports
 def track_end(row, way, net, at_left=True):
-    xs = row.stubs[way].get(net, []) + row.extend[way].get(net, [])
-    return (min(xs) if at_left else max(xs)), row.track_y(way, net)
+    owner = row.twin["u"] if way == "u" and row.twin["u"] is not None else row
+    y = row.track_y(way, net)
+    xs = tracks[(owner.name, round(y, 3), net)][0]
+    return (min(xs) if at_left else max(xs)), y
 
 
+draw_tracks()
 label("INM", *track_end(rect_row, "u", "INM"))
 label("INR", *track_end(rect_row, "d", "INR"))
 label("VR", *track_end(quad_top, "u", "VR", False))
-label("VDA", *track_end(ota_n, "u", "VDA", False))
-label("PB", *track_end(pmos_row, "u", "PB", False))
+label("VDA", *track_end(ota_n, "d", "VDA"))
+label("PB", *track_end(tail_row, "u", "PB", False))
 label("IBIAS", *track_end(casc_row, "u", "IBIAS"))
+label("VD", array_x - 1.0, vd_y)
 label("AVSS", avss_x, ring.bottom + 5.0, "Metal3")
-label("AVDD", avdd_x, avdd_track, "Metal3")
+label("AVDD", avdd_x, ring.bottom + 5.0, "Metal3")
+
+
+# first-metal stubs of different nets must not meet
+stubs = sorted((o for o in obstacles if o[4] is not None), key=lambda o: o[0])
+for k, (a, b, c, d, net) in enumerate(stubs):
+    for e, f, g, h, other in stubs[k + 1:]:
+        if e > b + 0.18:
+            break
+        if other != net and g < d + 0.18 and h > c - 0.18:
+            print(f"first metal of {net} and {other} meet near ({a:.2f}, {c:.2f})")
 
 out = os.path.join("build", "layout", "core.gds")
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
-print(f"core {bbox.width():.1f} x {bbox.height():.1f} um, ring {width:.1f} x {height:.1f} um")
+print(f"core {bbox.width():.1f} x {bbox.height():.1f} um, ring {width:.1f} x {height:.1f} um"
+      f" = {width * height:.0f} um^2")
+
 
 # well junctions to the substrate: neither the MOS model nor the extraction holds them, so
 # the benches add them beside the extracted core. They are written as their capacitance at

@@ -4,22 +4,47 @@
 
 The core (rect x2, bias, ota, fb) is drawn by `layout/core.py` into build/layout/core.gds
 (`make layout`) and pictured by `layout/plot.py` (`make plot`, from the extracted layout's GDS,
-not from a simulation). From the top down come the two hold caps, the rectifier row
-(A B B A), the two gain-stage quads, the cascodes with the output sink, the fold sinks with
-their diode, the gain stage's PMOS row, the bias cascodes, the feedback divider with the
-cascode bias resistor and, to its left, the feed-forward cap across R2, the IL sink row
-between the halves of the input diode, and the 1 uA copy of the input diode. A substrate tie
-ring runs around it. The script also writes build/layout/core_wells.spice, the n-well
-junction capacitances that the benches add beside the extracted netlist.
+not from a simulation). The gain stage and the rectifiers stand on one vertical axis, the
+bias cascodes and the feedback divider to their right.
+
+- Top, full width: the input diode XN0 and its 1 uA copy XN3, 62 fingers of 2u x 10u in seven
+  rows with a dummy at each end. Rows share their track channels and substrate-tie strips in
+  pairs, and the XN0 and XN3 pieces swap sides from row to row. The two hold caps (mirrored,
+  bottom plates on AVSS) and the NB and PB decoupling caps sit over these rows.
+- Under them the six IL sink units, A B A B A B with dummies, the hold-node units in the
+  middle; VO_M and VO_R leave downwards on one track, to the left and to the right.
+- The rectifier row A B B A with its dummies, each finger in its own well; beside it, on the
+  right, the bias cascodes XN0C and XN3C interleaved.
+- The two gain-stage quads (ABBA over BAAB), pair A's well on the left and pair B's on the
+  right; the fold nodes X1 and X2 run down the middle lane to the fold sinks and the cascodes.
+- The tails (the two composite tails mirrored about the lane), the VN source and the PB diode.
+- The fold sinks in two rows (A B A B over A B) with the VN diode, which share their
+  channel; the compensation cap sits over them.
+- The cascodes with the output sink, its diode and the fold-node bias, over a channel shared
+  with the mirror, the output device and the PB copies of the bottom row, so that Y1, YD and
+  VDA run only in that channel.
+- Right: the feedback divider, five units of six 64 um rppd pieces each (R2A R2B R1 R2D R2C,
+  R1 in the middle) with a dummy piece at each side, heads joined in first metal and every unit
+  end at the top. FB leaves the junction of R1 and R2D on the array's outer track, which also
+  takes the feed-forward cap, and runs straight to pair B's gate tracks.
+
+A substrate tie ring runs around it, AVSS in third metal on the left and AVDD on the right.
+The script also writes build/layout/core_wells.spice, the n-well junction capacitances that
+the benches add beside the extracted netlist.
 
 | figure | value | source |
 |---|---|---|
-| core area | 77684 um^2 (substrate tie ring 429.4 x 180.8 um) | CI runs of d3b5454 and bdf6eaf, core.area_um2 |
-| DRC errors | 0 | CI runs of d3b5454 and bdf6eaf, drc |
-| LVS | matched | CI runs of d3b5454 and bdf6eaf, lvs |
-| wiring capacitance on VO_M and VO_R | 69.3 fF and 69.0 fF (spread 0.28 fF) | `signoff run signoff/core.toml` at commit 1ce481a |
-| closed-loop gain error on the extracted core | -0.23, -0.32 and +0.21 % at tt, slow and fast | CI run of bdf6eaf, gain_stage_gain |
-| planted layout fault (a DTMOS well tie on its source) | caught by LVS | CI runs of d3b5454 and bdf6eaf, faults |
+| core area | 21865 um^2 (substrate tie ring 137.6 x 158.8 um) | `signoff run signoff/core.toml`, core.area_um2 |
+| DRC errors | 0 | the same run, drc |
+| LVS | matched | the same run, lvs |
+| wiring capacitance on VO_M and VO_R | 34.89 fF and 34.76 fF (spread 0.13 fF) | the same run, hold_wiring_balance |
+| wiring capacitance on FB, YD, Y1, VDA | 19.6, 10.5, 14.2 and 10.1 fF | `signoff extract signoff/core.toml core`, meas/netcap.py |
+| closed-loop gain error on the extracted core | +0.35, +0.22 and +0.16 % at tt, slow and fast | `signoff run signoff/core.toml`, gain_stage_gain |
+| phase margin of the gain stage on the extracted core | 65.5, 66.6 and 64.8 deg at tt, slow and fast | `signoff sim signoff/howrip.toml stab` at each corner |
+| planted layout fault (a DTMOS well tie on its source) | caught by LVS | `signoff run signoff/core.toml`, faults |
 
-The core is far larger than the plan's 120 x 80 um, mostly because the feedback divider's
-five rppd units are drawn straight (384 um each) and the fold sinks are 405 um^2 each.
+The runs were made with spice/ota.spice's tracking
+fold-node bias (XND in place of the 300 kOhm rppd). The straight divider of the first drawing
+made the core 77684 um^2 and left FB with about 61 fF of wiring; the fold and the shared
+channels bring it to 21865 um^2, and FB, YD, Y1 and VDA to about a third of their former
+wiring.
