@@ -2,9 +2,9 @@
 
 .subckt bias AVDD AVSS IBIAS ILM ILR PB
 * input diode: 31 units, 1 uA in weak inversion (VGS 0.09 V at fast, 0.23 V at slow), drawn
-* as two halves either side of the IL sinks
-XN0A NB NB AVSS AVSS sg13_lv_nmos w=32u l=10u ng=16    ; 16 units, left of the sinks
-XN0B NB NB AVSS AVSS sg13_lv_nmos w=30u l=10u ng=15    ; 15 units, right of the sinks
+* in rows interleaved with XN3's units above the IL sinks
+XN0A NB NB AVSS AVSS sg13_lv_nmos w=32u l=10u ng=16    ; 16 units
+XN0B NB NB AVSS AVSS sg13_lv_nmos w=30u l=10u ng=15    ; 15 units
 * its cascode diode: lifts IBIAS by one VGS so that XN3's drain sits at XN0's. Without it, at
 * fast (85 C) XN3's 0.7 V more drain voltage gave PB about 40% more than 1 uA (drain-induced
 * barrier lowering in weak inversion), and the gain stage's fold left pair B no headroom.

@@ -9,10 +9,10 @@ XR2C N2 N3 AVSS rppd w=0.5u l=384u     ; R2 unit 3 of 4
 XR2D N3 FB AVSS rppd w=0.5u l=384u     ; R2 unit 4 of 4
 XR1 FB AVSS AVSS rppd w=0.5u l=384u    ; R1, the same unit
 
-* feed-forward across R2: FB's drawn wiring (about 55 fF against 160 kOhm) put a pole near
-* 17 MHz, and with the other wiring the loop kept only 57 deg. 24 fF across 800 kOhm lets the
-* divider lead from about 8 MHz: 60 to 62 deg at the same crossing. More is not better: the
-* closed loop's peaking near 1 MHz lifts the hold ripple's crests at VD, which a downward
-* tone start needs, and 45 fF (62 to 65 deg) missed the second crest at slow (2.1 us)
+* feed-forward across R2: FB's wiring (about 55 fF against 160 kOhm on the first, straight
+* drawing; 20 fF folded) puts a pole near the loop's second one. 24 fF across 800 kOhm lets the
+* divider lead from about 8 MHz. More is not better: the closed loop's peaking near 1 MHz lifts
+* the hold ripple's crests at VD, which a downward tone start needs, and 45 fF (62 to 65 deg on
+* the straight drawing) missed the second crest at slow (2.1 us)
 XCF FB OUT cap_cmim w=4u l=4u          ; top plate on FB, bottom plate (substrate side) on the driven VD
 .ends fb

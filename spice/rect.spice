@@ -9,9 +9,9 @@
 XD1 OUT OUT IN OUT sg13_lv_pmos w=5u l=2.5u ng=1    ; finger 1 of 2
 XD2 OUT OUT IN OUT sg13_lv_pmos w=5u l=2.5u ng=1    ; finger 2 of 2
 
-* hold cap: with 15 fF of diode, 56 fF of gain-stage pair-A gate, 71 fF of drawn wiring and
-* 37 fF of n-well junction, Ch_eff is about 0.61 pF and the attack 0.42*n*phit*Ch_eff/IL about
-* 0.62 us. The first cut's 19u x 19u (0.54 pF) gave 0.72 pF once drawn, and a tone that
-* starts downward was then flagged only at 2.1 us at slow
+* hold cap: with 15 fF of diode, 56 fF of gain-stage pair-A gate, 35 fF of drawn wiring and
+* 37 fF of n-well junction, Ch_eff is about 0.58 pF and the attack 0.42*n*phit*Ch_eff/IL about
+* 0.58 us. The first cut's 19u x 19u (0.54 pF) gave 0.72 pF once drawn with the first core's
+* 71 fF of wiring, and a tone that starts downward was then flagged only at 2.1 us at slow
 XCH OUT AVSS cap_cmim w=17u l=17u                    ; 0.43 pF
 .ends rect
