@@ -375,3 +375,24 @@ the wait for that reason as well.
   density and the systematic offset). Each 0.2u of XPL costs about 0.28 uA and buys 0.6 to
   1.1 deg; widening the output device with its current lowered the loop crossing like a larger
   compensation cap, and a wider output sink lost margin.
+
+## The core eight times its planned area (layout/core.py, design review R31)
+- Failed: the first drawn core was 77684 um^2 (429.4 x 180.8 um) against the plan's
+  120 x 80 um, and its FB, YD, Y1 and VDA carried 61, 34, 38 and 43 fF of wiring.
+- Cause: the feedback divider's 384 um rppd units and the cascode bias resistor were drawn
+  straight, and the input diode, its 1 uA copy and the IL sinks each stood in one row of up to
+  417 um.
+- Fix: each divider unit drawn as six 64 um pieces side by side (R1 in the middle, a dummy
+  piece at each side), the cascode bias resistor gone with the tracking fold bias, the 62
+  mirror fingers in seven rows under the hold and decoupling caps (XN0 and XN3 pieces swapping
+  sides from row to row), the fold sinks in two rows, and neighbouring rows sharing their track
+  channels and substrate-tie strips: 21865 um^2 (137.6 x 158.8 um), FB 19.6 fF, YD 10.5, Y1
+  14.2, VDA 10.1, VO_M and VO_R 34.9 and 34.8 fF (signoff run signoff/core.toml and its
+  extraction). The IL sinks stay interleaved A B A B A B with dummies, but no longer between
+  halves of the input diode: in that row they would have made it wider than the gain stage.
+- Met on the way: a divider AVSS strap in third metal touched the compensation cap's VDA via
+  stack (LVS short; the divider's AVSS now runs to the tie ring in second metal); an rppd head
+  too near a longer neighbour's salicide block (Sal.d; every piece is now 64 um); PMOS rows with
+  devices over 20 um from an n-well tie (LU.a; ties added mid-row); a VD track that stopped
+  short of the feed-forward cap's via stack, and an AVDD bar short of the bottom row's via
+  (LVS, floating nets).
