@@ -1,6 +1,7 @@
 """records: the model's trip against code, frequency, temperature and supply, and at tt a
-few transistor trips against code and one response waveform, written as tables into
-$SIGNOFF_DIR for scripts/records.py. Figure: trip16_mv (the model at code 16, 1 MHz)."""
+few transistor trips against code, one against frequency and one response waveform, written
+as tables into $SIGNOFF_DIR for scripts/records.py. Figure: trip16_mv (the model at code 16,
+1 MHz)."""
 import csv
 import os
 
@@ -13,6 +14,7 @@ FREQS = [10 ** (4 + k / 4) for k in range(17)]     # 10 kHz to 100 MHz
 TEMPS = (0.0, 27.0, 85.0)
 SUPPLIES = (1.08, 1.2, 1.32)
 CODES_ON_TRANSISTORS = (4, 10, 16, 22, 28)
+FREQ_ON_TRANSISTORS = 1e5
 
 
 def write(name, header, rows):
@@ -20,6 +22,15 @@ def write(name, header, rows):
         w = csv.writer(f)
         w.writerow(header)
         w.writerows(rows)
+
+
+def transistor_trip(hdr, p, vdd, code, freq=1e6):
+    """The transistors' trip (V) at `code` and `freq`, searched from the model's."""
+    guess = model.trip(p, code, freq)
+    tag = f"code{code}" if freq == 1e6 else f"code{code}_{freq / 1e3:g}khz"
+    # below 1 MHz the window is one tone period, so that it holds a crest whatever its phase
+    return sweep.find_trip(hdr, code, vdd, freq=freq, tag=tag, start=(guess * 0.97, guess * 1.03),
+                           window=max(3e-6, 1 / freq))[0]
 
 
 def main():
@@ -41,12 +52,13 @@ def main():
     write("conditions.csv", ["temp_c", "vdd", "model_mv"], rows)
 
     if tb.env("SIGNOFF_CORNER") == "tt":
-        trips = tb.parallel(lambda k: sweep.find_trip(hdr, k, c["vdd"], tag=f"code{k}",
-                                                     start=(model.trip(p, k) * 0.97,
-                                                            model.trip(p, k) * 1.03))[0],
-                            [(k,) for k in CODES_ON_TRANSISTORS])
+        calls = [(k, 1e6) for k in CODES_ON_TRANSISTORS] + [(16, FREQ_ON_TRANSISTORS)]
+        found = tb.parallel(lambda k, f: transistor_trip(hdr, p, c["vdd"], k, f), calls)
+        trips = found[:len(CODES_ON_TRANSISTORS)]
         write("codes_transistors.csv", ["code", "trip_mv"],
               [(k, 1e3 * t) for k, t in zip(CODES_ON_TRANSISTORS, trips)])
+        write("frequency_transistors.csv", ["freq_hz", "trip_mv"],
+              [(FREQ_ON_TRANSISTORS, 1e3 * found[-1])])
         amp = 1.5 * trips[CODES_ON_TRANSISTORS.index(16)]
         t, w = tb.wave_run("response", dict(title="response", hdr=hdr, code=16, tstop=4e-6,
                                             amp=amp, t_on=1e-6),

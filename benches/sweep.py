@@ -14,7 +14,8 @@ from meas import trip
 CODE = 16
 
 
-def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), settle=30e-6):
+def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), settle=30e-6,
+              window=3e-6):
     """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts."""
     pts, runs = [], {}
 
@@ -22,7 +23,7 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), settl
         new = sorted({round(a * 1e6) for a in amps} - set(runs))
         results = tb.parallel(
             lambda key: tb.tone_run(f"{tag}_{key}uV", hdr, code, key * 1e-6, freq=freq,
-                                    vdd=vdd, settle=settle),
+                                    vdd=vdd, settle=settle, window=window),
             [(key,) for key in new])
         for key, r in zip(new, results):
             runs[key] = r

@@ -55,6 +55,11 @@ def main(base, values_csv, run):
             data[c][name] = table(os.path.join(d, name + ".csv"))[1]
     tt = corner_dir(base, "tt")
     transistors = table(os.path.join(tt, "codes_transistors.csv"))[1]
+    tones = table(os.path.join(tt, "frequency_transistors.csv"))[1]
+    missing = [f for f, _ in tones
+               if not any(abs(f / r[0] - 1) < 1e-6 for r in data["tt"]["frequency"])]
+    if missing:
+        raise SystemExit(f"transistor tones at {missing} Hz have no row of the model's")
     response = table(os.path.join(tt, "response.csv"))[1]
 
     fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=110)
@@ -76,9 +81,11 @@ def main(base, values_csv, run):
     for c in CORNERS:
         rows = data[c]["frequency"]
         ax.semilogx([r[0] for r in rows], [r[1] for r in rows], label=f"model, {c}")
+    ax.semilogx([r[0] for r in tones], [r[1] for r in tones], "ko",
+                label="transistors, tt (extracted core)")
     ax.set_xlabel("tone frequency (Hz)")
     ax.set_ylabel("trip amplitude at code 16 (mV peak)")
-    ax.set_title(f"Trip against frequency, model\n{run}", fontsize=8)
+    ax.set_title(f"Trip against frequency\n{run}", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3, which="both")
     fig.tight_layout()
@@ -113,10 +120,13 @@ def main(base, values_csv, run):
         cells = [f"{data[c]['codes'][k][1]:.2f}" for c in CORNERS]
         cells.append(f"{measured[k]:.2f}" if k in measured else "")
         lines.append(f"| {k} | " + " | ".join(cells) + " |")
-    lines += ["", "## Trip against frequency (code 16, mV peak, model)", "",
-              "| frequency | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    lines += ["", "## Trip against frequency (code 16, mV peak)", "",
+              "| frequency | " + " | ".join(f"model {c}" for c in CORNERS) + " | transistors tt |",
+              "|---|" + "---|" * (len(CORNERS) + 1)]
     for i, r in enumerate(data["tt"]["frequency"]):
         cells = [f"{data[c]['frequency'][i][1]:.2f}" for c in CORNERS]
+        near = [m for f, m in tones if abs(f / r[0] - 1) < 1e-6]
+        cells.append(f"{near[0]:.2f}" if near else "")
         lines.append(f"| {r[0]:.3g} Hz | " + " | ".join(cells) + " |")
     hf = hf_points(values_csv)
     if hf:
