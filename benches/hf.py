@@ -21,17 +21,24 @@ SETTLE = 20e-6
 
 
 def main():
+    # the three searches run side by side, two runs each, in the longest bench of all
+    tb.allow_runs(6)
     c = tb.corner()
     hdr = tb.header()
     # the model places each search's first two amplitudes, so the three searches run side by
-    # side from the start; its 50 and 100 MHz trips read 3.5% low at tt, so they start at
-    # and 4% above it
+    # side from the start. Its 50 and 100 MHz trips read 3.6 to 4.0% low at the three corners,
+    # so those searches start 2.25% either side of the model's trip raised by 3.8%: where the
+    # trip lies within 0.75% of that, the two starting runs are also the confirming ones, and
+    # each slow high-frequency search takes two runs instead of four
     p, _ = agreement.parameters(hdr, c["temp"], tag="_hf")
-    starts = {f: model.trip(p, CODE, f) for f in (1e6, 50e6, 100e6)}
+    one = model.trip(p, CODE, 1e6)
+    starts = {1e6: (one, one * 1.04)}
+    for f in (50e6, 100e6):
+        guess = model.trip(p, CODE, f) * 1.038
+        starts[f] = (guess / 1.0225, guess * 1.0225)
     t1, t50, t100 = (r[0] for r in tb.parallel(
         lambda freq, tag: sweep.find_trip(hdr, CODE, c["vdd"], freq=freq, tag=tag,
-                                          start=(starts[freq], starts[freq] * 1.04),
-                                          settle=SETTLE),
+                                          start=starts[freq], settle=SETTLE),
         [(1e6, "hf1"), (50e6, "hf50"), (100e6, "hf100")]))
     print(f"trip1_mv = {t1 * 1e3:.4g}")
     print(f"trip50_mv = {t50 * 1e3:.4g}")

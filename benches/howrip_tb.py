@@ -18,12 +18,15 @@ sees it:
 Every run starts from the DC operating point with SENSE at DC (no uic).
 """
 import concurrent.futures
+import contextlib
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -214,11 +217,13 @@ XWF flag 0 cparasitic c=10f
 
 RETRIES = (".option reltol=1e-4", ".option method=trap")
 
-# signoff gives each bench one core and runs up to one bench a core, so a bench keeps at most
-# RUNS of its own ngspice runs going (HOWRIP_RUNS overrides); a run's folder is written only
-# once it may start
-RUNS = int(os.environ.get("HOWRIP_RUNS") or 2)
+# A bench keeps at most RUNS of its own ngspice runs going (HOWRIP_RUNS overrides), and every
+# run also holds one of CORES machine-wide slots, a lock file a core under build/slots, since
+# signoff starts up to one bench a core: with some 20 ngspice processes on 8 cores each run
+# took three to five times as long. A run's folder is written only once it may start.
+RUNS = int(os.environ.get("HOWRIP_RUNS") or 3)
 SLOTS = threading.BoundedSemaphore(RUNS)
+CORES = os.cpu_count() or 1
 
 
 def allow_runs(count):
@@ -227,12 +232,34 @@ def allow_runs(count):
     SLOTS = threading.BoundedSemaphore(int(os.environ.get("HOWRIP_RUNS") or count))
 
 
+@contextlib.contextmanager
+def machine_slot():
+    """Hold one of the machine's CORES run slots while the block runs."""
+    folder = os.path.join(ROOT, "build", "slots")
+    os.makedirs(folder, exist_ok=True)
+    while True:
+        for k in range(CORES):
+            f = open(os.path.join(folder, f"{k}.lock"), "w")
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                f.close()
+                continue
+            try:
+                yield
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
+                f.close()
+            return
+        time.sleep(0.2)
+
+
 def run(text, name, retry=0):
     """Run one deck in its own folder under SIGNOFF_DIR; return ngspice's output."""
     d = os.path.join(env("SIGNOFF_DIR"), name)
     os.makedirs(d, exist_ok=True)
     path = os.path.join(d, "run.sp")
-    with SLOTS:
+    with SLOTS, machine_slot():
         with open(path, "w") as f:
             f.write(text)
         p = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True)

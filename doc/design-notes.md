@@ -396,3 +396,23 @@ the wait for that reason as well.
   devices over 20 um from an n-well tie (LU.a; ties added mid-row); a VD track that stopped
   short of the feed-forward cap's via stack, and an AVDD bar short of the bottom row's via
   (LVS, floating nets).
+
+## Macro transients that stop at a clock edge (all macro benches, design review R30)
+- Failed: "Timestep too small ... trouble with node xdut.xk.vom" in some macro runs; without
+  the benches' retries, 5 of 30 trim searches at tt (schematic core, gear) stopped, at rising
+  or falling CLK edges or once in a quiet step.
+- Cause: not the hold node. One Newton solve runs away: the clock buffer overshoots, TAIL and
+  R_N leave the rails, the StrongARM latch reaches kilovolts, and the PSP junction and gate
+  currents overflow to NaN (read from a build of the kit's PSP Verilog-A with warnings added,
+  compiled with openvaf). ngspice then starts every smaller step from the failed iterate, and
+  the compiled PSP has no voltage limiting, so all 13 step cuts fail. The node that the
+  message names is the matrix's first node (the well junctions' instance comes first in every
+  deck), not a place.
+- Tried: a reset NMOS on TAIL (1 of 30 still stopped, and 8 samples picked a code one lower);
+  a clock with a corner every 0.1 ns through its edges (one sample stopped in the reset phase);
+  reltol 1e-4 with the trapezoidal rule as the default (3 of 30 stopped, each search about 27%
+  slower, codes moved by one in 7 samples).
+- Fix: none in the netlist or the tolerances. The retries stay: a retry takes another
+  trajectory and has finished every stopped run seen since; a run that stops on every retry
+  fails its bench and is listed with this cause. The trim decision moves by one code with the
+  solver settings in some samples, which is inside the trim step.
