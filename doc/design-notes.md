@@ -413,6 +413,6 @@ the wait for that reason as well.
   reltol 1e-4 with the trapezoidal rule as the default (3 of 30 stopped, each search about 27%
   slower, codes moved by one in 7 samples).
 - Fix: none in the netlist or the tolerances. The retries stay: a retry takes another
-  trajectory and has finished every stopped run seen since; a run that stops on every retry
+  trajectory and finishes most runs that stopped; a run that stops on every retry
   fails its bench and is listed with this cause. The trim decision moves by one code with the
   solver settings in some samples, which is inside the trim step.
