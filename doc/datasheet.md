@@ -93,8 +93,8 @@ Figures from the clean-clone CI run of commit 1453bdd (.ci/run, 28.5 minutes on 
 
 <!-- end of characteristics -->
 
-The core (both rectifiers, the bias mirror and the gain stage) is 77684 um^2 (429.4 x
-180.8 um inside its substrate tie ring), with no DRC error and LVS matched
+The core (both rectifiers, the bias mirror and the gain stage) is 21865 um^2 (137.6 x
+158.8 um inside its substrate tie ring), with no DRC error and LVS matched
 (doc/core-layout.md). The coupling capacitors, the resistor string and the comparator are
 not drawn yet.
 
@@ -115,8 +115,10 @@ production step of the sign-off run, where the logic ran in Icarus (through ngsp
 d_cosim) against the transistor macro with its extracted core; the trips were then measured
 with a static code at 27 C and 1.2 V. In that bench the logic's clock runs from the start,
 while the macro's CLK pin starts 20 clocks before the first window (the logic ignores FLAG
-until then), which shortens the simulation. The second code is from a run that starts with
-a 1 us ramp of the core rail from 0 V, start raised right after it.
+until then), which shortens the simulation. The first code is from a run that starts from
+the DC operating point, where no discharge is pending, with the logic built with a 256-clock
+wait; the second is from a run that starts with a 1 us ramp of the core rail from 0 V, start
+raised right after it, with the logic's own 2048-clock wait.
 
 <!-- production: written by scripts/datasheet.py -->
 
