@@ -32,8 +32,8 @@ Everything not met or not built is listed in `signoff/pending`.
 | cpl | spice/cpl.spice | cap_cmim 6.14 pF (bottom plate on SIG) into IN, rhigh 668 kOhm to VB |
 | rect | spice/rect.spice | DTMOS diode (sg13_lv_pmos 10u/2.5u in two fingers, gate, drain and n-well on OUT) with a 0.54 pF hold cap |
 | bias | spice/bias.spice | IBIAS 1 uA into a cascoded NMOS diode, two 10.75 nA IL sinks, PB for the gain stage and the comparator |
-| ota | spice/ota.spice | differential-difference amplifier: two PMOS pairs folded into NMOS cascodes, PMOS second stage, indirect compensation |
-| fb | spice/fb.spice | five rppd units, G = 1 + R2/R1 = 5, with a feed-forward cap across R2 |
+| ota | spice/ota.spice | differential-difference amplifier: two PMOS pairs folded into NMOS cascodes whose sources sit at an NMOS diode's Vgs, PMOS second stage, indirect compensation |
+| fb | spice/fb.spice | five rppd units (each drawn as six 64 um pieces), G = 1 + R2/R1 = 5, with a feed-forward cap across R2 |
 | ladder | spice/ladder.spice | rppd string from VREF (150 kOhm) with VB 0.45 V, VR 30 mV and 32 taps through a 5-level tree of NMOS switches, written by spice/gen_ladder.py |
 | cmp | spice/cmp.spice | PMOS preamplifier biased from PB, StrongARM latch, SR latch and clock buffer, with equal cap_cmim on both inputs |
 | core | spice/core.spice, layout/core.py | rect x2, bias, ota and fb, drawn common-centroid with dummies |
@@ -128,8 +128,9 @@ On a fresh machine of this kind (ngspice, KLayout, signoff and the IHP SG13G2 ki
 `make sim B=resp C=slow` runs one bench at one corner while working, `make logic` the trim
 logic's Icarus benches and `make flow` its OpenROAD flow. `make plot` renders
 doc/core-layout.png. Records too long for CI are make targets whose results are kept in
-doc/: `make mismatch` (30 mismatch samples of the trim code at each corner,
-doc/mismatch.md), `make crossings` (each block's shortest bench at the crossings of
+doc/: `make mismatch` (30 mismatch samples a corner of the trim code and of the untrimmed
+trip on the extracted core, and the production step on the two samples whose codes lie
+furthest from 16, doc/mismatch.md and the datasheet's spread), `make crossings` (each block's shortest bench at the crossings of
 process, supply, temperature and passives, doc/crossings.md) and `make records` (the
 model's trip against code, frequency, temperature and supply with transistor points at tt,
 doc/records.md and the datasheet's curves). `make results` writes the table above, and
@@ -150,7 +151,8 @@ need matplotlib, which `make records` installs.
 - `rtl/`: the trim search; `benches/howrip_trim_tb.sv` and `benches/howrip_trim_reset_tb.sv`
   are its Icarus benches, and `flow/` runs the OpenROAD flow on it.
 - `signoff/`: the configurations, the locked limits and the pending list; `crossings/` and
-  `records/` hold the configurations of the crossings and the records, which CI does not run.
+  `records/` hold the configurations of the crossings, the records and the mismatch record,
+  which CI does not run.
 - `scripts/`: writers of the recorded tables in doc/ and of the results above.
 - `tests/faults/`: planted faults, patches that signoff applies to a copy.
 - `doc/`: the design review table (`design_review.rst`), design notes, layout figures and
