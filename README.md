@@ -50,7 +50,7 @@ Everything not met or not built is listed in `signoff/pending`.
 | VREF | input | 0.6 V reference, about 4 uA |
 | CLK | input | 10 MHz comparator clock, AVDD level |
 | TRIM4..TRIM0 | input | static trim code, TRIM4 the MSB |
-| FLAG | output | high while the ripple's peak is above the trip; it changes a few ns after a rising CLK edge and holds for the cycle, so a reader samples it on the falling edge |
+| FLAG | output | high for each clock cycle in which the rectified ripple's crest is above the trip, so near the trip a pulse train at the ripple's frequency (doc/datasheet.md, Reading FLAG); it changes a few ns after a rising CLK edge and holds for the cycle, so a reader samples it on the falling edge |
 
 ## Results
 

@@ -32,7 +32,7 @@ taps step by about 1 mV of dV (about 1.5 mV of tone near 50 mV).
 | VREF | input | reference, 0.6 V, about 4 uA |
 | CLK | input | comparator clock, 10 MHz, AVDD level |
 | TRIM4..TRIM0 | input | trim code, TRIM4 the MSB, static during operation |
-| FLAG | output | high while the ripple's peak is above the trip; it changes a few ns after a rising CLK edge and holds for the cycle, so it is sampled on the falling edge |
+| FLAG | output | the comparator's decision: high for each clock cycle in which the rectified ripple's crest is above the threshold, so near the trip it pulses at the ripple's frequency (see Reading FLAG); it changes a few ns after a rising CLK edge and holds for the cycle, so it is sampled on the falling edge |
 
 The trim search is a separate logic block, howrip_trim (rtl/howrip_trim.sv, sg13g2_stdcell),
 with the ports below. It drives TRIM4..0 and reads FLAG.
@@ -155,6 +155,26 @@ tone start and clock phase. The hold node charges at the tone's
 crests, so a tone that starts on a falling half-cycle is flagged half a period later.
 
 ![response](response.png)
+
+## Reading FLAG
+
+The comparator decides at every rising CLK edge, and the rectified level at VD carries the
+hold node's ripple at the tone's frequency. FLAG is therefore high for the clock cycles in
+which the crest of that ripple is above the threshold, and low between crests, until the
+tone is far enough above the trip for the troughs to clear the threshold too.
+
+| tone at SENSE, 1 MHz | FLAG |
+|---|---|
+| settled, 2.5 to 3% above the trip | one pulse of 200 to 300 ns (2 or 3 clocks) a tone period |
+| settled, 15 to 25% above the trip | high throughout at tt and slow; 500 ns pulses a period at fast (15% above) |
+| starting at 1.5 times the trip | one or two pulses of 100 to 800 ns at the first crests, then high from 1.5 to 2.6 us after the start |
+
+The figures are read from the FLAG waveforms of the sweep and resp benches (benches/sweep.py,
+benches/resp.py) in the clean-clone CI run of commit d069a9f, extracted core, at tt, slow and
+fast. Firmware should therefore not poll FLAG as a level. It should either count a rising
+edge of FLAG, sampled on the falling CLK edge, as an event, or set a sticky bit in its own
+logic on any sampled high and clear it when it has acted. The trim logic reads FLAG the
+second way: a bit is kept if FLAG is high at any falling edge of a 16-clock window.
 
 ## Known behaviour
 
