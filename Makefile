@@ -62,12 +62,13 @@ records: layout
 	for c in tt slow fast; do \
 	  signoff sim records/records.toml records --corner $$c --out build/records/$$c || exit 1; \
 	done
-	$(PYTHON) scripts/records.py build/records build/signoff/howrip/spec/values.csv "$(RUN)"
+	$(PYTHON) scripts/records.py build/records build/signoff/howrip/spec/values.csv "$(RUN)" "$(HF_RUN)"
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/howrip/spec "$(RUN)"
 
 RUN ?= the sign-off run of commit $(shell git rev-parse --short HEAD)
+HF_RUN ?= $(RUN)
 results:
 	$(PYTHON) scripts/results.py build/signoff/howrip/spec/values.csv README.md "$(RUN)"
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Writes doc/records.md and the datasheet's curves (doc/*.png) from a run of the records
-bench (records/records.toml) and the CI run's figures.
+bench (records/records.toml) and a sign-off run's hf figures.
 
-Usage: scripts/records.py RECORDS_DIR VALUES_CSV RUN_NAME
-RECORDS_DIR holds one `signoff sim --out` folder a corner (tt, slow, fast).
+Usage: scripts/records.py RECORDS_DIR VALUES_CSV RUN_NAME HF_RUN_NAME
+RECORDS_DIR holds one `signoff sim --out` folder a corner (tt, slow, fast); VALUES_CSV is
+the values.csv of the sign-off run named HF_RUN_NAME.
 """
 import csv
 import os
@@ -47,7 +48,7 @@ def hf_points(values_csv):
     return out
 
 
-def main(base, values_csv, run):
+def main(base, values_csv, run, hf_run):
     data = {c: {} for c in CORNERS}
     for c in CORNERS:
         d = corner_dir(base, c)
@@ -131,7 +132,7 @@ def main(base, values_csv, run):
     hf = hf_points(values_csv)
     if hf:
         lines += ["", "The transistors' 50 and 100 MHz trips over the 1 MHz one (hf bench, "
-                  "extracted core, code 16) in the CI run: " +
+                  f"extracted core, code 16) in {hf_run}: " +
                   ", ".join(f"{c} {v.get('hf_50mhz', float('nan')):.2f} and "
                             f"{v.get('hf_100mhz', float('nan')):.2f} dB"
                             for c, v in sorted(hf.items())) + "."]
@@ -148,6 +149,6 @@ def main(base, values_csv, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         raise SystemExit(__doc__)
     main(*sys.argv[1:])
