@@ -30,6 +30,7 @@ def main(values_csv, out):
             lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} V | {c['temp']:g} C | {c['res']} |")
     lines += ["", "| row | limit | " + " | ".join(corners) + " |",
               "|---|---|" + "---|" * len(corners)]
+    missed = []
     for name, row in rows.items():
         got = values.get(name, {})
         cells = []
@@ -41,7 +42,15 @@ def main(values_csv, out):
                 text = table.cell(row, points)
                 ok = all(table.within(row, v) for _, v, _ in points)
                 cells.append(text if ok else f"{text} (missed)")
+                if not ok:
+                    missed.append(f"{name} at {corner}")
         lines.append(f"| {name} | {table.limit_text(row)} | " + " | ".join(cells) + " |")
+    unmeasured = sum(1 for name in rows for corner in corners
+                     if not values.get(name, {}).get(corner))
+    if missed or unmeasured:
+        lines += ["", f"Missed: {', '.join(missed) or 'none'}; cells not measured: {unmeasured}."]
+    else:
+        lines += ["", "Every row is met at every crossing."]
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
 
