@@ -186,6 +186,9 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
         elif amp:
             sense += f" SIN({{vsense}} {amp:g} {freq:g} 0 0 0)"
     saves = " ".join(PROBES[p] for p in probes)
+    # A mismatch sample's draws follow the order of the devices in the deck, so the macro
+    # comes before the trim pins' drivers (standard cells in the production step): it then
+    # draws alike in every bench of one seed.
     return f"""* {title}
 {hdr}
 .include {env('SIGNOFF_NETLIST')}
@@ -200,12 +203,12 @@ Ib 0 ibias 1u
 Rib ibias 0 100meg
 Vclk clks 0 PULSE(0 {{vdd}} {clk_start:g} 1n 1n 49n {CLK_PERIOD:g})
 Rclk clks clk 100
-{trims}
 {sense}
 Rs senses sense 50
 XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag howrip
 XLD flagb flag avdd 0 sg13g2_inv_1
 XWF flag 0 cparasitic c=10f
+{trims}
 .save {saves}
 .control
 {analysis or f"tran {tmax:g} {tstop:g} 0 {tmax:g}"}
