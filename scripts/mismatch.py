@@ -108,6 +108,8 @@ def replace(text, tag, lines, target):
 def write(run_dir, out):
     commit = os.environ.get("COMMIT") or subprocess.run(
         ["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    # the production step may be run again on its own at a later commit
+    production_commit = os.environ.get("PRODUCTION_COMMIT") or commit
     failed = []
     code_rows, trip_rows = [], []
     for corner in CORNERS:
@@ -176,7 +178,7 @@ def write(run_dir, out):
     lines += ["", "The production step (benches/production.py: the trim logic in Icarus through",
               "d_cosim against the transistors, 27 C, 1.2 V) on the two tt samples whose codes lie",
               "furthest from 16 (`HOWRIP_SAMPLE=k signoff sim records/mismatch.toml production",
-              "--corner tt`):", ""] + trimmed
+              f"--corner tt` at commit {production_commit}):", ""] + trimmed
     if failed:
         lines += ["", "Runs that stopped, left out of the figures above:", ""]
         lines += [f"- {corner} {bench} sample {k}: {reason}" for corner, bench, k, reason in failed]
@@ -187,7 +189,8 @@ def write(run_dir, out):
         text = f.read()
     sheet = spread[:] + ["", f"From `make mismatch` at commit {commit} (doc/mismatch.md), {n} "
                          "samples a corner, extracted core. The production step on the two tt "
-                         "samples whose codes lie furthest from 16:", ""] + trimmed
+                         f"samples whose codes lie furthest from 16, at commit {production_commit}:",
+                         ""] + trimmed
     with open(DATASHEET, "w") as f:
         f.write(replace(text, "mismatch", sheet, DATASHEET))
 
