@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work (R1 to R9), and the first cut was reviewed after
 the whole macro first worked at typical (R10 to R22); a second reading of the plan found two
-cases, and applying R8 showed one more fault in the plan (R23). Each row gives the failing
+cases, and applying R8 showed one more fault in the plan (R23). The signed-off design was
+reviewed again (R24 to R32), and so was the plan's work past the specification (R33 to R38),
+whose rows name their own runs. Each row gives the failing
 case, its severity, the fix or the reason for none, and the run that covers it with its
 figure. Figures come from the clean-clone CI run of commit d3b5454 (`.ci/run`) unless another run is named; tt is 1.2 V and 27 C, slow is
 ss with wcs passives at 1.08 V and 0 C, and fast is ff with bcs passives at 1.32 V and 85 C.
@@ -77,7 +79,7 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
      - The untrimmed trip's sigma is 3.6 codes; 4 sigma passes code 29.
      - Serious
      - Fold sinks of 405 um^2 in three series units, 0.29 uA folded up, output sink on its own diode.
-     - trim_range, 8 samples a corner, extracted: codes 16 to 18, 15 to 18 and 16 to 19. 30 samples a corner on the schematic (`make mismatch`): sigma 1.87, 1.88 and 1.90 codes, every sample at least 6.6 sigma inside codes 2 and 29 (doc/mismatch.md).
+     - trim_range, 8 samples a corner, extracted: codes 16 to 18, 15 to 18 and 16 to 19. 30 samples a corner on the extracted core (`make mismatch` at commit 7c0c7c8): codes 12 to 18, 12 to 18 and 12 to 19, sigma 1.56, 1.63 and 1.82 codes, the mean at least 7.0 sigma inside codes 2 and 29 (doc/mismatch.md).
    * - R13 coupling cap plates
      - The cap's bottom plate and its substrate capacitance sit on IN.
      - Minor
@@ -143,3 +145,63 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
      - Serious
      - The response is the worst of four start phases and two clock phases; response_downward_start prints the downward start.
      - benches/resp.py, extracted: 1.25, 1.25 and 1.25 us.
+   * - R24 phase margin
+     - 60.84 and 60.80 deg at tt and fast on the extracted core against 60: any change to the core's wiring moves it under the limit.
+     - Serious
+     - Won at the non-dominant poles: the folded core (R31) brings FB, YD, Y1 and VDA from 61, 34, 38 and 43 fF of wiring to 19.6, 10.5, 14.2 and 10.1 fF, and the output stage runs at 1.58 uA instead of 1.19 uA. The compensation cap is unchanged.
+     - benches/stab.sp, extracted, clean-clone CI run of d069a9f: 65.5, 66.6 and 64.8 deg at tt, slow and fast (goal 63); response 1.35, 1.4 and 1.4 us (goal 1.8 us).
+   * - R25 headroom at the crossings
+     - ff devices with wcs passives: pair B keeps 8.3 mV above 4*phit + 50 mV, gain error +0.96%.
+     - Serious
+     - The fold nodes sit at an NMOS diode's Vgs (6u x 4u under the cascode bias diode) instead of a PB current into rppd, so they fall with the devices as pair B's source does; the tails are cascoded by a short unit. gain_stage_headroom and gain_stage_gain now hold to 50 mV and 0.5% in signoff/howrip.toml and at the crossings.
+     - make crossings at commit c7095bd, schematic (doc/crossings.md): headroom 110.4, 54.7, 115.2 and 51.9 mV and gain error +0.28, -0.40, +0.21 and +0.19% at slow_cold_high, fast_hot_low, ss_bcs and ff_wcs; every row met. Extracted, clean-clone CI run of d069a9f: headroom 92.5, 115.2 and 51.9 mV, gain error +0.34, +0.22 and +0.15% at tt, slow and fast.
+   * - R26 temperature drift after trim
+     - The trimmed trip moves -4.3% at 0 C and +9.5% at 85 C at tt.
+     - Performance, deferred
+     - None in the analog blocks (R33, R34); a later temperature mode of the trim logic.
+     - trip_trimmed and trip_trimmed_10pct, extracted, CI run of d069a9f: 46.41 to 53.21 mV over every corner, supply and temperature (stretch limits 45 and 55 mV).
+   * - R27 CI time
+     - 33.4 minutes in a clean clone; about 20 ngspice processes on 8 cores.
+     - Serious
+     - Each bench keeps at most three runs of its own going (hf six, production three), and every run holds one of the machine's slots, a lock file a core, so no more ngspice runs than cores; the production step's case from the operating point runs the logic with a 256-clock wait; hf starts its high-frequency searches where the model's offset puts them, two runs each instead of four; the trimmed trip is found while the power-up case runs.
+     - CI_FIGURES
+   * - R28 untrimmed spread
+     - The datasheet's error before trim was the nominal design alone.
+     - Serious
+     - The datasheet gives the untrimmed trip's spread over 30 mismatch samples a corner on the extracted core, and the production step on the two tt samples whose codes lie furthest from 16 (make mismatch).
+     - make mismatch at commit 7c0c7c8, extracted core (doc/mismatch.md): untrimmed trip 49.27, 47.86 and 52.34 mV mean, sigma 2.10, 2.04 and 2.28 mV, 46.03 to 53.37, 44.72 to 51.79 and 46.98 to 57.04 mV at tt, slow and fast. Production step at commit 077c698 on tt samples 9 and 6: codes 12 and 13 (as the transistor search), trip 53.37 to 49.78 mV and 52.45 to 48.20 mV (+6.74% to -0.45%, +4.91% to -3.60%).
+   * - R29 FLAG near the trip
+     - FLAG pulses at the tone's frequency near the trip; the datasheet said it is high while the peak is above the trip.
+     - Minor
+     - The datasheet describes the pulse train and how firmware reads FLAG (an edge sampled on the falling CLK edge, or a sticky bit).
+     - doc/datasheet.md, Reading FLAG, from the sweep and resp waveforms of the CI run of d069a9f: 200 to 300 ns a period 2.5 to 3% above the trip.
+   * - R30 solver stops
+     - "Timestep too small" naming the main hold node.
+     - Minor
+     - Cause found, not mended: one Newton solve at a clock edge runs away in the comparator's latch to NaN, and ngspice restarts every smaller step from that iterate, which the compiled PSP does not limit; the node named is the matrix's first. No netlist change or single tolerance held (doc/design-notes.md), so the retries stay and a run that stops on every retry fails its bench.
+     - Trim searches at tt, schematic, seeds 1 to 30, no retries: 5 stops with gear, 3 with reltol 1e-4 and the trapezoidal rule. make mismatch at commit 7c0c7c8, extracted core, with the retries: 6 of 90 trim searches and 9 of 361 sweep runs stopped once, 2 of those searches twice, and every one finished on a retry; the production step at 077c698 retried 3 of 21 runs, all finished.
+   * - R31 core area
+     - 77684 um^2, eight times the plan's area.
+     - Serious
+     - The divider's units as six 64 um pieces side by side, the mirror devices in seven rows under the caps, the fold sinks in two rows, shared track channels; the IL sinks stay interleaved but no longer between halves of the input diode.
+     - core.area_um2 in signoff/core.toml: 21865 um^2 (goal 25000), DRC 0, LVS matched, hold_wiring_balance 0.13 fF.
+   * - R32 eight mismatch samples
+     - CI's 8 samples say little about sigma.
+     - Minor
+     - None in CI; make mismatch runs 30 samples a corner on the extracted core of the current design.
+     - See R28.
+   * - R33 and R34 temperature-tracking span
+     - A span in rhigh does not fit its budget and its ratio spread pushes the code past 29.
+     - Withdrawn
+     - Nothing changes in the analog blocks: the threshold stays a 5-bit rppd string.
+     - As R26.
+   * - R35 the second crest
+     - Every phase-margin gain on record cost the downward start's second crest.
+     - Serious
+     - Margin won at the non-dominant poles, not by a larger compensation cap or feed-forward cap; resp prints VD - VTH at the second crest as the row response_downward_crest.
+     - benches/resp.py, extracted, CI run of d069a9f: crest margin 12.0, 7.2 and 20.6 mV at tt, slow and fast; downward start flagged after 1.2, 1.25 and 1.25 us.
+   * - R36 to R38 the drawn macro
+     - The stability row on a macro whose VDA and VD are one net, CI time with the ladder drawn, and the LEF over the hold nodes.
+     - Serious, minor
+     - Belong to the drawn macro, which is not drawn yet: the core alone is drawn and the other blocks are schematics.
+     - None yet.

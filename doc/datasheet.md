@@ -136,6 +136,19 @@ production step on the two typical samples whose codes lie furthest from 16, are
 
 <!-- mismatch: written by scripts/mismatch.py -->
 
+| corner | samples | mean (mV) | sigma (mV) | lowest (mV) | highest (mV) | mean error | sigma | lowest error | highest error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 49.27 | 2.10 | 46.03 | 53.37 | -1.47% | 4.20% | -7.94% | +6.74% |
+| slow | 30 | 47.86 | 2.04 | 44.72 | 51.79 | -4.29% | 4.09% | -10.56% | +3.58% |
+| fast | 30 | 52.34 | 2.28 | 46.98 | 57.04 | +4.68% | 4.56% | -6.04% | +14.08% |
+
+From `make mismatch` at commit 7c0c7c8 (doc/mismatch.md), 30 samples a corner, extracted core. The production step on the two tt samples whose codes lie furthest from 16, at commit 077c698:
+
+| sample | code from the search | code picked by the trim logic | code after a fast rail ramp | trip before trim (mV) | error before trim | trip after trim (mV) | error after trim |
+|---|---|---|---|---|---|---|---|
+| 9 | 12 | 12 | 12 | 53.37 | +6.74% | 49.78 | -0.45% |
+| 6 | 13 | 13 | 13 | 52.45 | +4.91% | 48.20 | -3.60% |
+
 <!-- end of mismatch -->
 
 ## Frequency response

@@ -416,3 +416,14 @@ the wait for that reason as well.
   trajectory and finishes most runs that stopped; a run that stops on every retry
   fails its bench and is listed with this cause. The trim decision moves by one code with the
   solver settings in some samples, which is inside the trim step.
+
+## A mismatch sample drawn apart in the production step (production bench, make mismatch)
+- Failed: on tt samples 9 and 6 (trim search codes 12 and 13, untrimmed trips 53.37 and
+  52.45 mV) the trim logic kept code 16, and the trip after trim equalled the trip before.
+- Cause: ngspice draws a sample's mismatch in the order of the devices in the deck. The
+  production step's decks placed the trim pins' drivers (standard-cell buffers) before the
+  macro, so with the same seed its transistors drew other values than in the static-code
+  runs that measured the trips. One sg13_lv_nmos read 10.46 uA alone or before a second
+  pair, and 9.91 uA after it (seed 9).
+- Fix: every deck places the macro before the trim pins' drivers (benches/howrip_tb.py).
+  Nominal runs do not change.
