@@ -149,22 +149,22 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
      - 60.84 and 60.80 deg at tt and fast on the extracted core against 60: any change to the core's wiring moves it under the limit.
      - Serious
      - Won at the non-dominant poles: the folded core (R31) brings FB, YD, Y1 and VDA from 61, 34, 38 and 43 fF of wiring to 19.6, 10.5, 14.2 and 10.1 fF, and the output stage runs at 1.58 uA instead of 1.19 uA. The compensation cap is unchanged.
-     - benches/stab.sp, extracted, clean-clone CI run of d069a9f: 65.5, 66.6 and 64.8 deg at tt, slow and fast (goal 63); response 1.35, 1.4 and 1.4 us (goal 1.8 us).
+     - benches/stab.sp, extracted, clean-clone CI run of c5732cc: 65.5, 66.6 and 64.8 deg at tt, slow and fast (goal 63); response 1.35, 1.4 and 1.4 us (goal 1.8 us).
    * - R25 headroom at the crossings
      - ff devices with wcs passives: pair B keeps 8.3 mV above 4*phit + 50 mV, gain error +0.96%.
      - Serious
      - The fold nodes sit at an NMOS diode's Vgs (6u x 4u under the cascode bias diode) instead of a PB current into rppd, so they fall with the devices as pair B's source does; the tails are cascoded by a short unit. gain_stage_headroom and gain_stage_gain now hold to 50 mV and 0.5% in signoff/howrip.toml and at the crossings.
-     - make crossings at commit c7095bd, schematic (doc/crossings.md): headroom 110.4, 54.7, 115.2 and 51.9 mV and gain error +0.28, -0.40, +0.21 and +0.19% at slow_cold_high, fast_hot_low, ss_bcs and ff_wcs; every row met. Extracted, clean-clone CI run of d069a9f: headroom 92.5, 115.2 and 51.9 mV, gain error +0.34, +0.22 and +0.15% at tt, slow and fast.
+     - make crossings at commit c7095bd, schematic (doc/crossings.md): headroom 110.4, 54.7, 115.2 and 51.9 mV and gain error +0.28, -0.40, +0.21 and +0.19% at slow_cold_high, fast_hot_low, ss_bcs and ff_wcs; every row met. Clean-clone CI run of c5732cc: benches/ota_dc.sp (schematic) headroom 92.5, 115.2 and 51.9 mV and gain error +0.34, +0.22 and +0.15%, core_gain on the extracted core +0.35, +0.22 and +0.16% at tt, slow and fast.
    * - R26 temperature drift after trim
      - The trimmed trip moves -4.3% at 0 C and +9.5% at 85 C at tt.
      - Performance, deferred
      - None in the analog blocks (R33, R34); a later temperature mode of the trim logic.
-     - trip_trimmed and trip_trimmed_10pct, extracted, CI run of d069a9f: 46.41 to 53.21 mV over every corner, supply and temperature (stretch limits 45 and 55 mV).
+     - trip_trimmed and trip_trimmed_10pct, extracted, clean-clone CI run of c5732cc: 46.39 to 53.21 mV over every corner, supply and temperature (stretch limits 45 and 55 mV).
    * - R27 CI time
      - 33.4 minutes in a clean clone; about 20 ngspice processes on 8 cores.
      - Serious
      - Each bench keeps at most three runs of its own going (hf six, production three), and every run holds one of the machine's slots, a lock file a core, so no more ngspice runs than cores; the production step's case from the operating point runs the logic with a 256-clock wait; hf starts its high-frequency searches where the model's offset puts them, two runs each instead of four; the trimmed trip is found while the power-up case runs.
-     - CI_FIGURES
+     - doc/ci-time.md: 29.5 minutes and 198 CPU minutes in the clean-clone CI run of c5732cc, with nothing else on the machine (aim 30); 33.4 minutes at d3b5454.
    * - R28 untrimmed spread
      - The datasheet's error before trim was the nominal design alone.
      - Serious
@@ -199,7 +199,7 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
      - Every phase-margin gain on record cost the downward start's second crest.
      - Serious
      - Margin won at the non-dominant poles, not by a larger compensation cap or feed-forward cap; resp prints VD - VTH at the second crest as the row response_downward_crest.
-     - benches/resp.py, extracted, CI run of d069a9f: crest margin 12.0, 7.2 and 20.6 mV at tt, slow and fast; downward start flagged after 1.2, 1.25 and 1.25 us.
+     - benches/resp.py, extracted, clean-clone CI run of c5732cc: crest margin 12.0, 7.2 and 20.6 mV at tt, slow and fast; downward start flagged after 1.2, 1.25 and 1.25 us.
    * - R36 to R38 the drawn macro
      - The stability row on a macro whose VDA and VD are one net, CI time with the ladder drawn, and the LEF over the hold nodes.
      - Serious, minor

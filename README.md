@@ -56,26 +56,26 @@ Everything not met or not built is listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.py -->
 
-Figures from the clean-clone CI run of commit 1453bdd (.ci/run, 28.5 minutes on 8 cores); each cell is the worst-case range over the row's supply and
+Figures from the clean-clone CI run of commit c5732cc; each cell is the worst-case range over the row's supply and
 temperature points at that corner. The netlist column says whether the bench
 simulated the core's extracted layout (the other blocks are schematics) or
 schematics only.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | >= 25 and <= 75 mV | 48.99 |  |  | extracted core | met |
-| function | >= 25 and <= 75 mV | 48.99 | 47.7 | 52.05 | extracted core | met |
-| trip_trimmed | >= 40 and <= 60 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 53.87 | extracted core | met |
-| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.04 to 53.41 | 46.22 to 52.49 | 47.8 to 53.87 | extracted core | met (stretch, gates nothing) |
-| trim_range | >= 2 and <= 29 | 16 to 18 | 16 to 18 | 17 to 18 | extracted core | met |
-| supply_ripple_shift | <= 20 % | 4.413 | 4.605 | 4.721 | extracted core | met |
+| function_tt | >= 25 and <= 75 mV | 49.3 |  |  | extracted core | met |
+| function | >= 25 and <= 75 mV | 49.3 | 47.88 | 52.26 | extracted core | met |
+| trip_trimmed | >= 40 and <= 60 mV | 47.17 to 53.21 | 46.42 to 52.37 | 46.39 to 52.57 | extracted core | met |
+| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.17 to 53.21 | 46.42 to 52.37 | 46.39 to 52.57 | extracted core | met (stretch, gates nothing) |
+| trim_range | >= 2 and <= 29 | 13 to 17 | 12 to 16 | 13 to 18 | extracted core | met |
+| supply_ripple_shift | <= 20 % | 3.66 | 2.759 | 4.339 | extracted core | met |
 | supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted core | met |
-| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.837 | 0.7203 | 1.022 | extracted core | met |
-| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.8465 | 0.7376 | 1.024 | extracted core | met (stretch, gates nothing) |
-| response | <= 2 us | 1.4 | 1.4 | 1.4 | extracted core | met |
-| supply_current | <= 60 uA | 14.16 |  |  | extracted core | met |
-| model_agreement | <= 10 % | 1.448 | 1.729 | 0.05641 | model, parameters from the extracted core | met |
-| gain_stage_stability | >= 60 deg | 60.84 | 62.43 | 60.8 | extracted core | met |
+| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7689 | 0.6803 | 1.049 | extracted core | met |
+| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.7552 | 0.6843 | 1.045 | extracted core | met (stretch, gates nothing) |
+| response | <= 2 us | 1.35 | 1.4 | 1.4 | extracted core | met |
+| supply_current | <= 60 uA | 14.77 |  |  | extracted core | met |
+| model_agreement | <= 10 % | 2.083 | 2.003 | 0.7107 | model, parameters from the extracted core | met |
+| gain_stage_stability | >= 60 deg | 65.53 | 66.64 | 64.78 | extracted core | met |
 | logic_bench | <= 0 | 0 |  |  | RTL | met |
 | logic_reset | <= 0 | 0 |  |  | RTL | met |
 | flow_routed | <= 0 | 0 |  |  | RTL | met |
@@ -84,28 +84,30 @@ schematics only.
 | dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | schematic | met |
 | dtmos_is_over_il | <= 0.2 | 0.000814 | 3.097e-05 | 0.05269 | schematic | met |
 | replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | schematic | met |
-| rectifier_law | >= -10 and <= 10 % | -7.86 | -7.015 | -9.197 | extracted core | met |
+| rectifier_law | >= -10 and <= 10 % | -8.311 | -7.348 | -9.677 | extracted core | met |
 | coupling_flat | >= -0.1 dB | -0.06429 | -0.05527 | -0.08628 | schematic | met |
-| gain_stage_gain | >= -1 and <= 1 % | -0.2325 | -0.3206 | 0.1959 | schematic | met |
-| gain_stage_headroom | >= 0 mV | 137.4 | 199.7 | 37.07 | schematic | met |
-| comparator_offset | >= -1 and <= 1 mV | 0.117 to 0.2398 |  |  | schematic | met |
+| gain_stage_gain | >= -0.5 and <= 0.5 % | 0.345 | 0.22 | 0.1529 | schematic | met |
+| gain_stage_headroom | >= 50 mV | 92.48 | 115.2 | 51.91 | schematic | met |
+| comparator_offset | >= -1 and <= 1 mV | 0.1748 to 0.2535 |  |  | schematic | met |
 | comparator_pulses | <= 0 | 0 | 0 | 0 | schematic | met |
-| search_below | >= 0 mV | 1.005 |  |  | extracted core | met |
-| search_above | >= 0 mV | 0.421 |  |  | extracted core | met |
-| response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted core | met |
-| trim_wait | >= 0 us | 127.9 | 120.9 | 140.3 | model, parameters from the extracted core | met |
-| trip_noise | <= 500 uV | 395.3 | 352.9 | 468.5 | model, parameters from the extracted core | met |
-| production_untrimmed | >= -50 and <= 50 % | -2.01 | -0.754 | -3.38 | extracted core | met |
-| production_trimmed | >= -20 and <= 20 % | -2.01 | -0.754 | -0.487 | extracted core | met |
+| search_below | >= 0 mV | 0.705 |  |  | extracted core | met |
+| search_above | >= 0 mV | 0.7244 |  |  | extracted core | met |
+| response_downward_start | <= 2 us | 1.2 | 1.25 | 1.25 | extracted core | met |
+| response_downward_crest | >= 0 mV | 12.02 | 7.165 | 20.6 | extracted core | met |
+| trim_wait | >= 0 us | 132.2 | 125.2 | 144.3 | model, parameters from the extracted core | met |
+| trip_noise | <= 500 uV | 387.6 | 346.9 | 455.7 | model, parameters from the extracted core | met |
+| production_untrimmed | >= -50 and <= 50 % | -1.41 | -0.289 | -2.87 | extracted core | met |
+| production_trimmed | >= -20 and <= 20 % | -1.41 | -0.289 | -2.87 | extracted core | met |
 | production_ramp | <= 0 | 0 | 0 | 0 | extracted core | met |
 
 <!-- end of results -->
 
-The drawn core is 77684 um^2 (429.4 x 180.8 um inside its substrate tie ring), with no DRC
+The drawn core is 21865 um^2 (137.6 x 158.8 um inside its substrate tie ring), with no DRC
 error and LVS matched in the same run (`signoff/core.toml`, SIGNOFF PASS), where the gain
-stage's closed-loop gain on the extracted core is within -0.32 to +0.21% of 1 + R2/R1 at the
-three corners. doc/core-layout.md shows the layout, doc/ci-time.md each bench's minutes in
-that run, and doc/design_review.rst the design review with the run behind each finding.
+stage's closed-loop gain on the extracted core is within +0.16 to +0.35% of 1 + R2/R1 at the
+three corners and its phase margin is 64.8 to 66.6 deg. The whole CI took 29.5 minutes on 8
+cores. doc/core-layout.md shows the layout, doc/ci-time.md each bench's minutes in that run,
+and doc/design_review.rst the design review with the run behind each finding.
 
 ## Sign-off
 

@@ -1,44 +1,42 @@
 # CI time
 
-Each bench's runs in the clean-clone CI run of commit 1453bdd, on 8 cores. The whole CI took 28.5 minutes.
+Each bench's runs in the clean-clone CI run of commit c5732cc, on 8 cores. The whole CI took 29.5 minutes.
 A run is one corner, supply and temperature point or mismatch sample; its span is
 read from its folder. Written by scripts/minutes.py.
 
 | bench | runs | starts (min) | ends (min) | longest run (min) | sum of runs (min) |
 |---|---|---|---|---|---|
-| production | 3 | 20.0 | 28.1 | 8.2 | 23.5 |
-| codes | 1 | 19.6 | 25.0 | 5.5 | 5.5 |
-| resp | 3 | 9.3 | 22.6 | 12.6 | 27.9 |
-| cmp_pulse | 3 | 18.2 | 22.3 | 2.9 | 7.2 |
-| cmp_ramp | 4 | 15.3 | 20.2 | 2.9 | 10.5 |
-| noise | 3 | 19.8 | 20.0 | 0.1 | 0.3 |
-| hf | 3 | 8.5 | 19.8 | 11.4 | 32.3 |
-| flow | 1 | 12.9 | 16.8 | 3.8 | 3.8 |
-| ota_dc | 3 | 15.3 | 15.3 | 0.1 | 0.1 |
-| cpl_ac | 3 | 15.3 | 15.3 | 0.0 | 0.0 |
-| rectifier | 3 | 14.4 | 15.3 | 0.5 | 1.3 |
-| model | 3 | 10.5 | 14.8 | 2.4 | 5.8 |
-| dtmos | 3 | 14.4 | 14.4 | 0.0 | 0.0 |
-| logic | 1 | 12.9 | 12.9 | 0.0 | 0.0 |
-| stab | 3 | 12.7 | 12.9 | 0.1 | 0.2 |
-| current | 1 | 10.1 | 11.3 | 1.2 | 1.2 |
-| ripple | 3 | 7.8 | 10.5 | 2.1 | 4.9 |
-| trim | 24 | 3.0 | 10.1 | 3.6 | 33.7 |
-| trip | 12 | 0.0 | 6.4 | 3.6 | 33.9 |
-| sweep | 3 | 0.0 | 1.0 | 1.0 | 2.5 |
+| production | 3 | 20.9 | 29.1 | 7.8 | 22.3 |
+| codes | 1 | 20.4 | 25.7 | 5.3 | 5.3 |
+| cmp_pulse | 3 | 19.3 | 21.8 | 2.0 | 4.9 |
+| resp | 3 | 10.9 | 21.8 | 10.8 | 28.3 |
+| noise | 3 | 20.5 | 21.4 | 0.7 | 1.3 |
+| cmp_ramp | 4 | 18.1 | 20.7 | 1.7 | 6.5 |
+| model | 3 | 12.2 | 20.4 | 4.1 | 11.7 |
+| rectifier | 3 | 16.8 | 19.3 | 1.4 | 3.6 |
+| flow | 1 | 16.7 | 18.7 | 2.0 | 2.0 |
+| ota_dc | 3 | 18.1 | 18.1 | 0.0 | 0.1 |
+| cpl_ac | 3 | 18.0 | 18.1 | 0.0 | 0.0 |
+| hf | 3 | 10.4 | 18.0 | 7.6 | 20.9 |
+| dtmos | 3 | 16.8 | 16.8 | 0.0 | 0.0 |
+| stab | 3 | 16.6 | 16.7 | 0.0 | 0.1 |
+| logic | 1 | 16.7 | 16.7 | 0.0 | 0.0 |
+| current | 1 | 11.9 | 13.1 | 1.2 | 1.2 |
+| ripple | 3 | 9.9 | 12.2 | 2.4 | 5.3 |
+| trim | 24 | 4.6 | 11.1 | 3.4 | 35.9 |
+| trip | 12 | 0.0 | 7.8 | 5.7 | 43.5 |
+| sweep | 3 | 0.0 | 2.0 | 2.0 | 5.1 |
 
-The whole run used 197 CPU minutes (ngspice runs are single-threaded). From about minute 13 to
-minute 22 two more ngspice runs outside CI shared the machine, so the figures of that span
-are somewhat long. signoff starts the benches in the order of the rows, the locked ones first, so the
-production step (whose rows are the project's own and come last) started after 20 minutes
-and ended last; its two d_cosim runs a corner take about 5 minutes each when the machine is
-free.
+The whole run used 198 CPU minutes (ngspice runs are single-threaded), with nothing else on
+the machine. Pytest and the drawn core's sign-off (DRC, LVS, extraction and its one row)
+took about 20 seconds; the spec check of signoff/howrip.toml took the other 29.1 minutes.
+Every bench keeps at most three runs of its own going (hf six, production three), and every
+ngspice run holds one of the machine's eight slots, so no more runs go at once than there
+are cores. signoff starts the benches in the order of the rows, the locked ones first, so
+the production step (whose rows are the project's own) starts after about 21 minutes and
+ends last; its case from the operating point runs the trim logic with a 256-clock wait, and
+its power-up case keeps the full 2048 clocks.
 
-The run of commit bdf6eaf, before the model, the noise estimate, the trim logic's benches
-and flow and the production step were added, took 23.6 minutes and 170 CPU minutes; the run
-of commit d3b5454 took 33.4 minutes and 237 CPU minutes. Between those two, the ladder's
-outer stretches became one rppd piece each and its selector NMOS switches alone
-(doc/design-notes.md), since the ladder had taken about three quarters of every macro
-transient's device evaluation, and the macro transients' largest step went from 10 ns to
-25 ns at 1 MHz (a settled margin moved 0.02 mV at VD). After bdf6eaf the hf bench searches
-its three trips side by side from the model's prediction and runs 100 MHz at 1 ns steps.
+Earlier runs: 33.4 minutes at d3b5454, 28.5 minutes (197 CPU minutes, with two runs outside
+CI sharing the machine for part of it) at 1453bdd, and 44.7 minutes at d069a9f, on a shared
+machine and before the slot pool and the hf bench's start from the model's offset.

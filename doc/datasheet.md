@@ -70,26 +70,26 @@ devices, bcs passives, 1.32 V, 85 C).
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| Trip amplitude, untrimmed (code 16) | 1 MHz tone, at each corner's supply and temperature | 47.7 | 48.99 | 52.05 | mV | extracted core |
-| Trip amplitude, trimmed | 1 MHz; trimmed at 27 C and 1.2 V; 0 to 85 C, 1.08 to 1.32 V | 46.22 |  | 53.87 | mV | extracted core |
-| Trip error before trim (code 16) | 1 MHz, 27 C, 1.2 V, production step | -3.38 | -2.01 | -0.754 | % | extracted core |
-| Trip error after trim | 1 MHz, 27 C, 1.2 V, production step | -2.01 | -2.01 | -0.487 | % | extracted core |
-| Trim code for a 50 mV tone | 27 C, 1.2 V, 8 mismatch samples a corner | 16 |  | 18 |  | extracted core |
-| 50 MHz trip over 1 MHz trip | code 16 | 0.7203 | 0.837 | 1.022 | dB | extracted core |
-| 100 MHz trip over 1 MHz trip | code 16 | 0.7376 | 0.8465 | 1.024 | dB | extracted core |
-| Response time | 1 MHz tone at 1.5x its trip, trimmed code, worst start and clock phase | 1.4 | 1.4 | 1.4 | us | extracted core |
-| Response time, tone starting downward | as above, tone start phase 180 deg | 1.25 | 1.25 | 1.25 | us | extracted core |
-| Supply ripple: output shift | 60 mV p-p 1 MHz square on AVDD, SENSE quiet, code 2 | 4.413 | 4.413 | 4.721 | % | extracted core |
+| Trip amplitude, untrimmed (code 16) | 1 MHz tone, at each corner's supply and temperature | 47.88 | 49.3 | 52.26 | mV | extracted core |
+| Trip amplitude, trimmed | 1 MHz; trimmed at 27 C and 1.2 V; 0 to 85 C, 1.08 to 1.32 V | 46.39 |  | 53.21 | mV | extracted core |
+| Trip error before trim (code 16) | 1 MHz, 27 C, 1.2 V, production step | -2.87 | -1.41 | -0.289 | % | extracted core |
+| Trip error after trim | 1 MHz, 27 C, 1.2 V, production step | -2.87 | -1.41 | -0.289 | % | extracted core |
+| Trim code for a 50 mV tone | 27 C, 1.2 V, 8 mismatch samples a corner | 12 |  | 18 |  | extracted core |
+| 50 MHz trip over 1 MHz trip | code 16 | 0.6803 | 0.7689 | 1.049 | dB | extracted core |
+| 100 MHz trip over 1 MHz trip | code 16 | 0.6843 | 0.7552 | 1.045 | dB | extracted core |
+| Response time | 1 MHz tone at 1.5x its trip, trimmed code, worst start and clock phase | 1.35 | 1.35 | 1.4 | us | extracted core |
+| Response time, tone starting downward | as above, tone start phase 180 deg | 1.2 | 1.2 | 1.25 | us | extracted core |
+| Supply ripple: output shift | 60 mV p-p 1 MHz square on AVDD, SENSE quiet, code 2 | 2.759 | 3.66 | 4.339 | % | extracted core |
 | Supply ripple: flags | as above | 0 | 0 | 0 |  | extracted core |
-| Trip noise (sigma) | 1 MHz, code 16, at SENSE | 352.9 | 395.3 | 468.5 | uV | model, parameters from the extracted core |
-| False flags per hour | tone at 90% of the trip, 10 MHz decisions | 4.6e-28 | 2.67e-22 | 8.49e-17 |  | model, parameters from the extracted core |
-| Supply current, AVDD + VREF + IBIAS | 10 MHz clock, ladder included | 14.16 | 14.16 | 14.16 | uA | extracted core |
-| Model against transistors | 1 MHz trip at code 16 | 0.05641 | 1.448 | 1.729 | % | model, parameters from the extracted core |
-| Trim wait over hold discharge | after a fast ramp of the core rail | 120.9 | 127.9 | 140.3 | us | model, parameters from the extracted core |
-| Gain stage phase margin | loop broken between VDA and VD | 60.8 | 60.84 | 62.43 | deg | extracted core |
-| Comparator input offset | typical process, 1.08 and 1.32 V, 0 and 85 C | 0.117 |  | 0.2398 | mV | schematic |
+| Trip noise (sigma) | 1 MHz, code 16, at SENSE | 346.9 | 387.6 | 455.7 | uV | model, parameters from the extracted core |
+| False flags per hour | tone at 90% of the trip, 10 MHz decisions | 2.03e-29 | 1.57e-23 | 6.99e-19 |  | model, parameters from the extracted core |
+| Supply current, AVDD + VREF + IBIAS | 10 MHz clock, ladder included | 14.77 | 14.77 | 14.77 | uA | extracted core |
+| Model against transistors | 1 MHz trip at code 16 | 0.7107 | 2.083 | 2.083 | % | model, parameters from the extracted core |
+| Trim wait over hold discharge | after a fast ramp of the core rail | 125.2 | 132.2 | 144.3 | us | model, parameters from the extracted core |
+| Gain stage phase margin | loop broken between VDA and VD | 64.78 | 65.53 | 66.64 | deg | extracted core |
+| Comparator input offset | typical process, 1.08 and 1.32 V, 0 and 85 C | 0.1748 |  | 0.2535 | mV | schematic |
 
-Figures from the clean-clone CI run of commit 1453bdd (.ci/run, 28.5 minutes on 8 cores). Min and max are taken over the corners tt, slow and fast (and over the supply and temperature points or mismatch samples of the row); typ is tt at 1.2 V and 27 C where the row has that point.
+Figures from the clean-clone CI run of commit c5732cc. Min and max are taken over the corners tt, slow and fast (and over the supply and temperature points or mismatch samples of the row); typ is tt at 1.2 V and 27 C where the row has that point.
 
 <!-- end of characteristics -->
 
@@ -124,9 +124,9 @@ raised right after it, with the logic's own 2048-clock wait.
 
 | corner | code picked | code after a fast rail ramp | trip before trim (mV) | error before trim | trip after trim (mV) | error after trim |
 |---|---|---|---|---|---|---|
-| tt | 16 | 16 | 48.99 | -2.01% | 48.99 | -2.01% |
-| slow | 16 | 16 | 49.62 | -0.75% | 49.62 | -0.75% |
-| fast | 17 | 17 | 48.31 | -3.38% | 49.76 | -0.49% |
+| tt | 16 | 16 | 49.3 | -1.41% | 49.3 | -1.41% |
+| slow | 16 | 16 | 49.86 | -0.29% | 49.86 | -0.29% |
+| fast | 16 | 16 | 48.56 | -2.87% | 48.56 | -2.87% |
 
 <!-- end of production -->
 
