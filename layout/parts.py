@@ -1,4 +1,4 @@
-"""Small drawing helpers shared by the block scripts: a PCell placed, a box, a straight wire,
+"""Drawing functions shared by the block scripts: a PCell placed, a box, a straight wire,
 a via stack and a pin. Run the scripts under klayout -zz with KLAYOUT_PATH set to the kit's
 klayout folder, so that the SG13_dev library loads."""
 import klayout.db as db
