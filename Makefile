@@ -19,13 +19,25 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# The macro's configuration is the long one: it starts first, and the drawn blocks' own
+# configurations run beside it at a lower priority, on the cores its benches leave idle.
+MAIN_CONFIG := signoff/howrip.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: layout
-	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  rc=$${PIPESTATUS[0]}; [ $$rc -eq 0 ] || exit $$rc; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@mkdir -p build; \
+	signoff run $(MAIN_CONFIG) > build/signoff-howrip.log 2>&1 & main=$$!; \
+	status=0; \
+	for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  nice -n 10 signoff run $$c > build/signoff-$$n.log 2>&1 || status=1; \
+	  echo "== signoff run $$c"; cat build/signoff-$$n.log; \
+	done; \
+	wait $$main || status=1; \
+	echo "== signoff run $(MAIN_CONFIG)"; cat build/signoff-howrip.log; \
+	for c in $(CONFIGS); do \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	exit $$status
 
 test: pytest
 	@mkdir -p build
