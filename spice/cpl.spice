@@ -6,11 +6,9 @@
 * The bottom plate (Metal5) carries the plate's substrate capacitance and noise, so it sits on
 * SIG, the driven side
 XCC IN SIG cap_cmim w=64u l=64u
-XW2 SIG AVSS cparasitic c=35f            ; estimated bottom-plate load, 64 x 64 um of Metal5
 
 * Rb with Cc: 4.1 us at tt, so the high-pass corner stays below 100 kHz at fast, 85 C (rhigh
 * bcs and its temperature coefficient, cmim -10%); the same IL*Rb drop (7.2 mV) on main and
 * replica cancels
 XRB IN VB AVSS rhigh w=0.5u l=20u b=9    ; 668 kOhm, 400 squares folded in 10 legs
-XW1 IN AVSS cparasitic c=6f              ; estimated wire load, about 60 um to the core
 .ends cpl
