@@ -6,9 +6,9 @@ from parts import Drawing
 
 CAP = 64.0
 PLATE = 0.6       # bottom plate beyond the MIM
-GAP = 0.5         # plate edge to the tie ring
+GAP = -0.5        # tie ring under the plate's margin, clear of the MIM
 TIE = 0.78        # ptap1 strip width
-CLEAR = 0.6       # ring to the resistor's implants
+CLEAR = 0.35      # ring to the resistor's implants
 DROP = 1.0        # resistor heads down to the IN stack
 
 d = Drawing("cpl")
@@ -34,14 +34,15 @@ ry = ring_bottom + lift
 resistor, trans = d.place("rhigh", RB, rx, ry)
 heads = sorted(d.boxes(resistor, "Metal1", trans))
 ring_right = rx + body.right + CLEAR + TIE
-right = ring_right + 0.5
 
 # substrate tie ring on AVSS
 width = ring_right - ring_left
 d.place("ptap1", {"w": f"{round(width, 3)}u", "l": f"{TIE}u"}, ring_left, ring_bottom)
 d.place("ptap1", {"w": f"{round(width, 3)}u", "l": f"{TIE}u"}, ring_left, ring_top - TIE)
 for x in (ring_left, ring_right - TIE):
-    d.place("ptap1", {"w": f"{TIE}u", "l": f"{round(height - 2 * TIE, 3)}u"}, x, ring_bottom + TIE)
+    strip, at = d.place("ptap1", {"w": f"{TIE}u", "l": f"{round(height - 2 * TIE, 3)}u"},
+                        x, ring_bottom + TIE)
+right = strip.dbbox().transformed(at).right
 d.rect("Metal1", ring_left + 0.14, ring_bottom + 0.14, ring_right - 0.14, ring_bottom + 0.64)
 d.rect("Metal1", ring_left + 0.14, ring_top - 0.64, ring_right - 0.14, ring_top - 0.14)
 d.rect("Metal1", ring_left + 0.14, ring_bottom + 0.14, ring_left + 0.64, ring_top - 0.14)
