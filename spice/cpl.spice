@@ -1,8 +1,9 @@
 * cpl: AC coupling into a rectifier input, biased from VB
 .subckt cpl SIG IN VB AVSS
 
-* Cc about 10x Ch_eff, so the diode's charge pulses barely move IN: 1 MHz loses 0.062 dB at tt
-* and 0.084 dB at fast, 85 C, mostly Cc against some 40 fF at IN; 5.05 pF (58u) lost 0.108 dB.
+* Cc about 10x Ch_eff, so the diode's charge pulses barely move IN: on the extracted cell 1 MHz
+* loses 0.071 dB at tt and 0.095 dB at fast, 85 C, mostly Cc against the load at IN, some 10 fF
+* of it the top plate's own edge; 5.05 pF (58u) lost 0.108 dB in the schematic.
 * The bottom plate (Metal5) carries the plate's substrate capacitance and noise, so it sits on
 * SIG, the driven side
 XCC IN SIG cap_cmim w=64u l=64u
