@@ -13,7 +13,6 @@ DROP = 1.0        # resistor heads down to the IN stack
 
 d = Drawing("cpl")
 
-
 # cc: IN on the top plate, SIG on the bottom plate
 d.place("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, 0, 0)
 
