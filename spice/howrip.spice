@@ -12,7 +12,9 @@ XK AVDD AVSS INM INR IBIAS VR VD VD PB core
 XL VREF AVSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 AVDD VB VR VTH ladder
 XC AVDD AVSS VD VTH CLK PB FLAG cmp
 
-* estimated wire loads between blocks, about 150 um each
+* estimated wire loads between blocks, about 150 um each, and 60 um from each coupler to the core
+XW5 INM AVSS cparasitic c=6f
+XW6 INR AVSS cparasitic c=6f
 XW1 VD AVSS cparasitic c=15f
 XW2 VTH AVSS cparasitic c=15f
 XW3 VB AVSS cparasitic c=15f

@@ -427,3 +427,23 @@ the wait for that reason as well.
   pair, and 9.91 uA after it (seed 9).
 - Fix: every deck places the macro before the trim pins' drivers (benches/howrip_tb.py).
   Nominal runs do not change.
+
+## The drawn string doubles every macro transient (ladder extracted in the macro benches)
+- Failed: with the ladder's extraction in signoff/howrip.toml, one sweep run at tt took 56 s
+  against 26 to 32 s with the schematic string, so CI would run near an hour.
+- Cause: the extraction gives each rppd piece's body its own node, coupled by a few fF to
+  AVSS, VB and the taps and tied to ground through 1e15 Ohm (37 such nodes in the string).
+  Taking those nodes out of a copy of the run's netlist, or tying them through 1e9 Ohm,
+  brought the run back to 26 to 33 s. The string's 950 coupling caps and 72 transistors are
+  not the cost.
+- Fix: none yet. The macro benches keep the string's schematic (now without estimated wire
+  loads, which the drawn block no longer needs) until the drawn macro's extraction is in
+  the benches; signoff/ladder.toml judges the drawn string on its own.
+
+## Coupling loss on the drawn coupler (cpl; cpl_ac)
+- Found: the extracted coupler loses 0.0946 dB at 1 MHz at fast against the 0.1 dB limit
+  (0.0863 dB with the schematic's estimates). The cap's top-plate edge puts about 10 fF on
+  IN, against the 6 fF estimated.
+- Not mended yet: the drawn macro's IN wire to the core adds to it (about 0.009 dB more by
+  hand). A 68 um cap (9% more area) or IN wires kept short and high are the ways out when
+  the macro is drawn.
