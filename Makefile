@@ -6,6 +6,7 @@ B ?= sweep
 C ?= tt
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN_BLOCKS := cpl ladder
 CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
 
 .PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results records logic flow datasheet
@@ -95,6 +96,9 @@ build/core.spice: $(CORE_BLOCKS)
 
 plot: layout
 	klayout -zz -r layout/plot.py
+	for b in $(DRAWN_BLOCKS); do \
+	  GDS=build/layout/$$b.gds PNG=doc/$$b-layout.png WIDTH=700 klayout -zz -r layout/plot.py || exit 1; \
+	done
 
 clean:
 	rm -rf build

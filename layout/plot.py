@@ -1,4 +1,4 @@
-# writes doc/core-layout.png, a picture of build/layout/core.gds
+# writes a picture of one drawn block: GDS and PNG from the environment, the core by default
 import os
 import sys
 import klayout.db as db
