@@ -74,6 +74,7 @@ results:
 
 layout: build/core.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cmp.py
 
 build/core.spice: $(CORE_BLOCKS)
 	@mkdir -p build

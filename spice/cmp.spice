@@ -3,7 +3,7 @@
 .subckt cmp AVDD AVSS INP INN CLK PB FLAG
 
 * input caps
-XCIP INP AVSS cap_cmim w=12u l=12u               ; 0.22 pF, the size fixed by R5
+XCIP INP AVSS cap_cmim w=12u l=12u               ; 0.22 pF on VD, counted in the gain stage's load and its phase margin
 XCIN INN AVSS cap_cmim w=12u l=12u               ; same as XCIP: kick charge lands on equal caps
 
 * preamplifier
@@ -67,25 +67,5 @@ XCQB  QB AVSS cap_cmim w=4u l=4u                            ; equal to XCQ
 * output inverter
 XOP FLAG QB AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1        ; 15 fF in about 0.3 ns
 XON FLAG QB AVSS AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1      ; half of XOP (mobility ratio)
-
-* estimated wire loads
-XW15 TP   AVSS cparasitic c=1f       ; estimated wire load, preamp tail
-XW18 PB   AVSS cparasitic c=5f       ; estimated wire load, PB from the core, routed away from CLK
-XW16 PN   AVSS cparasitic c=2f       ; estimated wire load, preamp drain to resistor, cap and XM2
-XW17 PP   AVSS cparasitic c=2f       ; estimated wire load, equal to PN
-XW1  CK1  AVSS cparasitic c=1f       ; estimated wire load, short local wire
-XW2  CK2  AVSS cparasitic c=1f       ; estimated wire load
-XW3  CLKB AVSS cparasitic c=3f       ; estimated wire load, runs to tail and four resets
-XW4  TAIL AVSS cparasitic c=1.5f     ; estimated wire load, tail to common source of the pair
-XW5  X1   AVSS cparasitic c=1f       ; estimated wire load, equal on X1/X2
-XW6  X2   AVSS cparasitic c=1f       ; estimated wire load
-XW7  O1   AVSS cparasitic c=1.5f     ; estimated wire load, cross-coupling wire, equal on O1/O2
-XW8  O2   AVSS cparasitic c=1.5f     ; estimated wire load
-XW9  R_N  AVSS cparasitic c=1f       ; estimated wire load
-XW10 S_N  AVSS cparasitic c=1f       ; estimated wire load
-XW11 Q    AVSS cparasitic c=1f       ; estimated wire load
-XW12 QB   AVSS cparasitic c=1f       ; estimated wire load
-XW13 LA   AVSS cparasitic c=0.3f     ; estimated wire load, stack node
-XW14 LB   AVSS cparasitic c=0.3f     ; estimated wire load, stack node
 
 .ends cmp
