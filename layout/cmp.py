@@ -75,24 +75,27 @@ def pack(items, x):
     return x - GAP
 
 
-# axis row: the preamplifier pair A B B A between dummies, its tail, the latch tail
+# axis row: the preamplifier pair A B B A between dummies, the latch tail, the preamplifier's
+# tail
 UNIT_PITCH = geometry("pmos", 2, 1)["width"] + 0.36
 PAIR_X = 4.0
 PAIR = [("dummy", "AVDD", "AVDD", "AVDD"), ("A", "TP", "INP", "PN"), ("B", "TP", "INN", "PP"),
         ("B", "PP", "INN", "TP"), ("A", "PN", "INP", "TP"), ("dummy", "AVDD", "AVDD", "AVDD")]
-XPT_X = PAIR_X + 6 * UNIT_PITCH + 2.4
+XMT_X = PAIR_X + 6 * UNIT_PITCH + 2.0
+XPT_X = XMT_X + geometry("pmos", 1, 0.5)["width"] + 1.2
 XPT_WIDTH = geometry("pmos", 4, 4)["width"]
-XMT_X = XPT_X + XPT_WIDTH + 1.2
 
 # columns of the two outer rows, right of the load resistors
 COLUMN_X = XPT_X + 1.4
 latch_end = max(pack(LATCH_P, COLUMN_X), pack(LATCH_N, COLUMN_X))
-sr_x = latch_end + 1.6
+X_LANE = latch_end + 0.5
+O_LANES = (X_LANE + 1.2, X_LANE + 1.8)
+sr_x = O_LANES[1] + 1.0
 sr_end = max(pack(SR_P, sr_x), pack(SR_N, sr_x))
 clock_x = sr_end + 2.4
 clock_end = max(pack(CLOCK_P, clock_x), pack(CLOCK_N, clock_x), pack(OUT_P, clock_x),
                 pack(OUT_N, clock_x))
-NTAPS_AXIS = [PAIR_X + 6 * UNIT_PITCH + 0.4, XMT_X + 2.1, clock_x + 1.0]
+NTAPS_AXIS = [PAIR_X + 6 * UNIT_PITCH + 0.4, XPT_X + XPT_WIDTH + 0.9, clock_x + 1.0]
 RIGHT = clock_end + 2.4
 
 # what reaches each channel: (channel, side, net, x)
@@ -144,7 +147,6 @@ for s in (1, -1):
     for x in NTAPS_AXIS:
         stubs.append(("c1", s, "AVDD", x + 0.5, "axis"))
 stubs.append(("c1", 1, "PB", XPT_X + sum(xpt["gate"]) / 2, "axis"))
-stubs.append(("c1", -1, "CLKB", XMT_X + sum(xmt["gate"]) / 2, "axis"))
 
 for channel, side, net, x, _ in stubs:
     if channel != "ring":
@@ -175,17 +177,22 @@ def right_of(name, by=0.35):
 
 for side in (1, -1):
     riser(net_of("PN", side), device("XM2")["x"] - 0.6, [("c1", side), ("c2", side)])
-    riser(net_of("X2", side), right_of("XM4", 0.2), [("c1", side), ("c3", side)])
+    riser(net_of("X2", side), X_LANE, [("c1", side), ("c3", side)])
     riser(net_of("S_N", side), right_of("XI2P", 0.3), [("c1", side), ("c2", side), ("c3", side)])
-    riser(net_of("O2", side), right_of("XR4", 0.25 if side > 0 else 0.85),
-          [("c1", side), ("c2", side), ("c3", side), ("c2", -side)])
+    for channel in ("c1", "c2", "c3"):
+        hits.append((channel, side, net_of("O2", side), O_LANES[0]))
+    hits.append(("c2", -side, net_of("O2", side), O_LANES[1]))
     riser(net_of("Q", side), right_of("XL1P2", 0.3 if side > 0 else 1.3),
           [("c1", side), ("c3", side), ("c2", -side)] + ([("c2", side)] if side < 0 else []))
-riser("CLKB", device("XM6")["x"] + 0.2, [("c2", 1), ("c2", -1), ("c1", -1)])
-riser("CLKB", device("XB3P")["x"] - 0.5, [("c1", 1), ("c2", 1), ("c3", 1)])
+# the clock reaches the resets on one track in each half, and the latch's tail from the
+# resets' riser along the axis
+XMT_GATE = XMT_X + sum(xmt["gate"]) / 2
+hits.append(("axis", 1, "CLKB", XMT_GATE))
+riser("CLKB", device("XM6")["x"] + 0.2, [("c2", 1), ("c2", -1), ("axis", 1)])
+riser("CLKB", device("XB3P")["x"] - 0.5, [("c1", 1), ("c3", 1), ("c2", 1), ("c2", -1)])
 riser("CK2", right_of("XB3P", 0.3), [("c1", 1), ("c2", 1), ("c3", 1)])
 riser("CK1", right_of("XB2P", 0.3), [("c1", 1), ("c2", 1), ("c3", 1)])
-riser("FLAG", device("XOP")["x"] - 0.5, [("c1", -1), ("c3", -1)])
+riser("FLAG", right_of("XOP", 0.3), [("c1", -1), ("c3", -1)])
 riser("AVDD", RIGHT - 0.8, [("c1", 1), ("c1", -1)])
 hits.append(("c2", 1, "CLK", RIGHT + 1.0))
 hits.append(("c3", -1, "FLAG", RIGHT + 1.0))
@@ -230,13 +237,16 @@ origins = {}
 for channel, side, net, x, row in stubs:
     origins.setdefault((channel, net_of(net, side)), set()).add(row)
 INNER = {"c1": "axis", "c2": "p", "c3": "n"}
-BOTH = {"c1": ["TAIL", "CLKB", "AVDD"], "c2": [], "c3": []}
+BOTH = {"c1": ["TAIL", "AVDD"], "c2": [], "c3": []}
+# PB, only in the upper half, is kept away from INP and PN
+INNER_ORDER = {"c1": ["PB", "INP", "TP", "PN"], "c2": [], "c3": []}
 
 
 def rank(channel, net):
     rows = origins.get((channel, net), set())
     if rows == {INNER[channel]}:
-        return (0, 0)
+        order = INNER_ORDER[channel]
+        return (0, order.index(net) if net in order else len(order))
     if len(rows) == 2:
         order = BOTH[channel]
         return (1, order.index(net) if net in order else len(order))
@@ -275,7 +285,7 @@ N_TOP = N_Y + 0.6
 C3 = N_TOP + 0.8
 C3_LAST = C3 + PITCH * (slots["c3"] - 1)
 RES_Y = C1_LAST + 0.8
-RING_Y = max(C3_LAST + 0.7, RES_Y + 6.8)
+RING_Y = max(C3_LAST + 0.7, RES_Y + 6.8, C1 + PITCH * slots[("c1", "INP")] + 13.0)
 BASE = {"c1": C1, "c2": C2, "c3": C3}
 LEFT = -1.6
 RING_LEFT = LEFT
@@ -283,6 +293,8 @@ RING_RIGHT = RIGHT + 1.6
 
 
 def track_y(channel, side, net):
+    if channel == "axis":
+        return 0.0
     return side * (BASE[channel] + PITCH * slots[(channel, net_of(net, side))])
 
 
@@ -402,7 +414,14 @@ for k, (kind, left, gate, right) in enumerate(PAIR):
     else:
         axis_device("pmos", 2, 1, x, None, nets)
 axis_device("pmos", 4, 4, XPT_X, ("AVDD", "PB", "TP"), ("AVDD", None, "TP"))
-axis_device("pmos", 1, 0.5, XMT_X, ("AVDD", None, "TAIL"), ("AVDD", "CLKB", "TAIL"))
+axis_device("pmos", 1, 0.5, XMT_X, ("AVDD", None, "TAIL"), ("AVDD", None, "TAIL"))
+# the latch tail's gate is contacted at both ends, so that its clock wiring is symmetric
+edge = 0.5 + xmt["poly"][1] - 1.0
+for side in (1, -1):
+    rect("GatPoly", XMT_GATE - 0.25, edge - 0.01, XMT_GATE + 0.25, edge + 0.52, side)
+    rect("Cont", XMT_GATE - 0.08, edge + 0.22, XMT_GATE + 0.08, edge + 0.38, side)
+    stub(XMT_GATE, edge + 0.43, 0.0, "CLKB", side)
+via1(XMT_GATE, 0.0)
 
 for x in NTAPS_AXIS:
     d.place("ntap1", {"w": "1u", "l": "1u"}, x, -0.5)
@@ -444,21 +463,55 @@ lane_ends["PN"].append(track_y("c1", 1, "PN"))
 lane_ends["PP"].append(track_y("c1", -1, "PP"))
 
 m3 = []
+
+
+def metal3(net, x, y0, y1):
+    rect("Metal3", x - RISER / 2, min(y0, y1) - 0.15, x + RISER / 2, max(y0, y1) + 0.15)
+    m3.append((x - RISER / 2, min(y0, y1) - 0.15, x + RISER / 2, max(y0, y1) + 0.15, net))
+
+
 for net, ys in lane_ends.items():
     x = LANES["PN"] if net in ("PN", "PP") else LANES[net]
-    rect("Metal3", x - RISER / 2, min(ys) - 0.15, x + RISER / 2, max(ys) + 0.15)
-    m3.append((x - RISER / 2, min(ys) - 0.15, x + RISER / 2, max(ys) + 0.15, net))
+    metal3(net, x, min(ys), max(ys))
     for y in ys:
         via2(x, y)
+
+# PP comes from an inner piece and PN from an outer one: PP's lane runs on as far as PN's
+metal3("PP", LANES["PN"], min(lane_ends["PP"]), -a1[0][1])
 
 
 # risers
 for net, x, ends in risers:
     ys = [track_y(channel, side, net) for channel, side in ends]
-    rect("Metal3", x - RISER / 2, min(ys) - 0.15, x + RISER / 2, max(ys) + 0.15)
-    m3.append((x - RISER / 2, min(ys) - 0.15, x + RISER / 2, max(ys) + 0.15, net))
+    metal3(net, x, min(ys), max(ys))
     for y in ys:
         via2(x, y)
+
+
+def via3(x, y):
+    d.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# O2 and O1 swap lanes at the axis, so that each half has its own net on the inner lane:
+# O2 hops over in fourth metal, O1 in second. The swap is centred on the axis because one
+# made 2 um above it left 0.06 to 0.1 fF more clock coupling on O1, which the extracted
+# ramp read as -2 mV of offset at fast.
+inner, outer = O_LANES
+own = {s: [track_y(c, s, net_of("O2", s)) for c in ("c1", "c2", "c3")] for s in (1, -1)}
+other = {s: track_y("c2", -s, net_of("O2", s)) for s in (1, -1)}
+metal3("O2", inner, 0.3, max(own[1]))
+metal3("O2", outer, -0.9, other[1])
+via3(inner, 0.3)
+via3(outer, -0.9)
+d.wire("Metal4", [(inner, 0.3), (outer, 0.3), (outer, -0.9)], 0.3)
+metal3("O1", inner, -0.3, min(own[-1]))
+metal3("O1", outer, -0.3, other[-1])
+d.wire("Metal2", [(inner, -0.3), (outer, -0.3)], TRACK)
+for x, y in [(inner, -0.3), (outer, -0.3), (outer, other[1]), (outer, other[-1])]:
+    via2(x, y)
+for s in (1, -1):
+    for y in own[s]:
+        via2(inner, y)
 
 
 # caps: top plates down to their tracks, bottom plates over the ring's stacks
@@ -488,13 +541,15 @@ for side in (1, -1):
     cap(SR_CAP_X, side, 4, net_of("Q", side), Q_X[side])
 
 
-# tracks
+# tracks, each as long as its mirror image so that both halves carry equal wire
 extent = {}
 for channel, side, net, x in hits:
     key = (channel, side, net)
     a, b = extent.get(key, (x, x))
     extent[key] = (min(a, x), max(b, x))
 for (channel, side, net), (a, b) in extent.items():
+    if channel != "axis":
+        a, b = spans[(channel, net_of(net, side))]
     y = track_y(channel, side, net)
     if a <= -1.0:
         a = LEFT + 0.2
