@@ -75,8 +75,7 @@ def pack(items, x):
     return x - GAP
 
 
-# axis row: the preamplifier pair A B B A between dummies, the latch tail, the preamplifier's
-# tail
+# axis row: preamplifier pair A B B A between dummies, latch tail, preamplifier tail
 UNIT_PITCH = geometry("pmos", 2, 1)["width"] + 0.36
 PAIR_X = 4.0
 PAIR = [("dummy", "AVDD", "AVDD", "AVDD"), ("A", "TP", "INP", "PN"), ("B", "TP", "INN", "PP"),
@@ -492,10 +491,10 @@ def via3(x, y):
     d.rect("Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-# O2 and O1 swap lanes at the axis, so that each half has its own net on the inner lane:
-# O2 hops over in fourth metal, O1 in second. The swap is centred on the axis because one
-# made 2 um above it left 0.06 to 0.1 fF more clock coupling on O1, which the extracted
-# ramp read as -2 mV of offset at fast.
+# O2 and O1 swap lanes right at the axis (O2 hops over in fourth metal, O1 in second), so
+# that each half has its own net on the inner lane and the clock couples to both alike: a
+# swap 2 um above the axis left O1 0.06 to 0.1 fF more clock coupling, which the extracted
+# ramp read as -2 mV of offset at fast
 inner, outer = O_LANES
 own = {s: [track_y(c, s, net_of("O2", s)) for c in ("c1", "c2", "c3")] for s in (1, -1)}
 other = {s: track_y("c2", -s, net_of("O2", s)) for s in (1, -1)}
