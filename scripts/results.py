@@ -33,9 +33,9 @@ def main(values_csv, readme, run_name):
     simulated = table.netlists_of(CONFIG)
     lines = [BEGIN, "",
              f"Figures from {run_name}; each cell is the worst-case range over the row's supply and",
-             "temperature points at that corner. The netlist column says whether the bench",
-             "simulated the core's extracted layout (the other blocks are schematics) or",
-             "schematics only.", "",
+             "temperature points at that corner. The netlist column names the drawn blocks",
+             "whose extracted layout the bench simulated (the other blocks are schematics), or",
+             "says schematics only.", "",
              "| row | limit | " + " | ".join(corners) + " | netlist | status |",
              "|---|---|" + "---|" * len(corners) + "---|---|"]
     for name, row in rows.items():

@@ -76,24 +76,27 @@ MODEL_BENCHES = ("model", "noise")
 
 
 def netlists_of(config):
-    """{bench: words} saying what each bench simulates: 'extracted core' where it instantiates
-    the drawn core (a command bench that lists it in `cell`, or a deck with a core instance),
-    else 'schematic'."""
+    """{bench: words} saying what each bench simulates: 'extracted' and the drawn blocks (cells
+    with a layout key) that it instantiates (a command bench lists them in `cell`, a deck has
+    an instance of them), else 'schematic'."""
     import re
     with open(config, "rb") as f:
         data = tomllib.load(f)
+    drawn = {c["name"] for c in data.get("cell", []) if c.get("layout")}
     out = {}
     for bench in data.get("bench", []):
         cells = bench.get("cell", [])
         cells = [cells] if isinstance(cells, str) else cells
-        drawn = "core" in cells
         if "deck" in bench:
             with open(bench["deck"]) as f:
-                drawn = bool(re.search(r"(?mi)^x\S*(\s+\S+)+\s+core\s*$", f.read()))
+                used = set(re.findall(r"(?mi)^x\S*(?:[ \t]+\S+)+[ \t]+(\w+)[ \t]*$", f.read()))
+        else:
+            used = set(cells)
+        blocks = sorted(drawn & used)
         if bench["name"] in MODEL_BENCHES:
-            out[bench["name"]] = "model, parameters from the extracted core"
+            out[bench["name"]] = "model, parameters from the extracted blocks"
         elif "command" in bench and not cells:
             out[bench["name"]] = "RTL"
         else:
-            out[bench["name"]] = "extracted core" if drawn else "schematic"
+            out[bench["name"]] = f"extracted {', '.join(blocks)}" if blocks else "schematic"
     return out

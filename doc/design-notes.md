@@ -447,3 +447,14 @@ the wait for that reason as well.
 - Not mended yet: the drawn macro's IN wire to the core adds to it (about 0.009 dB more by
   hand). A 68 um cap (9% more area) or IN wires kept short and high are the ways out when
   the macro is drawn.
+
+## Clock coupling on the latch outputs (cmp; cmp_ramp on the extracted comparator)
+- Failed: the first drawing's offset was +1.75 mV at tt and +0.63 mV at slow, and at fast
+  FLAG never rose.
+- Cause: O1 and O2 crossed the axis of the mirrored halves, and the crossing left O1 with
+  0.06 to 0.1 fF more coupling to CLKB than O2. Deleting only the CLKB to O1 and O2 caps from
+  the extracted netlist brought fast to +0.41 mV. The latch reads about 23 mV of offset at
+  fast for each fF of unequal clock coupling.
+- Fix: O1 and O2 swap lanes centred on the axis, and the resets take CLKB on a track in each
+  half (about 0.001 fF apart). Every wiring track is drawn as long as its mirror image, and
+  PB keeps off INP and PN. The macro's CLK wiring must stay off the comparator's interior.
