@@ -203,5 +203,5 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
    * - R36 to R38 the drawn macro
      - The stability row on a macro whose VDA and VD are one net, CI time with the ladder drawn, and the LEF over the hold nodes.
      - Serious, minor
-     - Belong to the drawn macro, which is not drawn yet: the core alone is drawn and the other blocks are schematics.
-     - None yet.
+     - R37 in part: the drawn string's four outer stretches are one bent rppd piece each (layout/ladder.py), and the extreme-sample trims run in make mismatch only. R36, R38 and the CI time with the extracted macro belong to the drawn macro, which is not assembled yet: every block is drawn and signed off on its own.
+     - signoff/ladder.toml, extracted: VTH(16)/VREF 0.424066, 0.423968 and 0.424163 at tt, slow and fast in the clean-clone CI run of 407d54e. None yet for the macro (signoff/pending, macro).

@@ -56,57 +56,58 @@ Everything not met or not built is listed in `signoff/pending`.
 
 <!-- results: written by scripts/results.py -->
 
-Figures from the clean-clone CI run of commit c5732cc; each cell is the worst-case range over the row's supply and
-temperature points at that corner. The netlist column says whether the bench
-simulated the core's extracted layout (the other blocks are schematics) or
-schematics only.
+Figures from the clean-clone CI run of commit 407d54e; each cell is the worst-case range over the row's supply and
+temperature points at that corner. The netlist column names the drawn blocks
+whose extracted layout the bench simulated (the other blocks are schematics), or
+says schematics only.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | >= 25 and <= 75 mV | 49.3 |  |  | extracted core | met |
-| function | >= 25 and <= 75 mV | 49.3 | 47.88 | 52.26 | extracted core | met |
-| trip_trimmed | >= 40 and <= 60 mV | 47.17 to 53.21 | 46.42 to 52.37 | 46.39 to 52.57 | extracted core | met |
-| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.17 to 53.21 | 46.42 to 52.37 | 46.39 to 52.57 | extracted core | met (stretch, gates nothing) |
-| trim_range | >= 2 and <= 29 | 13 to 17 | 12 to 16 | 13 to 18 | extracted core | met |
-| supply_ripple_shift | <= 20 % | 3.66 | 2.759 | 4.339 | extracted core | met |
-| supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted core | met |
-| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7689 | 0.6803 | 1.049 | extracted core | met |
-| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.7552 | 0.6843 | 1.045 | extracted core | met (stretch, gates nothing) |
-| response | <= 2 us | 1.35 | 1.4 | 1.4 | extracted core | met |
-| supply_current | <= 60 uA | 14.77 |  |  | extracted core | met |
-| model_agreement | <= 10 % | 2.083 | 2.003 | 0.7107 | model, parameters from the extracted core | met |
-| gain_stage_stability | >= 60 deg | 65.53 | 66.64 | 64.78 | extracted core | met |
+| function_tt | >= 25 and <= 75 mV | 49.35 |  |  | extracted cmp, core, cpl | met |
+| function | >= 25 and <= 75 mV | 49.35 | 47.94 | 52.29 | extracted cmp, core, cpl | met |
+| trip_trimmed | >= 40 and <= 60 mV | 47.22 to 53.44 | 46.47 to 52.42 | 46.46 to 52.61 | extracted cmp, core, cpl | met |
+| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.22 to 53.44 | 46.47 to 52.42 | 46.46 to 52.61 | extracted cmp, core, cpl | met (stretch, gates nothing) |
+| trim_range | >= 2 and <= 29 | 14 to 17 | 13 to 17 | 15 to 18 | extracted cmp, core, cpl | met |
+| supply_ripple_shift | <= 20 % | 4.114 | 2.852 | 5.493 | extracted cmp, core, cpl | met |
+| supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted cmp, core, cpl | met |
+| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7789 | 0.6858 | 1.068 | extracted cmp, core, cpl | met |
+| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.7839 | 0.6827 | 1.049 | extracted cmp, core, cpl | met (stretch, gates nothing) |
+| response | <= 2 us | 1.35 | 1.4 | 1.4 | extracted cmp, core, cpl | met |
+| supply_current | <= 60 uA | 15.07 |  |  | extracted cmp, core, cpl | met |
+| model_agreement | <= 10 % | 2.057 | 1.992 | 0.7868 | model, parameters from the extracted blocks | met |
+| gain_stage_stability | >= 60 deg | 65.4 | 66.54 | 64.64 | extracted cmp, core, cpl | met |
 | logic_bench | <= 0 | 0 |  |  | RTL | met |
 | logic_reset | <= 0 | 0 |  |  | RTL | met |
 | flow_routed | <= 0 | 0 |  |  | RTL | met |
 | flow_setup | >= 0 ns | 29.12 |  |  | RTL | met |
 | flow_hold | >= 0 ns | 0.0985 |  |  | RTL | met |
-| dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | schematic | met |
-| dtmos_is_over_il | <= 0.2 | 0.000814 | 3.097e-05 | 0.05269 | schematic | met |
-| replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | schematic | met |
-| rectifier_law | >= -10 and <= 10 % | -8.311 | -7.348 | -9.677 | extracted core | met |
-| coupling_flat | >= -0.1 dB | -0.06429 | -0.05527 | -0.08628 | schematic | met |
-| gain_stage_gain | >= -0.5 and <= 0.5 % | 0.345 | 0.22 | 0.1529 | schematic | met |
-| gain_stage_headroom | >= 50 mV | 92.48 | 115.2 | 51.91 | schematic | met |
-| comparator_offset | >= -1 and <= 1 mV | 0.1748 to 0.2535 |  |  | schematic | met |
-| comparator_pulses | <= 0 | 0 | 0 | 0 | schematic | met |
-| search_below | >= 0 mV | 0.705 |  |  | extracted core | met |
-| search_above | >= 0 mV | 0.7244 |  |  | extracted core | met |
-| response_downward_start | <= 2 us | 1.2 | 1.25 | 1.25 | extracted core | met |
-| response_downward_crest | >= 0 mV | 12.02 | 7.165 | 20.6 | extracted core | met |
-| trim_wait | >= 0 us | 132.2 | 125.2 | 144.3 | model, parameters from the extracted core | met |
-| trip_noise | <= 500 uV | 387.6 | 346.9 | 455.7 | model, parameters from the extracted core | met |
-| production_untrimmed | >= -50 and <= 50 % | -1.41 | -0.289 | -2.87 | extracted core | met |
-| production_trimmed | >= -20 and <= 20 % | -1.41 | -0.289 | -2.87 | extracted core | met |
-| production_ramp | <= 0 | 0 | 0 | 0 | extracted core | met |
+| dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | extracted cpl | met |
+| dtmos_is_over_il | <= 0.2 | 0.0008139 | 3.096e-05 | 0.05269 | extracted cpl | met |
+| replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | extracted cpl | met |
+| rectifier_law | >= -10 and <= 10 % | -8.319 | -7.363 | -9.76 | extracted cmp, core, cpl | met |
+| coupling_flat | >= -0.1 dB | -0.07101 | -0.06063 | -0.09461 | extracted cpl | met |
+| gain_stage_gain | >= -0.5 and <= 0.5 % | 0.3449 | 0.22 | 0.1529 | extracted cmp, cpl | met |
+| gain_stage_headroom | >= 50 mV | 92.48 | 115.2 | 51.91 | extracted cmp, cpl | met |
+| comparator_offset | >= -1 and <= 1 mV | 0.03045 to 0.1039 |  |  | extracted cmp | met |
+| comparator_pulses | <= 0 | 0 | 0 | 0 | extracted cmp | met |
+| search_below | >= 0 mV | 0.6507 |  |  | extracted cmp, core, cpl | met |
+| search_above | >= 0 mV | 0.7842 |  |  | extracted cmp, core, cpl | met |
+| response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted cmp, core, cpl | met |
+| response_downward_crest | >= 0 mV | 12.19 | 7.293 | 20.77 | extracted cmp, core, cpl | met |
+| trim_wait | >= 0 us | 132.3 | 125.3 | 144.4 | model, parameters from the extracted blocks | met |
+| trip_noise | <= 500 uV | 386 | 345 | 454.4 | model, parameters from the extracted blocks | met |
+| production_untrimmed | >= -50 and <= 50 % | -1.3 | -0.208 | -2.78 | extracted cmp, core, cpl | met |
+| production_trimmed | >= -20 and <= 20 % | -1.3 | -0.208 | -2.78 | extracted cmp, core, cpl | met |
+| production_ramp | <= 0 | 0 | 0 | 0 | extracted cmp, core, cpl | met |
 
 <!-- end of results -->
 
 The drawn core is 21865 um^2 (137.6 x 158.8 um inside its substrate tie ring), with no DRC
 error and LVS matched in the same run (`signoff/core.toml`, SIGNOFF PASS), where the gain
 stage's closed-loop gain on the extracted core is within +0.16 to +0.35% of 1 + R2/R1 at the
-three corners and its phase margin is 64.8 to 66.6 deg. The whole CI took 29.5 minutes on 8
-cores. doc/core-layout.md shows the layout, doc/ci-time.md each bench's minutes in that run,
+three corners and its phase margin is 64.6 to 66.5 deg. The couplers, the threshold string
+and the comparator are drawn and signed off on their own too (doc/core-layout.md); the macro
+that places them is not drawn yet. The whole CI took 31.2 minutes on 8 cores. doc/core-layout.md shows the layout, doc/ci-time.md each bench's minutes in that run,
 and doc/design_review.rst the design review with the run behind each finding.
 
 ## Sign-off
@@ -114,22 +115,24 @@ and doc/design_review.rst the design review with the run behind each finding.
 `signoff` is a tool that this project needs (installed on the machine; `signoff help`). It
 runs every bench of `signoff/howrip.toml` at the corners of the locked limits
 (`signoff/howrip.limits.toml`, an equal copy of the lock) and judges each figure, and for
-the drawn core (`signoff/core.toml`, kind analog) it also runs DRC, LVS and extraction. Only
-its last line SIGNOFF PASS means signed off. In the CI run of commit 1453bdd both
-configurations ended SIGNOFF PASS, with nothing left in `signoff/pending`; the stretch rows
-were met there too.
+each drawn block (`signoff/core.toml`, `cpl.toml`, `ladder.toml` and `cmp.toml`, kind
+analog) it also runs DRC, LVS and extraction with one row on that block alone. Only its
+last line SIGNOFF PASS means signed off. In the clean-clone CI run of commit 407d54e all five
+configurations ended SIGNOFF PASS. `signoff/pending` lists what is not built yet (the drawn
+macro, and the string's extraction in the macro benches) and the CI time, 31.2 minutes
+against the 30-minute aim.
 
 ## Use
 
 On a fresh machine of this kind (ngspice, KLayout, signoff and the IHP SG13G2 kit under
 `$PDK_ROOT`):
 
-    make bench    # draws the core, then the main function at tt: a 1 MHz tone swept in amplitude at trim code 16
+    make bench    # draws the blocks, then the main function at tt: a 1 MHz tone swept in amplitude at trim code 16
     make test     # pytest on meas/, then `signoff run` whole on each configuration in signoff/
 
 `make sim B=resp C=slow` runs one bench at one corner while working, `make logic` the trim
 logic's Icarus benches and `make flow` its OpenROAD flow. `make plot` renders
-doc/core-layout.png. Records too long for CI are make targets whose results are kept in
+the drawn blocks' pictures in doc/. Records too long for CI are make targets whose results are kept in
 doc/: `make mismatch` (30 mismatch samples a corner of the trim code and of the untrimmed
 trip on the extracted core, and the production step on the two samples whose codes lie
 furthest from 16, doc/mismatch.md and the datasheet's spread), `make crossings` (each block's shortest bench at the crossings of

@@ -48,3 +48,44 @@ fold-node bias (XND in place of the 300 kOhm rppd). The straight divider of the 
 made the core 77684 um^2 and left FB with about 61 fF of wiring; the fold and the shared
 channels bring it to 21865 um^2, and FB, YD, Y1 and VDA to about a third of their former
 wiring.
+
+# Drawn blocks
+
+The couplers, the threshold string and the comparator are drawn by their own klayout.db
+scripts (`layout/cpl.py`, `layout/ladder.py`, `layout/cmp.py`, with the small drawing
+functions of `layout/parts.py`) and signed off on their own by `signoff/cpl.toml`,
+`signoff/ladder.toml` and `signoff/cmp.toml`. The pictures are made by `make plot` from the
+GDS, not from a simulation. The macro that places them beside the core is not drawn yet.
+
+| block | area | row on the block alone (tt, slow, fast), extracted | planted fault |
+|---|---|---|---|
+| cpl (each of two) | 4825 um^2 (74.0 x 65.2 um) | coupling_loss at 1 MHz: -0.071, -0.061 and -0.095 dB (limit -0.1 dB) | Rb drawn without its bends: caught by coupling_loss |
+| ladder | 2430 um^2 (49.6 x 49.0 um) | ladder_tap_ratio, VTH(16)/VREF: 0.424066, 0.423968 and 0.424163 (limits 0.42322 and 0.42491) | none |
+| cmp | 1683 um^2 (45.5 x 37.0 um) | cmp_offset: +0.094, +0.034 and -0.034 mV (limit 1 mV); cmp_flag_pulses 0, 0 and 0 | INN input cap drawn 11 x 12 um: caught by LVS |
+
+Figures from the clean-clone CI run of commit 407d54e (`signoff run` on each block's configuration); every block there had DRC 0 and LVS matched.
+
+![coupler layout](cpl-layout.png)
+
+The coupler is one cell, used twice in the macro (the replica mirrored). The 64 um MIM cap
+has SIG on its bottom plate (Metal5) and IN on its top plate; the rhigh bias resistor (ten
+legs) stands beside the cap on the core's side inside its own substrate tie ring, and IN, VB
+and AVSS leave on that side.
+
+![string layout](ladder-layout.png)
+
+The 31 code-step units run in one row in order with a dummy unit at each end, joined in a
+serpentine. The four outer stretches are one bent rppd piece each, below the units with their
+contacts facing them. The 16 leaf switches sit over their taps and the 15 inner switches in a
+second row in tree order, with the TRIM lines and their inverters at the top, away from VB and
+VR, which leave on the left. The 32 um VB cap lies over the string with its bottom plate on
+AVSS.
+
+![comparator layout](cmp-layout.png)
+
+The comparator's two halves are mirrored about a horizontal axis, INP above and INN below: the
+input caps, the preamplifier's load caps and the SR latch's caps each as a mirrored pair, the
+preamplifier pair as four units A B B A between dummies, and each rhigh load as two series
+pieces stacked A B B A. O1 and O2 swap lanes at the axis so that each sees the same clock
+coupling (doc/design-notes.md). The clock buffer and the SR latch stand at the right edge,
+where CLK and FLAG leave; INP, INN and PB enter on the left.

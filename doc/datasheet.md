@@ -70,33 +70,35 @@ devices, bcs passives, 1.32 V, 85 C).
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| Trip amplitude, untrimmed (code 16) | 1 MHz tone, at each corner's supply and temperature | 47.88 | 49.3 | 52.26 | mV | extracted core |
-| Trip amplitude, trimmed | 1 MHz; trimmed at 27 C and 1.2 V; 0 to 85 C, 1.08 to 1.32 V | 46.39 |  | 53.21 | mV | extracted core |
-| Trip error before trim (code 16) | 1 MHz, 27 C, 1.2 V, production step | -2.87 | -1.41 | -0.289 | % | extracted core |
-| Trip error after trim | 1 MHz, 27 C, 1.2 V, production step | -2.87 | -1.41 | -0.289 | % | extracted core |
-| Trim code for a 50 mV tone | 27 C, 1.2 V, 8 mismatch samples a corner | 12 |  | 18 |  | extracted core |
-| 50 MHz trip over 1 MHz trip | code 16 | 0.6803 | 0.7689 | 1.049 | dB | extracted core |
-| 100 MHz trip over 1 MHz trip | code 16 | 0.6843 | 0.7552 | 1.045 | dB | extracted core |
-| Response time | 1 MHz tone at 1.5x its trip, trimmed code, worst start and clock phase | 1.35 | 1.35 | 1.4 | us | extracted core |
-| Response time, tone starting downward | as above, tone start phase 180 deg | 1.2 | 1.2 | 1.25 | us | extracted core |
-| Supply ripple: output shift | 60 mV p-p 1 MHz square on AVDD, SENSE quiet, code 2 | 2.759 | 3.66 | 4.339 | % | extracted core |
-| Supply ripple: flags | as above | 0 | 0 | 0 |  | extracted core |
-| Trip noise (sigma) | 1 MHz, code 16, at SENSE | 346.9 | 387.6 | 455.7 | uV | model, parameters from the extracted core |
-| False flags per hour | tone at 90% of the trip, 10 MHz decisions | 2.03e-29 | 1.57e-23 | 6.99e-19 |  | model, parameters from the extracted core |
-| Supply current, AVDD + VREF + IBIAS | 10 MHz clock, ladder included | 14.77 | 14.77 | 14.77 | uA | extracted core |
-| Model against transistors | 1 MHz trip at code 16 | 0.7107 | 2.083 | 2.083 | % | model, parameters from the extracted core |
-| Trim wait over hold discharge | after a fast ramp of the core rail | 125.2 | 132.2 | 144.3 | us | model, parameters from the extracted core |
-| Gain stage phase margin | loop broken between VDA and VD | 64.78 | 65.53 | 66.64 | deg | extracted core |
-| Comparator input offset | typical process, 1.08 and 1.32 V, 0 and 85 C | 0.1748 |  | 0.2535 | mV | schematic |
+| Trip amplitude, untrimmed (code 16) | 1 MHz tone, at each corner's supply and temperature | 47.94 | 49.35 | 52.29 | mV | extracted cmp, core, cpl |
+| Trip amplitude, trimmed | 1 MHz; trimmed at 27 C and 1.2 V; 0 to 85 C, 1.08 to 1.32 V | 46.46 |  | 53.44 | mV | extracted cmp, core, cpl |
+| Trip error before trim (code 16) | 1 MHz, 27 C, 1.2 V, production step | -2.78 | -1.3 | -0.208 | % | extracted cmp, core, cpl |
+| Trip error after trim | 1 MHz, 27 C, 1.2 V, production step | -2.78 | -1.3 | -0.208 | % | extracted cmp, core, cpl |
+| Trim code for a 50 mV tone | 27 C, 1.2 V, 8 mismatch samples a corner | 13 |  | 18 |  | extracted cmp, core, cpl |
+| 50 MHz trip over 1 MHz trip | code 16 | 0.6858 | 0.7789 | 1.068 | dB | extracted cmp, core, cpl |
+| 100 MHz trip over 1 MHz trip | code 16 | 0.6827 | 0.7839 | 1.049 | dB | extracted cmp, core, cpl |
+| Response time | 1 MHz tone at 1.5x its trip, trimmed code, worst start and clock phase | 1.35 | 1.35 | 1.4 | us | extracted cmp, core, cpl |
+| Response time, tone starting downward | as above, tone start phase 180 deg | 1.25 | 1.25 | 1.25 | us | extracted cmp, core, cpl |
+| Supply ripple: output shift | 60 mV p-p 1 MHz square on AVDD, SENSE quiet, code 2 | 2.852 | 4.114 | 5.493 | % | extracted cmp, core, cpl |
+| Supply ripple: flags | as above | 0 | 0 | 0 |  | extracted cmp, core, cpl |
+| Trip noise (sigma) | 1 MHz, code 16, at SENSE | 345 | 386 | 454.4 | uV | model, parameters from the extracted blocks |
+| False flags per hour | tone at 90% of the trip, 10 MHz decisions | 6.28e-30 | 6.95e-24 | 4.03e-19 |  | model, parameters from the extracted blocks |
+| Supply current, AVDD + VREF + IBIAS | 10 MHz clock, ladder included | 15.07 | 15.07 | 15.07 | uA | extracted cmp, core, cpl |
+| Model against transistors | 1 MHz trip at code 16 | 0.7868 | 2.057 | 2.057 | % | model, parameters from the extracted blocks |
+| Trim wait over hold discharge | after a fast ramp of the core rail | 125.3 | 132.3 | 144.4 | us | model, parameters from the extracted blocks |
+| Gain stage phase margin | loop broken between VDA and VD | 64.64 | 65.4 | 66.54 | deg | extracted cmp, core, cpl |
+| Comparator input offset | typical process, 1.08 and 1.32 V, 0 and 85 C | 0.03045 |  | 0.1039 | mV | extracted cmp |
 
-Figures from the clean-clone CI run of commit c5732cc. Min and max are taken over the corners tt, slow and fast (and over the supply and temperature points or mismatch samples of the row); typ is tt at 1.2 V and 27 C where the row has that point.
+Figures from the clean-clone CI run of commit 407d54e. Min and max are taken over the corners tt, slow and fast (and over the supply and temperature points or mismatch samples of the row); typ is tt at 1.2 V and 27 C where the row has that point.
 
 <!-- end of characteristics -->
 
 The core (both rectifiers, the bias mirror and the gain stage) is 21865 um^2 (137.6 x
-158.8 um inside its substrate tie ring), with no DRC error and LVS matched
-(doc/core-layout.md). The coupling capacitors, the resistor string and the comparator are
-not drawn yet.
+158.8 um inside its substrate tie ring). Each coupler is 4825 um^2, the resistor string with
+its selector 2430 um^2 and the comparator 1683 um^2. Every block has no DRC error and LVS
+matched (doc/core-layout.md). The blocks are not yet assembled into one drawn macro: the
+benches simulate the extracted core, couplers and comparator, the string's schematic, and
+estimated wires between the blocks.
 
 ## Trimming
 
@@ -124,9 +126,9 @@ raised right after it, with the logic's own 2048-clock wait.
 
 | corner | code picked | code after a fast rail ramp | trip before trim (mV) | error before trim | trip after trim (mV) | error after trim |
 |---|---|---|---|---|---|---|
-| tt | 16 | 16 | 49.3 | -1.41% | 49.3 | -1.41% |
-| slow | 16 | 16 | 49.86 | -0.29% | 49.86 | -0.29% |
-| fast | 16 | 16 | 48.56 | -2.87% | 48.56 | -2.87% |
+| tt | 16 | 16 | 49.35 | -1.30% | 49.35 | -1.30% |
+| slow | 16 | 16 | 49.9 | -0.21% | 49.9 | -0.21% |
+| fast | 16 | 16 | 48.61 | -2.78% | 48.61 | -2.78% |
 
 <!-- end of production -->
 
