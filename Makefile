@@ -85,15 +85,22 @@ HF_RUN ?= $(RUN)
 results:
 	$(PYTHON) scripts/results.py build/signoff/howrip/spec/values.csv README.md "$(RUN)"
 
-layout: build/core.spice
+layout: build/core.spice build/howrip.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cpl.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ladder.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cmp.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/howrip.py
 
 build/core.spice: $(CORE_BLOCKS)
 	@mkdir -p build
 	cat $(CORE_BLOCKS) > $@
+
+# the delivered cell with every block it holds
+MACRO_BLOCKS := $(CORE_BLOCKS) spice/cpl.spice spice/ladder.spice spice/cmp.spice spice/macro.spice
+build/howrip.spice: $(MACRO_BLOCKS) spice/howrip.spice
+	@mkdir -p build
+	cat $(MACRO_BLOCKS) spice/howrip.spice > $@
 
 plot: layout
 	klayout -zz -r layout/plot.py

@@ -21,8 +21,13 @@ import trimsearch
 from model import howrip as model
 
 CODE = 16
-TAPS = [f"v(xdut.xl.t{c})" for c in range(32)]
-NODES = ["v(xdut.vd)", "v(xdut.vb)", "v(xdut.xk.vom)"]
+
+
+def vectors():
+    """The operating-point vectors printed: VD, VB, VO_M, then the string's 32 taps."""
+    names = {"vd": ("vd",), "vb": ("vb",), "vom": ("xk", "vom")}
+    names.update({f"t{c}": ("xl", f"t{c}") for c in range(32)})
+    return {k: f"v({tb.node(*path)})" for k, path in names.items()}
 
 
 def dc_bench(hdr, tag=""):
@@ -84,23 +89,25 @@ def interpolated(freq, values):
 
 def macro_runs(hdr, tag=""):
     """Operating point and small-signal runs of the macro at code 16, SENSE quiet."""
+    vec = vectors()
+    taps = [vec[f"t{c}"] for c in range(32)]
     control = "\n".join([
-        "print " + " ".join(NODES),
-        "print " + " ".join(TAPS),
+        "print " + " ".join(vec[k] for k in ("vd", "vb", "vom")),
+        "print " + " ".join(taps),
         "ac dec 20 1k 1g",
-        "wrdata coupling.txt v(xdut.inm)",
+        f"wrdata coupling.txt {tb.probe('inm')}",
         "alter @vs[acmag] = 0",
         "alter @iac[acmag] = 1",
         "ac dec 20 1k 1g",
-        "wrdata hold.txt v(xdut.xk.vom) v(xdut.vd)",
+        f"wrdata hold.txt {vec['vom']} {vec['vd']}",
     ])
     text = tb.deck("model_ac", hdr, CODE, 1e-6, control=control, analysis="op",
                    probes=("flag",))
     text = text.replace("Vs senses 0 DC {vsense}", "Vs senses 0 DC {vsense} AC 1", 1)
-    text = text.replace("Rs senses sense 50", "Rs senses sense 50\nIac 0 xdut.xk.vom DC 0 AC 0", 1)
+    text = text.replace("Rs senses sense 50", f"Rs senses sense 50\nIac 0 {tb.node('xk', 'vom')} DC 0 AC 0", 1)
     text = text.replace(".save v(flag)", ".save all", 1)
     out = tb.run(text, "model_ac" + tag)
-    op = {n: printed(out, re.escape(n)) for n in NODES + TAPS}
+    op = {k: printed(out, re.escape(v)) for k, v in vec.items()}
     d = os.path.join(tb.env("SIGNOFF_DIR"), "model_ac" + tag)
     fc, cpl = read_ac(os.path.join(d, "coupling.txt"), ["inm"])
     fh, hold = read_ac(os.path.join(d, "hold.txt"), ["vom", "vd"])
@@ -120,8 +127,8 @@ def parameters(hdr, temp_c, tag=""):
     p = model.Parameters(
         temp_c=temp_c, n=dc["n"], i_s=dc["is_pa"] * 1e-12, i_l=dc["il_na"] * 1e-9,
         c_hold=c_hold, gain=gain, loop=interpolated(fh, [r / gain for r in ratio]),
-        coupling=coupling, vd_quiet=op["v(xdut.vd)"],
-        vth=[op[t] for t in TAPS])
+        coupling=coupling, vd_quiet=op["vd"],
+        vth=[op[f"t{c}"] for c in range(32)])
     p.check()
     return p, op
 
@@ -136,8 +143,8 @@ def main():
     err = 100 * (predicted - measured) / measured
 
     # a fast ramp of the core rail pushes IN_M up by the coupling's high-frequency gain
-    v_start = op["v(xdut.vb)"] + c["vsense"] * abs(p.coupling(10e6))
-    t_dis = model.discharge_time(p, v_start, op["v(xdut.xk.vom)"], CODE)
+    v_start = op["vb"] + c["vsense"] * abs(p.coupling(10e6))
+    t_dis = model.discharge_time(p, v_start, op["vom"], CODE)
     wait = trimsearch.WAIT * tb.CLK_PERIOD
 
     print(f"error_pct = {abs(err):.4g}")

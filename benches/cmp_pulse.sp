@@ -1,7 +1,8 @@
 * cmp_pulse: FLAG pulses of the comparator with its real drivers (design review R10, R11)
 * The transient keeps the macro benches' step and tolerance (10 ns, default reltol): the
 * first cut's idle SR latch flipped at clock edges there, and not with finer steps.
-* bias, ota and fb are simulated from their schematics
+* Netlists: one block at a time, not the macro: the string and the comparator are the drawn
+* cells' extractions, bias, ota and fb are simulated from their schematics
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/fb.spice

@@ -9,7 +9,8 @@
 * preamplifier lags the ramp by some 60 ns).
 * reltol=1e-4 and the trapezoidal rule: with gear, at the default tolerance and at 1e-4, the
 * 0 C, 1.32 V end stopped with "timestep too small" on the bias input at a clock edge.
-* bias, ota and fb are simulated from their schematics
+* Netlists: one block at a time, not the macro: the string and the comparator are the drawn
+* cells' extractions, bias, ota and fb are simulated from their schematics
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/fb.spice

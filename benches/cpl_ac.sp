@@ -3,6 +3,7 @@
 * bias block at the quiet operating point; VB as the ladder gives it (behind 30 kOhm, with
 * its decoupling cap). Small-signal: the diode at its quiet conductance.
 * Figures: h1m_db (IN over the source at 1 MHz), corner_khz (the -3 dB high-pass corner).
+* Netlists: one block at a time, not the macro: the coupler is the drawn cell's extraction,
 * rect and bias are simulated from their schematics
 .include $ROOT/spice/rect.spice
 .include $ROOT/spice/bias.spice

@@ -4,6 +4,7 @@
 * Part 2: the rect's diode alone, OUT held at the quiet hold level, IN stepped to
 *   v1 = 40 mV and v2 = 80 mV above OUT. For I = Is*(exp(v/(n*phit)) - 1) with v2 = 2*v1,
 *   I2/I1 = exp(v1/(n*phit)) + 1, so n = v1/(phit*ln(I2/I1 - 1)) and Is = I1/(I2/I1 - 2).
+* Netlists: one block at a time, not the macro: the coupler is the drawn cell's extraction,
 * rect and bias are simulated from their schematics
 .include $ROOT/spice/rect.spice
 .include $ROOT/spice/bias.spice

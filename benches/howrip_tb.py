@@ -1,9 +1,10 @@
-"""The macro's test bench: writes an ngspice deck around the howrip top cell and runs it.
+"""The macro's test bench: writes an ngspice deck around the macro and runs it.
 
 Used by the command benches (sweep, trip, trim, resp, hf, ripple, current). The deck
-includes signoff's header (models, corner, temperature, seed) and its netlist of the leaf
-cells (the extracted core among them), then howrip.spice. Around the macro, as the product
-sees it:
+includes signoff's header (models, corner, temperature, seed) and its netlist, which holds
+either the drawn leaf macro (signoff/howrip.toml; the deck joins its VDA and VD pins as the
+delivered cell does) or the delivered cell howrip itself (signoff/macro.toml), extracted or
+as schematic. Around the macro, as the product sees it:
 - AVDD from a source with 0.5 Ohm; an optional 1 MHz square ripple on it (10 ns edges);
 - VREF 0.6 V through 100 Ohm; IBIAS 1 uA into the pin with 100 MOhm beside it;
 - CLK 10 MHz, 0 to AVDD, 1 ns edges, through 100 Ohm; it starts at `clk_start` (low
@@ -37,15 +38,12 @@ CLK_PERIOD = 100e-9
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROBES = {
     "flag": "v(flag)",
-    "vd": "v(xdut.vd)",
-    "vth": "v(xdut.vth)",
-    "vom": "v(xdut.xk.vom)",
-    "vor": "v(xdut.xk.vor)",
-    "inm": "v(xdut.inm)",
     "clk": "v(clk)",
     "iavdd": "i(vdd)",
     "ivref": "i(vref)",
 }
+INNER = {"vd": ("vd",), "vth": ("vth",), "vom": ("xk", "vom"), "vor": ("xk", "vor"),
+         "inm": ("inm",)}
 
 
 class BenchError(RuntimeError):
@@ -128,16 +126,57 @@ def wells():
     """The drawn core's n-well junctions on its hold nodes and pair sources.
 
     The MOS model and the extraction both leave them out, so they are added beside the
-    core from the sizes that layout/core.py drew. The extracted core names the pair
-    sources xa_sa and xa_sb, its schematic xa.sa and xa.sb.
+    macro from the sizes that layout/core.py drew.
     """
     path = os.path.join(ROOT, "build", "layout", "core_wells.spice")
     if not os.path.exists(path):
         raise BenchError(f"{path} is missing: run make layout")
-    with open(env("SIGNOFF_NETLIST")) as f:
-        sep = "_" if re.search(r"\bxa_sa\b", f.read()) else "."
-    pairs = " ".join(f"xdut.xk.xa{sep}{n}" for n in ("sa", "sb"))
-    return f".include {path}\nXWELLS xdut.xk.vom xdut.xk.vor {pairs} 0 core_wells"
+    nodes = " ".join(node("xk", *n.split(".")) for n in ("vom", "vor", "xa.sa", "xa.sb"))
+    return f".include {path}\nXWELLS {nodes} 0 core_wells"
+
+
+_DUT = []
+
+
+def dut():
+    """(cell, prefix, flat) of the cell that signoff's netlist holds: the leaf macro or the
+    delivered howrip (whose macro is instance xm), and whether it is extracted, which makes
+    it flat with x1/n named x1_n."""
+    if not _DUT:
+        with open(env("SIGNOFF_NETLIST")) as f:
+            text = f.read().lower()
+        if re.search(r"(?m)^\.subckt\s+macro\s", text):
+            cell, prefix = "macro", []
+        elif re.search(r"(?m)^\.subckt\s+howrip\s", text):
+            cell, prefix = "howrip", ["xm"]
+        else:
+            raise BenchError("the netlist holds neither the cell macro nor howrip")
+        flat = re.search(r"\b" + "_".join(prefix + ["xk", "vom"]) + r"\b", text) is not None
+        _DUT.append((cell, prefix, flat))
+    return _DUT[0]
+
+
+def node(*path):
+    """The ngspice name of a net inside the macro, from its schematic path (xk, vom)."""
+    cell, prefix, flat = dut()
+    if cell == "macro" and path == ("vd",):
+        return "vd"          # a port: the bench's own net, which joins VDA and VD
+    return "xdut." + ("_" if flat else ".").join(prefix + list(path))
+
+
+def probe(name):
+    """The vector that a probe name stands for."""
+    if name in PROBES:
+        return PROBES[name]
+    if name in INNER:
+        return f"v({node(*INNER[name])})"
+    raise BenchError(f"no probe {name}")
+
+
+def dut_line():
+    """The instance under test: the leaf macro with VDA and VD joined, or howrip."""
+    pins = "avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag"
+    return f"XDUT {pins} vd vd macro" if dut()[0] == "macro" else f"XDUT {pins} howrip"
 
 
 R_ON, R_OFF = "10k", "1e9"
@@ -185,14 +224,13 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
                      f"{freq:g}*(time - {t_on:g}) + {math.radians(phase):.9g}) : 0)")
         elif amp:
             sense += f" SIN({{vsense}} {amp:g} {freq:g} 0 0 0)"
-    saves = " ".join(PROBES[p] for p in probes)
+    saves = " ".join(probe(p) for p in probes)
     # A mismatch sample's draws follow the order of the devices in the deck, so the macro
     # comes before the trim pins' drivers (standard cells in the production step): it then
     # draws alike in every bench of one seed.
     return f"""* {title}
 {hdr}
 .include {env('SIGNOFF_NETLIST')}
-.include {ROOT}/spice/howrip.spice
 .include {STDCELL}
 {wells()}
 {avdd}
@@ -205,7 +243,7 @@ Vclk clks 0 PULSE(0 {{vdd}} {clk_start:g} 1n 1n 49n {CLK_PERIOD:g})
 Rclk clks clk 100
 {sense}
 Rs senses sense 50
-XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag howrip
+{dut_line()}
 XLD flagb flag avdd 0 sg13g2_inv_1
 XWF flag 0 cparasitic c=10f
 {trims}
@@ -289,7 +327,7 @@ def run(text, name, retry=0):
 def wave_run(name, text_kwargs, probes):
     """Run a deck (keyword arguments of deck()) and return (t, {probe: values})."""
     names = list(probes)
-    ctl = "wrdata wave.txt " + " ".join(PROBES[p] for p in names)
+    ctl = "wrdata wave.txt " + " ".join(probe(p) for p in names)
     run(deck(probes=names, control=ctl, **text_kwargs), name)
     return wave.read_wrdata(os.path.join(env("SIGNOFF_DIR"), name, "wave.txt"), names)
 

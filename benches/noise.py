@@ -43,12 +43,12 @@ def macro_noise(hdr):
     control = "\n".join([
         "setplot noise1",
         "wrdata decision.txt onoise_spectrum",
-        f"noise v(xdut.xk.vom, xdut.xk.vor) vs {SWEEP}",
+        f"noise v({tb.node('xk', 'vom')}, {tb.node('xk', 'vor')}) vs {SWEEP}",
         "setplot noise3",
         "wrdata hold.txt onoise_spectrum",
     ])
     text = tb.deck("noise_macro", hdr, CODE, 1e-6, control=control, probes=("flag",),
-                   analysis=f"noise v(xdut.vd, xdut.vth) vs {SWEEP}")
+                   analysis=f"noise v({tb.node('vd')}, {tb.node('vth')}) vs {SWEEP}")
     text = once(text, "Vs senses 0 DC {vsense}\n", "Vs senses 0 DC {vsense} AC 1\n")
     # a .save of node voltages leaves .noise with nothing to save
     text = once(text, ".save v(flag)\n", "")

@@ -10,7 +10,8 @@
 *   headroom_mv    least source-drain voltage of pair B over that range, less 4*phit + 50 mV
 *   offset_mv      input-referred systematic offset FB - VR - (INAP - INAN) at dV = 0
 *   iota_ua        the gain stage's own AVDD current (feedback current included)
-* rect, bias, ota and fb are simulated from their schematics
+* Netlists: one block at a time, not the macro: the coupler and the comparator are the drawn
+* cells' extractions; rect, bias, ota and fb are simulated from their schematics
 .include $ROOT/spice/rect.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
