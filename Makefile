@@ -107,6 +107,8 @@ plot: layout
 	for b in $(DRAWN_BLOCKS); do \
 	  GDS=build/layout/$$b.gds PNG=doc/$$b-layout.png WIDTH=700 klayout -zz -r layout/plot.py || exit 1; \
 	done
+	GDS=build/layout/howrip.gds PNG=doc/macro-layout.png LABELS=build/layout/howrip_blocks.txt \
+	  WIDTH=1200 klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

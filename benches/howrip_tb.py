@@ -179,6 +179,13 @@ def dut_line():
     return f"XDUT {pins} vd vd macro" if dut()[0] == "macro" else f"XDUT {pins} howrip"
 
 
+# 1 TOhm from every node to ground. The extraction leaves each rppd body a node of its own,
+# held only through 1e15 Ohm, and the 75 such nodes of the extracted macro made every macro
+# transient about four times as long (doc/design-notes.md). 1 TOhm takes 0.3 pA from a hold
+# node that IL discharges with 8 nA. The DC bench of the diode (dtmos_dc.sp), whose currents
+# are some 30 pA, runs without it.
+RSHUNT = ".option rshunt=1e12"
+
 R_ON, R_OFF = "10k", "1e9"
 
 
@@ -230,6 +237,7 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
     # draws alike in every bench of one seed.
     return f"""* {title}
 {hdr}
+{RSHUNT}
 .include {env('SIGNOFF_NETLIST')}
 .include {STDCELL}
 {wells()}

@@ -4,7 +4,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import Drawing
 
-CAP = 64.0
+CAP_W = 64.0      # across (x): the macro's width is spent elsewhere
+CAP_L = 76.0      # along (y): the couplers' column has the core's height to fill
 PLATE = 0.6       # bottom plate beyond the MIM
 GAP = -0.5        # tie ring under the plate's margin, clear of the MIM
 TIE = 0.78        # ptap1 strip width
@@ -14,7 +15,7 @@ DROP = 1.0        # resistor heads down to the IN stack
 d = Drawing("cpl")
 
 # cc: IN on the top plate, SIG on the bottom plate
-d.place("cmim", {"w": f"{CAP}u", "l": f"{CAP}u"}, 0, 0)
+d.place("cmim", {"w": f"{CAP_W}u", "l": f"{CAP_L}u"}, 0, 0)
 
 # rb beside the cap, its heads at the bottom
 RB = {"w": "0.5u", "l": "20u", "b": 9}
@@ -25,8 +26,8 @@ d.layout.delete_cell(probe.cell_index())
 
 lift = 1.2 + DROP - head[1]
 height = lift + body.top + CLEAR + TIE
-ring_left = CAP + PLATE + GAP
-ring_bottom = round(CAP / 2 - height / 2, 2)
+ring_left = CAP_W + PLATE + GAP
+ring_bottom = round(CAP_L / 2 - height / 2, 2)
 ring_top = ring_bottom + height
 rx = ring_left + TIE + CLEAR - body.left
 ry = ring_bottom + lift
@@ -53,7 +54,7 @@ in_x = (a + c) / 2
 in_y = b - DROP
 d.wire("Metal1", [(in_x, e - 0.23), (in_x, in_y)], c - a)
 d.stack("Metal1", "TopMetal1", in_x, in_y)
-d.rect("TopMetal1", CAP - 1.0, in_y - 0.82, in_x, in_y + 0.82)
+d.rect("TopMetal1", CAP_W - 1.0, in_y - 0.82, in_x, in_y + 0.82)
 d.wire("Metal2", [(in_x, in_y), (right - 0.3, in_y)], 0.6)
 d.pin("IN", "Metal2", right - 1.0, in_y - 0.3, right, in_y + 0.3)
 
@@ -72,7 +73,7 @@ d.rect("Metal3", tie_x - 0.35, tie_y - 0.31, right, tie_y + 0.31)
 d.pin("AVSS", "Metal3", right - 1.0, tie_y - 0.31, right, tie_y + 0.31)
 
 # sig along the plate's far edge
-d.pin("SIG", "Metal5", -PLATE, -PLATE, -PLATE + 1.0, CAP + PLATE)
+d.pin("SIG", "Metal5", -PLATE, -PLATE, -PLATE + 1.0, CAP_L + PLATE)
 
 box = d.boundary()
 out = os.path.join("build", "layout", "cpl.gds")

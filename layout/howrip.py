@@ -31,6 +31,7 @@ MIN_AREA = 0.144   # Mn.d, second to fifth metal
 GRID = 0.005       # every edge on the kit's 5 nm grid
 W = 0.24           # signal wire: the kit's 0.2 um and a little
 GAP = 2.0          # between blocks
+CPL_GAP = 4.0      # between the couplers
 RING_W = 2.0       # TopMetal2 ring width (TM2.a), rings 2 um apart (TM2.b)
 EDGE = 0.6         # boundary to the outer ring
 MARGIN = EDGE + 2 * RING_W + 2.0 + 0.4   # boundary to the nearest block: both rings and 0.4 um
@@ -62,6 +63,19 @@ box = {n: c.dbbox() for n, c in cells.items()}
 placed = {}
 
 
+def labels(cell):
+    """Each text of the cell's top level: its net and place."""
+    found = {}
+    for li in ly.layer_indexes():
+        for sh in cell.shapes(li).each():
+            if sh.is_text():
+                found.setdefault(sh.text_string, (sh.dtext.x, sh.dtext.y))
+    return found
+
+
+LABEL = {n: labels(c) for n, c in cells.items()}
+
+
 def place(label, block, trans):
     d.top.insert(db.DCellInstArray(cells[block].cell_index(), trans))
     placed[label] = (block, trans)
@@ -75,12 +89,25 @@ def at(label, x, y):
     return round(p.x, 3), round(p.y, 3)
 
 
+def pin_at(label, net, dx=0.0, dy=0.0):
+    """The block's label of net, moved by (dx, dy) in the block's own coordinates (a track's
+    label sits on its end: the landing moves inward)."""
+    x, y = LABEL[placed[label][0]][net]
+    return at(label, x + dx, y + dy)
+
+
 core = place("core", "core", db.DTrans(0, 0))
-# main coupler: its IN pin on the core's INM track, so IN_M runs straight; the replica is
+INM = pin_at("core", "INM", 0.15)
+# the couplers' column centred on the core's height, the main coupler above and the replica
 # mirrored under it about the axis between them
 cx = core.left - GAP - box["cpl"].right
-main = place("main", "cpl", db.DTrans(cx, -46.42 - 20.7))
-replica = place("replica", "cpl", db.DTrans(db.DTrans.M0, db.DPoint(cx, main.bottom - 1.0
+spare = core.height() - (2 * box["cpl"].height() + CPL_GAP)
+if spare < 0:
+    raise Conflict(f"the couplers' column is {-spare:.2f} um taller than the core")
+main = place("main", "cpl", db.DTrans(cx, core.top - spare / 2 - box["cpl"].top))
+# 4 um between the two: the top plates' thick TopMetal1 edges face each other there, and
+# 1 um put 2.9 fF between IN_M and IN_R, a load on IN_M (design-notes)
+replica = place("replica", "cpl", db.DTrans(db.DTrans.M0, db.DPoint(cx, main.bottom - CPL_GAP
                                                                     + box["cpl"].bottom)))
 # the string at the top of the right column, the comparator under it; the left gap of the
 # column holds three fourth-metal lanes
@@ -92,8 +119,10 @@ cmp_top = ladder.bottom - 4.0
 cmpb = place("cmp", "cmp", db.DTrans(col_x - box["cmp"].left, cmp_top - box["cmp"].top))
 
 inner = main + replica + core + ladder + cmpb
-B = db.DBox(inner.left - MARGIN, inner.bottom - MARGIN, inner.right + MARGIN + 1.4,
-            inner.top - 0.0 + MARGIN)
+# 2 um more on the left and 1.5 um more on top keep the AVDD ring further from the main
+# coupler's top plate (IN_M): each fF there is 0.0013 dB of coupling loss
+B = db.DBox(inner.left - MARGIN - 2.0, inner.bottom - MARGIN, inner.right + MARGIN + 1.4,
+            inner.top + MARGIN + 1.5)
 
 
 # ---------------------------------------------------------------------------------------
@@ -189,15 +218,15 @@ def pin(net, metal, x0, y0, x1, y1):
 
 # ---------------------------------------------------------------------------------------
 # couplers to the core
-in_m = at("main", 72.91, 20.7)
-in_r = at("replica", 72.91, 20.7)
-vb_m = at("main", 72.91, 21.78)
-vb_r = at("replica", 72.91, 21.78)
-INM = (-12.66, -46.42)
-INR = (-12.66, -55.82)
+in_m = pin_at("main", "IN")
+in_r = pin_at("replica", "IN")
+vb_m = pin_at("main", "VB")
+vb_r = pin_at("replica", "VB")
+INR = pin_at("core", "INR", 0.15)
 land("INM", "Metal2", "Metal4", *in_m)
 land("INM", "Metal2", "Metal4", *INM)
-wire("INM", "Metal4", [in_m, INM])
+lane_inm = core.left - 0.8
+wire("INM", "Metal4", [in_m, (lane_inm, in_m[1]), (lane_inm, INM[1]), INM])
 lane_inr = core.left - 1.4
 land("INR", "Metal2", "Metal4", *in_r)
 land("INR", "Metal2", "Metal4", *INR)
@@ -215,13 +244,13 @@ lane_vb2 = LANE0 + LANE
 stack("VB", "Metal3", "Metal4", lane_vb, vb_top)
 stack("VB", "Metal3", "Metal4", lane_vb2, vb_top)
 wire("VB", "Metal4", [(lane_vb, vb_top), (lane_vb2, vb_top)])
-vb_l = at("ladder", 0.45, 20.64)
+vb_l = pin_at("ladder", "VB", 0.15)
 land("VB", "Metal2", "Metal3", *vb_l)
 wire("VB", "Metal3", [(lane_vb2, vb_top), (lane_vb2, vb_l[1]), vb_l])
 
 # VR: up from the core in fourth metal, across into the string
-VR = (46.73, -60.62)     # the track ends here, from the left
-vr_l = at("ladder", 0.45, 21.24)
+VR = pin_at("core", "VR", -0.15)
+vr_l = pin_at("ladder", "VR", 0.15)
 land("VR", "Metal2", "Metal4", *VR)
 land("VR", "Metal2", "Metal4", *vr_l)
 wire("VR", "Metal4", [VR, (VR[0], vr_l[1]), vr_l])
@@ -233,13 +262,13 @@ foot = B.bottom + W / 2     # a wire that ends on the bottom edge
 # VDA and VD end 1.3 um inside it: howrip joins them there, under its abstract's obstruction
 inside = B.bottom + 1.3 + W / 2
 
-IBIAS = (54.86, -47.02)
+IBIAS = pin_at("core", "IBIAS", 0.15)
 land("IBIAS", "Metal2", "Metal4", *IBIAS)
 ibias_x = cmpb.left + 8.0
 wire("IBIAS", "Metal4", [IBIAS, (lane[0], IBIAS[1]), (lane[0], below - 1.2),
                          (ibias_x, below - 1.2), (ibias_x, foot)])
 
-vref_l = at("ladder", 18.82, 0.4)
+vref_l = pin_at("ladder", "VREF", 0.0, 0.1)
 land("VREF", "Metal3", "Metal4", *vref_l)
 vref_x = cmpb.left + 18.0
 wire("VREF", "Metal4", [vref_l, (lane[1], vref_l[1]), (lane[1], below), (vref_x, below),
@@ -247,8 +276,8 @@ wire("VREF", "Metal4", [vref_l, (lane[1], vref_l[1]), (lane[1], below), (vref_x,
 
 # VTH: out of the string's right side, down past it, over the comparator's top and down
 # the third lane to INN; it crosses the TRIM lines (second metal) only
-vth_l = at("ladder", 49.1, 34.49)
-inn = at("cmp", -1.15, -3.8)
+vth_l = pin_at("ladder", "VTH", -0.11)
+inn = pin_at("cmp", "INN", 0.15)
 vth_x = ladder.right + 1.0
 vth_y = ladder.bottom - 2.0
 land("VTH", "Metal2", "Metal4", *vth_l)
@@ -259,8 +288,8 @@ wire("VTH", "Metal4", [vth_l, (vth_x, vth_l[1]), (vth_x, vth_y), (lane[2], vth_y
 # VD: down from the core to its pin on the bottom edge, and a branch to INP: fourth metal
 # out of the core (its AVDD rail is third metal along the whole right edge), third metal
 # under the lanes. PB beside it, with a third-metal step under VD's descent
-VD = (51.63, -60.02)
-inp = at("cmp", -1.15, 3.8)
+VD = pin_at("core", "VD", 0.15)
+inp = pin_at("cmp", "INP", 0.15)
 x_sw = core.right + 0.35
 land("VD", "Metal2", "Metal4", *VD)
 wire("VD", "Metal4", [VD, (VD[0], inside)])
@@ -268,8 +297,8 @@ wire("VD", "Metal4", [(VD[0], inp[1]), (x_sw, inp[1])])
 stack("VD", "Metal3", "Metal4", x_sw, inp[1])
 land("VD", "Metal2", "Metal3", *inp)
 wire("VD", "Metal3", [(x_sw, inp[1]), inp])
-PB = (47.93, -83.42)     # the track ends here, from the left
-pb_c = at("cmp", -1.15, 3.2)
+PB = pin_at("core", "PB", -0.15)
+pb_c = pin_at("cmp", "PB", 0.15)
 step = (PB[0], VD[0] + 1.2)
 land("PB", "Metal2", "Metal4", *PB)
 wire("PB", "Metal4", [PB, (PB[0], pb_c[1])])
@@ -282,22 +311,22 @@ land("PB", "Metal2", "Metal3", *pb_c)
 wire("PB", "Metal3", [(x_sw, pb_c[1]), pb_c])
 
 # VDA: the Miller node's fourth-metal pad straight down to its pin
-VDA = (-22.0, -143.54)
+VDA = pin_at("core", "VDA")
 claim("VDA", "Metal4", *VDA)
 wire("VDA", "Metal4", [VDA, (VDA[0], inside)])
 
 # digital pins on the right edge, second metal
-for k, y in zip((4, 3, 2, 1, 0), (40.79, 39.59, 38.39, 37.19, 31.49)):
-    p = at("ladder", 49.21, y)
+for k in (4, 3, 2, 1, 0):
+    p = pin_at("ladder", f"TRIM{k}")
     claim(f"TRIM{k}", "Metal2", *p)
     pin(f"TRIM{k}", "Metal2", p[0], p[1] - 0.15, B.right, p[1] + 0.15)
-for net, y in (("CLK", 12.1), ("FLAG", -17.0)):
-    p = at("cmp", 43.51, y)
+for net in ("CLK", "FLAG"):
+    p = pin_at("cmp", net)
     claim(net, "Metal2", *p)
     pin(net, "Metal2", p[0], p[1] - 0.15, B.right, p[1] + 0.15)
 
 # SENSE into the main coupler's bottom plate (fifth metal) from the left edge
-sig_m = at("main", 0.0, 32.0)
+sig_m = pin_at("main", "SIG", 0.1)
 claim("SENSE", "Metal5", *sig_m)
 pin("SENSE", "Metal5", B.left, sig_m[1] - 1.0, sig_m[0], sig_m[1] + 1.0)
 
@@ -339,35 +368,37 @@ def strap_h(net, x, y, side, width=1.0):
 
 
 # the core's third-metal rails, both ends
-claim("AVSS", "Metal3", -47.65, -100.0)
-claim("AVDD", "Metal3", 88.31, -100.0)
-strap_v("AVSS", -47.65, -157.0, "bottom")
-strap_v("AVSS", -47.65, 0.8, "top")
-strap_v("AVDD", 88.31, -156.0, "bottom")
-strap_v("AVDD", 88.31, 0.3, "top")
+avss_k = pin_at("core", "AVSS")
+avdd_k = pin_at("core", "AVDD")
+claim("AVSS", "Metal3", *avss_k)
+claim("AVDD", "Metal3", *avdd_k)
+strap_v("AVSS", avss_k[0], core.bottom + 0.5, "bottom")
+strap_v("AVSS", avss_k[0], core.top - 0.56, "top")
+strap_v("AVDD", avdd_k[0], core.bottom + 1.0, "bottom")
+strap_v("AVDD", avdd_k[0], core.top - 1.06, "top")
 # the couplers' ties into the core's AVSS rail, fourth metal across the gap
 for label in ("main", "replica"):
-    p = at(label, 72.91, 40.495)
+    p = pin_at(label, "AVSS")
     land("AVSS", "Metal3", "Metal4", *p)
-    stack("AVSS", "Metal3", "Metal4", -47.65, p[1])
-    wire("AVSS", "Metal4", [p, (-47.65, p[1])])
+    stack("AVSS", "Metal3", "Metal4", avss_k[0], p[1])
+    wire("AVSS", "Metal4", [p, (avss_k[0], p[1])])
 # the replica's bottom plate (its SIG) to the AVSS ring on the left
-sig_r = at("replica", 0.0, 32.0)
+sig_r = pin_at("replica", "SIG", 0.1)
 claim("AVSS", "Metal5", *sig_r)
 rect("AVSS", "Metal5", ring_x["AVSS"][0] - 0.31, sig_r[1] - 1.0, sig_r[0], sig_r[1] + 1.0)
 stack("AVSS", "Metal5", "TopMetal2", ring_x["AVSS"][0], sig_r[1], 1)
 # the string's supplies up to the top rings
-p = at("ladder", 0.39, 46.97)
+p = pin_at("ladder", "AVSS")
 claim("AVSS", "Metal3", *p)
 strap_v("AVSS", p[0], p[1], "top", 0.29)
-p = at("ladder", 46.13, 45.79)
+p = pin_at("ladder", "AVDD")
 claim("AVDD", "Metal3", *p)
 strap_v("AVDD", p[0], p[1], "top", 0.29)
 # the comparator: AVDD rail to the right ring, its tie ring down to the bottom ring
-p = at("cmp", 41.41, 0.0)
+p = pin_at("cmp", "AVDD")
 claim("AVDD", "Metal3", *p)
 strap_h("AVDD", p[0], p[1], "right")
-p = at("cmp", -1.2, -18.1)
+p = at("cmp", LABEL["cmp"]["AVSS"][0] + 0.01, box["cmp"].bottom + 0.41)   # the tie ring's corner
 land("AVSS", "Metal1", "Metal3", *p)
 strap_v("AVSS", p[0], p[1], "bottom", 0.29)
 
@@ -435,6 +466,12 @@ lines += ["    LAYER TopMetal2 ;", f"      {lef_box(full.enlarged(-(EDGE + 2 * 2
 lines += ["  END", "END howrip", "", "END LIBRARY", ""]
 with open(os.path.join(OUT, "howrip.lef"), "w") as f:
     f.write("\n".join(lines))
+
+# block names and centres for the picture (make plot)
+with open(os.path.join(OUT, "howrip_blocks.txt"), "w") as f:
+    for label, (block, trans) in placed.items():
+        c = box[block].transformed(trans).transformed(shift).center()
+        f.write(f"{label} {c.x:.2f} {c.y:.2f}\n")
 
 area = size[0] * size[1]
 print(f"macro {size[0]:.2f} x {size[1]:.2f} um = {area:.0f} um^2")

@@ -1,0 +1,31 @@
+* macro_ac: the coupling at 1 MHz on the macro (design review R2): IN_M over the source, with
+* IN_M loaded by its rectifier at the quiet operating point and by the macro's wiring
+* between the coupler and the core. SENSE drives the macro through 50 Ohm; code 16, the clock
+* at rest, VDA and VD joined as in the delivered cell. Small-signal: the diode at its quiet
+* conductance.
+* Figures: h1m_db (IN_M over the source at 1 MHz), corner_khz (the -3 dB high-pass corner).
+* Netlist: the leaf macro, extracted where the configuration gives its layout
+Vdd avdd 0 {vdd}
+Ib 0 ibias 1u
+Rib ibias 0 100meg
+Vref vref 0 0.6
+Vclk clk 0 0
+Vt4 t4 0 {vdd}
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Vs senses 0 dc {vsense} ac 1
+Rs senses sense 50
+XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vd vd macro
+.save v(xdut.inm)
+.control
+op
+ac dec 50 1k 100meg
+let h = db(v(xdut.inm))
+meas ac h1m_db find h at=1meg
+meas ac fcorner when h=-3.0103 rise=1
+let corner_khz = fcorner/1e3
+print h1m_db corner_khz
+.endc
+.end
