@@ -11,6 +11,9 @@
 * 0 C, 1.32 V end stopped with "timestep too small" on the bias input at a clock edge.
 * Netlists: one block at a time, not the macro: the string and the comparator are the drawn
 * cells' extractions, bias, ota and fb are simulated from their schematics
+* 1 TOhm from every node to ground: the extracted string's rppd bodies are nodes held only
+* through 1e15 Ohm, which slow a transient severalfold (as in benches/howrip_tb.py)
+.option rshunt=1e12
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/ota.spice
 .include $ROOT/spice/fb.spice

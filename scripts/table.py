@@ -94,9 +94,13 @@ def netlists_of(config):
             used = set(cells)
         blocks = sorted(drawn & used)
         if bench["name"] in MODEL_BENCHES:
-            out[bench["name"]] = "model, parameters from the extracted blocks"
+            out[bench["name"]] = "model, parameters from the extracted macro"
         elif "command" in bench and not cells:
             out[bench["name"]] = "RTL"
+        elif "macro" in blocks:
+            # the macro whole, and a drawn block alone where a part of the bench needs one
+            alone = [b for b in blocks if b != "macro"]
+            out[bench["name"]] = "extracted macro" + (f"; {', '.join(alone)} alone" if alone else "")
         else:
             out[bench["name"]] = f"extracted {', '.join(blocks)}" if blocks else "schematic"
     return out

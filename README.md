@@ -8,9 +8,9 @@ so the rectified output follows the rectifier law dV = n*phit*ln I0(Vp/(n*phit))
 diode's load current. A gain stage makes VD = G*(VR + dV), and a clocked comparator compares
 VD with one of 32 taps of a resistor string chosen by the trim code.
 
-The analog blocks are transistor schematics. The core (both rectifiers, the bias mirror and
-the gain stage) is drawn by a klayout.db script, and every macro bench simulates its extracted
-netlist. The trim search is synthesisable SystemVerilog (`rtl/howrip_trim.sv`), checked in
+The analog blocks are transistor schematics, each drawn by a klayout.db script, and the
+macro that places and wires them is drawn too: every macro bench simulates the extracted
+macro, and an integrator gets its GDS (cell howrip) and LEF abstract from `make layout`. The trim search is synthesisable SystemVerilog (`rtl/howrip_trim.sv`), checked in
 Icarus and taken through the kit's stock OpenROAD flow on sg13g2_stdcell. A Python model
 (`model/`) predicts the trip from the rectifier equation with parameters from block
 simulations at each corner, and estimates its noise. The datasheet is doc/datasheet.md.
@@ -29,17 +29,20 @@ Everything not met or not built is listed in `signoff/pending`.
 
 | block | file | content |
 |---|---|---|
-| cpl | spice/cpl.spice | cap_cmim 6.14 pF (bottom plate on SIG) into IN, rhigh 668 kOhm to VB |
+| cpl | spice/cpl.spice, layout/cpl.py | cap_cmim 7.3 pF, 64 x 76 um (bottom plate on SIG) into IN, rhigh 668 kOhm to VB |
 | rect | spice/rect.spice | DTMOS diode (sg13_lv_pmos 10u/2.5u in two fingers, gate, drain and n-well on OUT) with a 0.54 pF hold cap |
 | bias | spice/bias.spice | IBIAS 1 uA into a cascoded NMOS diode, two 10.75 nA IL sinks, PB for the gain stage and the comparator |
 | ota | spice/ota.spice | differential-difference amplifier: two PMOS pairs folded into NMOS cascodes whose sources sit at an NMOS diode's Vgs, PMOS second stage, indirect compensation |
 | fb | spice/fb.spice | five rppd units (each drawn as six 64 um pieces), G = 1 + R2/R1 = 5, with a feed-forward cap across R2 |
-| ladder | spice/ladder.spice | rppd string from VREF (150 kOhm) with VB 0.45 V, VR 30 mV and 32 taps through a 5-level tree of NMOS switches, written by spice/gen_ladder.py |
-| cmp | spice/cmp.spice | PMOS preamplifier biased from PB, StrongARM latch, SR latch and clock buffer, with equal cap_cmim on both inputs |
+| ladder | spice/ladder.spice, layout/ladder.py | rppd string from VREF (150 kOhm) with VB 0.45 V, VR 30 mV and 32 taps through a 5-level tree of NMOS switches, written by spice/gen_ladder.py |
+| cmp | spice/cmp.spice, layout/cmp.py | PMOS preamplifier biased from PB, StrongARM latch, SR latch and clock buffer, with equal cap_cmim on both inputs |
 | core | spice/core.spice, layout/core.py | rect x2, bias, ota and fb, drawn common-centroid with dummies |
-| howrip | spice/howrip.spice | the macro |
+| macro | spice/macro.spice, layout/howrip.py | the drawn leaf: every block and the wires between them, VDA and VD as separate pins |
+| howrip | spice/howrip.spice, layout/howrip.py | the delivered cell: macro with VDA and VD joined, its GDS and LEF abstract |
 
 ## Pins
+
+Their places on the cell's edges and metals are in the datasheet's pins table.
 
 | pin | direction | description |
 |---|---|---|
@@ -131,8 +134,9 @@ On a fresh machine of this kind (ngspice, KLayout, signoff and the IHP SG13G2 ki
     make test     # pytest on meas/, then `signoff run` whole on each configuration in signoff/
 
 `make sim B=resp C=slow` runs one bench at one corner while working, `make logic` the trim
-logic's Icarus benches and `make flow` its OpenROAD flow. `make plot` renders
-the drawn blocks' pictures in doc/. Records too long for CI are make targets whose results are kept in
+logic's Icarus benches and `make flow` its OpenROAD flow. `make layout` draws every block and
+the macro into build/layout/ (howrip.gds and howrip.lef are the delivered views), and
+`make plot` renders the layout pictures in doc/. Records too long for CI are make targets whose results are kept in
 doc/: `make mismatch` (30 mismatch samples a corner of the trim code and of the untrimmed
 trip on the extracted core, and the production step on the two samples whose codes lie
 furthest from 16, doc/mismatch.md and the datasheet's spread), `make crossings` (each block's shortest bench at the crossings of
@@ -145,7 +149,9 @@ need matplotlib, which `make records` installs.
 ## Layout of the tree
 
 - `spice/`: one block a file (the ladder is written by `spice/gen_ladder.py`).
-- `layout/`: `core.py` draws the core into build/layout/core.gds, and `plot.py` renders it.
+- `layout/`: one script a drawn block (`core.py`, `cpl.py`, `ladder.py`, `cmp.py`, with the
+  drawing functions of `parts.py`), `howrip.py` for the macro and its LEF abstract, and
+  `plot.py`, which renders them.
 - `benches/`: plain ngspice decks (`*.sp`) and command benches (`*.py`); `howrip_tb.py`
   writes the macro decks and `trimsearch.py` runs the trim search on the transistors by the
   trim logic's rule.

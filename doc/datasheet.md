@@ -23,16 +23,21 @@ taps step by about 1 mV of dV (about 1.5 mV of tone near 50 mV).
 
 ## Pins
 
-| pin | direction | description |
-|---|---|---|
-| AVDD | supply | 1.08 to 1.32 V |
-| AVSS | supply | ground |
-| SENSE | input | the monitored core rail, 1.08 to 1.32 V DC plus its ripple |
-| IBIAS | input | bias current, 1 uA into the pin |
-| VREF | input | reference, 0.6 V, about 4 uA |
-| CLK | input | comparator clock, 10 MHz, AVDD level |
-| TRIM4..TRIM0 | input | trim code, TRIM4 the MSB, static during operation |
-| FLAG | output | the comparator's decision: high for each clock cycle in which the rectified ripple's crest is above the threshold, so near the trip it pulses at the ripple's frequency (see Reading FLAG); it changes a few ns after a rising CLK edge and holds for the cycle, so it is sampled on the falling edge |
+| pin | direction | place | description |
+|---|---|---|---|
+| AVDD | supply | inner ring, TopMetal2, 2 um wide, 4.6 um inside the edge | 1.08 to 1.32 V |
+| AVSS | supply | outer ring, TopMetal2, 2 um wide, 0.6 um inside the edge | ground |
+| SENSE | input | left edge, y = 127.04, Metal5, 2 um wide | the monitored core rail, 1.08 to 1.32 V DC plus its ripple |
+| IBIAS | input | bottom edge, x = 233.43, Metal4, 0.4 um wide | bias current, 1 uA into the pin |
+| VREF | input | bottom edge, x = 243.43, Metal4, 0.4 um wide | reference, 0.6 V, about 4 uA |
+| CLK | input | right edge, y = 106.44, Metal2, 0.3 um wide | comparator clock, 10 MHz, AVDD level |
+| TRIM4..TRIM0 | input | right edge, y = 157.67, 156.47, 155.27, 154.07 and 148.37, Metal2, 0.3 um wide | trim code, TRIM4 the MSB, static during operation |
+| FLAG | output | right edge, y = 77.34, Metal2, 0.3 um wide | the comparator's decision: high for each clock cycle in which the rectified ripple's crest is above the threshold, so near the trip it pulses at the ripple's frequency (see Reading FLAG); it changes a few ns after a rising CLK edge and holds for the cycle, so it is sampled on the falling edge |
+
+Places are the pins' centres in um from the cell's lower-left corner (283.4 x 174.38 um), as
+layout/howrip.py writes them into the delivered GDS and its LEF abstract (build/layout/howrip.lef,
+`make layout`). The abstract obstructs every metal over the couplers, the core and the string:
+route the chip's wires around the cell.
 
 The trim search is a separate logic block, howrip_trim (rtl/howrip_trim.sv, sg13g2_stdcell),
 with the ports below. It drives TRIM4..0 and reads FLAG.
@@ -93,12 +98,12 @@ Figures from the clean-clone CI run of commit 407d54e. Min and max are taken ove
 
 <!-- end of characteristics -->
 
-The core (both rectifiers, the bias mirror and the gain stage) is 21865 um^2 (137.6 x
-158.8 um inside its substrate tie ring). Each coupler is 4825 um^2, the resistor string with
-its selector 2430 um^2 and the comparator 1683 um^2. Every block has no DRC error and LVS
-matched (doc/core-layout.md). The blocks are not yet assembled into one drawn macro: the
-benches simulate the extracted core, couplers and comparator, the string's schematic, and
-estimated wires between the blocks.
+The macro is 49419 um^2 (283.4 x 174.38 um inside its boundary, the supply rings included):
+the core (both rectifiers, the bias mirror and the gain stage) 21865 um^2, each coupler 5714
+um^2, the resistor string with its selector 2430 um^2 and the comparator 1683 um^2. The
+delivered cell and every block have no DRC error and LVS matched (doc/layout.md). The figures
+above are from benches on the extracted macro (its blocks, their wiring and the wires between
+them), except where the last column names a block alone.
 
 ## Trimming
 
@@ -208,4 +213,8 @@ second way: a bit is kept if FLAG is high at any falling edge of a 16-clock wind
 
 ## Layout
 
-![core layout](core-layout.png)
+![macro layout](macro-layout.png)
+
+The delivered cell howrip, pictured from its GDS (`make plot`), with its blocks named: the
+couplers on the left, the core in the middle, the string above the comparator on the right,
+the AVSS and AVDD rings around them (doc/layout.md).

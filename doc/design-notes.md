@@ -430,23 +430,35 @@ the wait for that reason as well.
 
 ## The drawn string doubles every macro transient (ladder extracted in the macro benches)
 - Failed: with the ladder's extraction in signoff/howrip.toml, one sweep run at tt took 56 s
-  against 26 to 32 s with the schematic string, so CI would run near an hour.
+  against 26 to 32 s with the schematic string, so CI would run near an hour. On the extracted
+  macro the current bench's one run took 125.7 s.
 - Cause: the extraction gives each rppd piece's body its own node, coupled by a few fF to
-  AVSS, VB and the taps and tied to ground through 1e15 Ohm (37 such nodes in the string).
-  Taking those nodes out of a copy of the run's netlist, or tying them through 1e9 Ohm,
-  brought the run back to 26 to 33 s. The string's 950 coupling caps and 72 transistors are
-  not the cost.
-- Fix: none yet. The macro benches keep the string's schematic (now without estimated wire
-  loads, which the drawn block no longer needs) until the drawn macro's extraction is in
-  the benches; signoff/ladder.toml judges the drawn string on its own.
+  AVSS, VB and the taps and tied to ground through 1e15 Ohm (37 such nodes in the string, 75
+  in the macro). Taking those nodes out of a copy of the run's netlist, or tying them through
+  1e9 Ohm, brought the run back to 26 to 33 s. The string's 950 coupling caps and 72
+  transistors are not the cost.
+- Fix: the macro benches' decks (benches/howrip_tb.py) set `.option rshunt=1e12`, 1 TOhm from
+  every node to ground: the current bench's run on the extracted macro took 31.9 s with it
+  (34.3 s with the 75 body nodes tied through 1e9 Ohm in a copy). 1 TOhm takes about 0.3 pA
+  from a hold node that IL discharges with 8 nA.
+- Failed next: with rshunt in the configuration's options, the DTMOS DC bench read n = 0.989
+  instead of 1.011 at tt (its diode currents are some 30 pA, and each node's 0.3 pA leaked
+  into them), and rectifier_law fell to -10.19% against its -10% limit. rshunt now stands only
+  in the macro benches' decks; the DC bench runs without it and reads 1.011 again.
 
-## Coupling loss on the drawn coupler (cpl; cpl_ac)
+## Coupling loss on the drawn coupler (cpl; cpl_ac, macro_ac)
 - Found: the extracted coupler loses 0.0946 dB at 1 MHz at fast against the 0.1 dB limit
   (0.0863 dB with the schematic's estimates). The cap's top-plate edge puts about 10 fF on
   IN, against the 6 fF estimated.
-- Not mended yet: the drawn macro's IN wire to the core adds to it (about 0.009 dB more by
-  hand). A 68 um cap (9% more area) or IN wires kept short and high are the ways out when
-  the macro is drawn.
+- Failed: on the extracted macro (benches/macro_ac.sp, IN_M over the source) the 64 x 64 um
+  coupler lost 0.1145 dB at fast. IN_M carried 31.2 fF of wiring against 24.6 fF for the core
+  and the coupler apart: the macro's fourth-metal route, 2.9 fF to IN_R across the 1 um
+  between the two couplers' top plates (their TopMetal1 edges face each other), and 2.3 fF to
+  the AVDD ring beside the plate.
+- Fix: the plate grew to 64 x 76 um along the couplers' column (the core's height was there
+  to fill; the macro kept its width), 4 um between the couplers (IN_M to IN_R 1.7 fF), and
+  2 um more margin on the left and 1.5 um more on top between the AVDD ring and the main
+  plate: 0.0938 dB at fast on the extracted macro, 0.078 dB on the coupler alone.
 
 ## Clock coupling on the latch outputs (cmp; cmp_ramp on the extracted comparator)
 - Failed: the first drawing's offset was +1.75 mV at tt and +0.63 mV at slow, and at fast

@@ -1,3 +1,37 @@
+# The drawn macro
+
+![macro layout](macro-layout.png)
+
+`layout/howrip.py` places the five block cells and wires them with straight segments that it
+computes, into build/layout/macro.gds (cell macro, the drawn leaf with VDA and VD as separate
+pins) and build/layout/howrip.gds (cell howrip: macro with the strap that joins VDA and VD,
+the delivered cell), and writes build/layout/howrip.lef, the abstract of howrip. `make plot`
+pictures howrip from that GDS with the blocks named (not from a simulation). Every wire is
+checked in the script against the blocks' metal and the other nets' wires at the kit's
+spacing before it is drawn.
+
+- Left: the two couplers in one column as tall as the core, the main one above and the replica
+  mirrored under it, 4 um apart (closer, their top plates' TopMetal1 edges put 2.9 fF between
+  IN_M and IN_R). SENSE enters the main coupler's bottom plate (Metal5) on the left edge; the
+  replica's bottom plate goes to the AVSS ring.
+- Middle: the core. IN_M and IN_R run in fourth metal from the couplers' IN pins across the
+  2 um gap into the core's INM and INR tracks; VB rises in third metal in the gap and crosses
+  the core's top edge, over its tie ring, in fourth metal.
+- Right: the threshold string at the top and the comparator under it, next to the digital
+  pins. VR reaches the string and PB and VD the comparator in fourth metal over the core, then
+  third metal under three fourth-metal lanes (IBIAS, VREF and VTH) between the core and the
+  column. VTH leaves the string on its right, passes down beside it (across the TRIM lines,
+  which stay in second metal), over the comparator's top and down the lane to INN.
+- Pins: SENSE on the left edge (Metal5); TRIM4..0, CLK and FLAG on the right edge (Metal2);
+  IBIAS and VREF on the bottom edge (Metal4); AVSS and AVDD are the two rings (TopMetal2, AVSS
+  outside). Third-metal straps join each block's supply to a via stack under its ring.
+- The LEF abstract of howrip gives its size, the pins on their metals, and obstructions on
+  every metal: Metal1 to Metal5 over all but the outer 1.2 um (where only pins run), all of
+  TopMetal1, and TopMetal2 inside the AVDD ring, so that no wire of the chip crosses the
+  couplers, the core, the string or the hold nodes (design review R38).
+
+MACRO_TABLE
+
 # Drawn core
 
 ![core layout](core-layout.png)
@@ -55,7 +89,7 @@ The couplers, the threshold string and the comparator are drawn by their own kla
 scripts (`layout/cpl.py`, `layout/ladder.py`, `layout/cmp.py`, with the small drawing
 functions of `layout/parts.py`) and signed off on their own by `signoff/cpl.toml`,
 `signoff/ladder.toml` and `signoff/cmp.toml`. The pictures are made by `make plot` from the
-GDS, not from a simulation. The macro that places them beside the core is not drawn yet.
+GDS, not from a simulation.
 
 | block | area | row on the block alone (tt, slow, fast), extracted | planted fault |
 |---|---|---|---|
@@ -67,8 +101,8 @@ Figures from the clean-clone CI run of commit 407d54e (`signoff run` on each blo
 
 ![coupler layout](cpl-layout.png)
 
-The coupler is one cell, used twice in the macro (the replica mirrored). The 64 um MIM cap
-has SIG on its bottom plate (Metal5) and IN on its top plate; the rhigh bias resistor (ten
+The coupler is one cell, used twice in the macro (the replica mirrored). The 64 x 76 um MIM
+cap has SIG on its bottom plate (Metal5) and IN on its top plate; the rhigh bias resistor (ten
 legs) stands beside the cap on the core's side inside its own substrate tie ring, and IN, VB
 and AVSS leave on that side.
 
