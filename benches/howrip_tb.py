@@ -275,10 +275,23 @@ SLOTS = threading.BoundedSemaphore(RUNS)
 CORES = os.cpu_count() or 1
 
 
+# A bench on CI's critical path may start its runs without waiting for a machine slot (it
+# still takes one where one is free): see first().
+WAIT_FOR_SLOT = True
+
+
 def allow_runs(count):
     """Let this bench keep `count` ngspice runs going at once (HOWRIP_RUNS still overrides)."""
     global SLOTS
     SLOTS = threading.BoundedSemaphore(int(os.environ.get("HOWRIP_RUNS") or count))
+
+
+def first():
+    """This bench's runs start at once: they take a machine slot where one is free and run
+    beside the others where none is. For the production step, which signoff starts after
+    every locked row's bench and whose power-up case is CI's longest run."""
+    global WAIT_FOR_SLOT
+    WAIT_FOR_SLOT = False
 
 
 @contextlib.contextmanager
@@ -299,6 +312,9 @@ def machine_slot():
             finally:
                 fcntl.flock(f, fcntl.LOCK_UN)
                 f.close()
+            return
+        if not WAIT_FOR_SLOT:
+            yield
             return
         time.sleep(0.2)
 

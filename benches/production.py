@@ -117,8 +117,10 @@ def search(hdr, wait, name, start_at, sense=None):
 
 
 def main():
-    # three independent searches in a bench that signoff starts last
+    # three independent searches in a bench that signoff starts last, whose runs do not wait
+    # for the machine's slots
     tb.allow_runs(3)
+    tb.first()
     hdr = tb.header(vdd=VDD, temp=27)
     ramp = (f"Vs senses tone PWL(0 0 {RAMP:g} {{vsense}})\n"
             f"Vtone tone 0 SIN(0 {TONE:g} 1e6 0 0 0)")

@@ -7,8 +7,9 @@ delivered cell) and build/layout/howrip.lef (its abstract). Run it after the blo
 Floorplan, left to right: the couplers (main above, replica mirrored below it) with SENSE on
 the left edge; the core; the threshold string above the comparator, next to the digital pins
 on the right edge. VREF, IBIAS, VDA and VD leave on the bottom edge. AVSS (outer) and AVDD
-(inner) are rings on TopMetal2 outside every block; third-metal straps run from each block's
-supply to a via stack under its ring.
+(inner) are rings on TopMetal2 outside every block; straps run from each block's supply to a
+via stack under its ring (third metal; the replica's bottom plate in fifth), and the couplers'
+ties join the core's AVSS rail across the gap in fourth metal.
 
 Every wire is checked against the blocks' own metal and the other nets' wires before it is
 drawn (the kit's spacing on that layer), and a block's metal may be touched only where this
@@ -41,7 +42,7 @@ ly = d.layout
 
 
 class Conflict(RuntimeError):
-    pass
+    """A wire would meet another net's metal, or a block is not where the script expects it."""
 
 
 # ---------------------------------------------------------------------------------------
@@ -120,7 +121,8 @@ cmpb = place("cmp", "cmp", db.DTrans(col_x - box["cmp"].left, cmp_top - box["cmp
 
 inner = main + replica + core + ladder + cmpb
 # 2 um more on the left and 1.5 um more on top keep the AVDD ring further from the main
-# coupler's top plate (IN_M): each fF there is 0.0013 dB of coupling loss
+# coupler's top plate (IN_M): each fF there is 0.0013 dB of coupling loss; 1.4 um more on the
+# right for VTH, which passes down beside the string
 B = db.DBox(inner.left - MARGIN - 2.0, inner.bottom - MARGIN, inner.right + MARGIN + 1.4,
             inner.top + MARGIN + 1.5)
 
