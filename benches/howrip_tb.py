@@ -185,6 +185,9 @@ def dut_line():
 # node that IL discharges with 8 nA. The DC bench of the diode (dtmos_dc.sp), whose currents
 # are some 30 pA, runs without it.
 RSHUNT = ".option rshunt=1e12"
+# KLU, ngspice's sparse solver for large matrices: a sweep run on the extracted macro took
+# 26.6 s against 29.7 s, its waveforms within 0.03 uV. Transients only: KLU breaks .noise.
+KLU = ".options klu"
 
 R_ON, R_OFF = "10k", "1e9"
 
@@ -204,10 +207,11 @@ def trim_alter(bit, value):
 
 def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_start=0.0,
          ripple_pp=0.0, ripple_delay=0.0, probes=("flag", "vd", "vth", "vom", "vor"),
-         control="", tstep=None, analysis=None, trims=None, sense=None):
+         control="", tstep=None, analysis=None, trims=None, sense=None, klu=None):
     """The text of one run's deck. `control` goes into .control after the transient, or
     after `analysis` where that replaces it. `trims` and `sense`, where given, replace the
-    static TRIM pins (nodes t4..t0) and the SENSE source (node senses)."""
+    static TRIM pins (nodes t4..t0) and the SENSE source (node senses). `klu` sets ngspice's
+    KLU solver; by default it serves the transient of this deck and no other analysis."""
     # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points),
     # 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns), and 1 ns at least:
     # at 100 MHz the margin then moved 0.61 mV at VD against 0.5 ns, 0.03 dB of its trip
@@ -238,6 +242,7 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
     return f"""* {title}
 {hdr}
 {RSHUNT}
+{KLU if (analysis is None if klu is None else klu) else ""}
 .include {env('SIGNOFF_NETLIST')}
 .include {STDCELL}
 {wells()}
@@ -275,9 +280,9 @@ SLOTS = threading.BoundedSemaphore(RUNS)
 CORES = os.cpu_count() or 1
 
 
-# A bench on CI's critical path may start its runs without waiting for a machine slot (it
-# still takes one where one is free): see first().
-WAIT_FOR_SLOT = True
+# A bench on CI's critical path takes the machine's next free slot before the other benches'
+# runs: see first().
+FIRST = False
 
 
 def allow_runs(count):
@@ -287,36 +292,63 @@ def allow_runs(count):
 
 
 def first():
-    """This bench's runs start at once: they take a machine slot where one is free and run
-    beside the others where none is. For the production step, which signoff starts after
-    every locked row's bench and whose power-up case is CI's longest run."""
-    global WAIT_FOR_SLOT
-    WAIT_FOR_SLOT = False
+    """This bench's runs take the next free machine slot before any other bench's: for the
+    production step, which signoff starts after every locked row's bench and whose power-up
+    case is CI's longest run."""
+    global FIRST
+    FIRST = True
+
+
+def others_first(folder):
+    """Whether a run of a first() bench is waiting for a slot: it holds a lock on a file in
+    folder/first while it waits (a file left by a run that has died is not locked)."""
+    queue = os.path.join(folder, "first")
+    for name in os.listdir(queue) if os.path.isdir(queue) else []:
+        try:
+            with open(os.path.join(queue, name), "r") as f:
+                fcntl.flock(f, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        except FileNotFoundError:
+            continue
+    return False
 
 
 @contextlib.contextmanager
 def machine_slot():
     """Hold one of the machine's CORES run slots while the block runs."""
     folder = os.path.join(ROOT, "build", "slots")
-    os.makedirs(folder, exist_ok=True)
-    while True:
-        for k in range(CORES):
-            f = open(os.path.join(folder, f"{k}.lock"), "w")
-            try:
-                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                f.close()
-                continue
-            try:
-                yield
-            finally:
-                fcntl.flock(f, fcntl.LOCK_UN)
-                f.close()
-            return
-        if not WAIT_FOR_SLOT:
-            yield
-            return
-        time.sleep(0.2)
+    os.makedirs(os.path.join(folder, "first"), exist_ok=True)
+    waiting = None
+    if FIRST:
+        path = os.path.join(folder, "first", f"{os.getpid()}-{threading.get_ident()}")
+        waiting = open(path, "w")
+        fcntl.flock(waiting, fcntl.LOCK_EX)
+    try:
+        while True:
+            if waiting is not None or not others_first(folder):
+                for k in range(CORES):
+                    f = open(os.path.join(folder, f"{k}.lock"), "w")
+                    try:
+                        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        f.close()
+                        continue
+                    if waiting is not None:
+                        os.remove(waiting.name)
+                        waiting.close()
+                        waiting = None
+                    try:
+                        yield
+                    finally:
+                        fcntl.flock(f, fcntl.LOCK_UN)
+                        f.close()
+                    return
+            time.sleep(0.2)
+    finally:
+        if waiting is not None:
+            os.remove(waiting.name)
+            waiting.close()
 
 
 def run(text, name, retry=0):

@@ -108,7 +108,7 @@ def search(hdr, wait, name, start_at, sense=None):
     clk_start = (first + wait - LEAD_CLOCKS) * PERIOD
     text = tb.deck(name, hdr, UNTRIMMED, tstop, amp=TONE, freq=1e6, probes=("flag", "vd"),
                    trims=logic(vvp, start_at), sense=sense, analysis=control,
-                   clk_start=clk_start)
+                   clk_start=clk_start, klu=True)
     out = tb.run(text, name)
     values = events.final(events.read_eprint(out, OUTPUTS))
     if values["doned"] != "1s":
@@ -117,8 +117,8 @@ def search(hdr, wait, name, start_at, sense=None):
 
 
 def main():
-    # three independent searches in a bench that signoff starts last, whose runs do not wait
-    # for the machine's slots
+    # three independent searches in a bench that signoff starts last, whose runs take the
+    # machine's next free slots before the other benches'
     tb.allow_runs(3)
     tb.first()
     hdr = tb.header(vdd=VDD, temp=27)
