@@ -9,7 +9,8 @@ whose rows name their own runs. Each row gives the failing
 case, its severity, the fix or the reason for none, and the run that covers it with its
 figure. Figures come from the clean-clone CI run of commit d3b5454 (`.ci/run`) unless another run is named; tt is 1.2 V and 27 C, slow is
 ss with wcs passives at 1.08 V and 0 C, and fast is ff with bcs passives at 1.32 V and 85 C.
-Figures marked extracted come from benches that simulate the drawn core's extracted netlist.
+Figures marked extracted come from benches that simulate the drawn core's extracted netlist,
+and since the macro is drawn, the extracted macro (rows R2 and R36 to R38 name that run).
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +29,8 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
    * - R2 coupling corner
      - Rhigh bcs at 85 C with cmim -10%: the corner reaches 0.85 MHz and hf_50mhz fails at fast.
      - Serious
-     - Flat coupling, Rb*Cc of 4.1 us at tt.
-     - benches/cpl_ac.sp: -0.064, -0.055 and -0.086 dB at 1 MHz; hf_50mhz, extracted: 0.83, 0.72 and 1.02 dB (limit 1.5 dB).
+     - Flat coupling, Rb*Cc of 4.1 us at tt; on the drawn macro the plate grew to 64 x 76 um (4.9 us), since IN_M's wiring in the macro took 0.02 dB more.
+     - benches/macro_ac.sp on the extracted macro, clean-clone CI run of b0d5e19: -0.075, -0.065 and -0.094 dB at 1 MHz (limit -0.1 dB); hf_50mhz, extracted macro: 0.79, 0.69 and 1.10 dB (limit 1.5 dB).
    * - R3 DTMOS Is spread
      - Is/IL reaches about 16 at fast, 85 C, and the replica sink leaves saturation at slow.
      - Serious
@@ -200,8 +201,18 @@ Figures marked extracted come from benches that simulate the drawn core's extrac
      - Serious
      - Margin won at the non-dominant poles, not by a larger compensation cap or feed-forward cap; resp prints VD - VTH at the second crest as the row response_downward_crest.
      - benches/resp.py, extracted, clean-clone CI run of c5732cc: crest margin 12.0, 7.2 and 20.6 mV at tt, slow and fast; downward start flagged after 1.2, 1.25 and 1.25 us.
-   * - R36 to R38 the drawn macro
-     - The stability row on a macro whose VDA and VD are one net, CI time with the ladder drawn, and the LEF over the hold nodes.
-     - Serious, minor
-     - R37 in part: the drawn string's four outer stretches are one bent rppd piece each (layout/ladder.py), and the extreme-sample trims run in make mismatch only. R36, R38 and the CI time with the extracted macro belong to the drawn macro, which is not assembled yet: every block is drawn and signed off on its own.
-     - signoff/ladder.toml, extracted: VTH(16)/VREF 0.424066, 0.423968 and 0.424163 at tt, slow and fast in the clean-clone CI run of 407d54e. None yet for the macro (signoff/pending, macro).
+   * - R36 stability on the drawn macro
+     - With VDA and VD one net in the drawn macro, stab could neither break the loop nor reach the extracted core.
+     - Serious
+     - The drawn leaf macro keeps VDA and VD as separate pins; the delivered cell howrip joins them with one strap; every bench joins them as howrip does, and benches/stab.py breaks the loop between them with a copy of VD's load (the divider, a comparator and VD's extracted wiring, 26 fF) on VDA.
+     - benches/stab.py on the extracted macro, clean-clone CI run of b0d5e19: 64.9, 66.1 and 64.2 deg at tt, slow and fast (limit 60 deg).
+   * - R37 CI time with the macro extracted
+     - The drawn string as some 92 units would add 40% to every macro transient, and CI would pass 39 minutes.
+     - Serious
+     - The string's four outer stretches are one bent rppd piece each (layout/ladder.py); the extreme-sample trims run in make mismatch only. The extraction still left 75 rppd bodies as nodes held through 1e15 Ohm, which made each macro transient four times as long: the macro benches' decks set rshunt to 1 TOhm (doc/design-notes.md).
+     - Clean-clone CI run of b0d5e19: 24.3 minutes on 8 cores (doc/ci-time.md).
+   * - R38 the LEF over the hold nodes
+     - A chip wire in TopMetal2 across a hold cap's top plate adds about 0.4 fF, unequal on main and replica.
+     - Minor
+     - layout/howrip.py writes howrip's LEF abstract with obstructions on Metal1 to Metal5 over all but the outer 1.2 um, on all of TopMetal1, and on TopMetal2 inside the AVDD ring.
+     - signoff/macro.toml, lef check in the clean-clone CI run of b0d5e19: passed (size, pins on their metals, all metal under a pin or an obstruction).

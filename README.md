@@ -59,71 +59,73 @@ Their places on the cell's edges and metals are in the datasheet's pins table.
 
 <!-- results: written by scripts/results.py -->
 
-Figures from the clean-clone CI run of commit 407d54e; each cell is the worst-case range over the row's supply and
+Figures from the clean-clone CI run of commit b0d5e19; each cell is the worst-case range over the row's supply and
 temperature points at that corner. The netlist column names the drawn blocks
 whose extracted layout the bench simulated (the other blocks are schematics), or
 says schematics only.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | >= 25 and <= 75 mV | 49.35 |  |  | extracted cmp, core, cpl | met |
-| function | >= 25 and <= 75 mV | 49.35 | 47.94 | 52.29 | extracted cmp, core, cpl | met |
-| trip_trimmed | >= 40 and <= 60 mV | 47.22 to 53.44 | 46.47 to 52.42 | 46.46 to 52.61 | extracted cmp, core, cpl | met |
-| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.22 to 53.44 | 46.47 to 52.42 | 46.46 to 52.61 | extracted cmp, core, cpl | met (stretch, gates nothing) |
-| trim_range | >= 2 and <= 29 | 14 to 17 | 13 to 17 | 15 to 18 | extracted cmp, core, cpl | met |
-| supply_ripple_shift | <= 20 % | 4.114 | 2.852 | 5.493 | extracted cmp, core, cpl | met |
-| supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted cmp, core, cpl | met |
-| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7789 | 0.6858 | 1.068 | extracted cmp, core, cpl | met |
-| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.7839 | 0.6827 | 1.049 | extracted cmp, core, cpl | met (stretch, gates nothing) |
-| response | <= 2 us | 1.35 | 1.4 | 1.4 | extracted cmp, core, cpl | met |
-| supply_current | <= 60 uA | 15.07 |  |  | extracted cmp, core, cpl | met |
-| model_agreement | <= 10 % | 2.057 | 1.992 | 0.7868 | model, parameters from the extracted blocks | met |
-| gain_stage_stability | >= 60 deg | 65.4 | 66.54 | 64.64 | extracted cmp, core, cpl | met |
+| function_tt | >= 25 and <= 75 mV | 49.28 |  |  | extracted macro | met |
+| function | >= 25 and <= 75 mV | 49.28 | 47.9 | 52.16 | extracted macro | met |
+| trip_trimmed | >= 40 and <= 60 mV | 47.15 to 53.35 | 47.85 to 53.89 | 46.37 to 52.48 | extracted macro | met |
+| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.15 to 53.35 | 47.85 to 53.89 | 46.37 to 52.48 | extracted macro | met (stretch, gates nothing) |
+| trim_range | >= 2 and <= 29 | 15 to 19 | 14 to 19 | 15 to 20 | extracted macro | met |
+| supply_ripple_shift | <= 20 % | 4.704 | 3.688 | 6.138 | extracted macro | met |
+| supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted macro | met |
+| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7947 | 0.6943 | 1.095 | extracted macro; cpl alone | met |
+| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.792 | 0.6784 | 1.065 | extracted macro; cpl alone | met (stretch, gates nothing) |
+| response | <= 2 us | 1.35 | 1.35 | 1.4 | extracted macro | met |
+| supply_current | <= 60 uA | 15.07 |  |  | extracted macro | met |
+| model_agreement | <= 10 % | 2.13 | 2.077 | 0.767 | model, parameters from the extracted macro | met |
+| gain_stage_stability | >= 60 deg | 64.9 | 66.12 | 64.16 | extracted macro; cmp alone | met |
 | logic_bench | <= 0 | 0 |  |  | RTL | met |
 | logic_reset | <= 0 | 0 |  |  | RTL | met |
 | flow_routed | <= 0 | 0 |  |  | RTL | met |
 | flow_setup | >= 0 ns | 29.12 |  |  | RTL | met |
 | flow_hold | >= 0 ns | 0.0985 |  |  | RTL | met |
+| production_untrimmed | >= -50 and <= 50 % | -1.44 | -0.282 | -2.97 | extracted macro | met |
+| production_trimmed | >= -20 and <= 20 % | -1.44 | -0.282 | -2.97 | extracted macro | met |
+| production_ramp | <= 0 | 0 | 0 | 0 | extracted macro | met |
+| search_below | >= 0 mV | 0.7183 |  |  | extracted macro | met |
+| search_above | >= 0 mV | 0.7144 |  |  | extracted macro | met |
 | dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | extracted cpl | met |
 | dtmos_is_over_il | <= 0.2 | 0.0008139 | 3.096e-05 | 0.05269 | extracted cpl | met |
 | replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | extracted cpl | met |
-| rectifier_law | >= -10 and <= 10 % | -8.319 | -7.363 | -9.76 | extracted cmp, core, cpl | met |
-| coupling_flat | >= -0.1 dB | -0.07101 | -0.06063 | -0.09461 | extracted cpl | met |
+| rectifier_law | >= -10 and <= 10 % | -8.365 | -7.634 | -9.78 | extracted macro; cpl alone | met |
+| coupling_flat | >= -0.1 dB | -0.07476 | -0.06543 | -0.09385 | extracted macro | met |
 | gain_stage_gain | >= -0.5 and <= 0.5 % | 0.3449 | 0.22 | 0.1529 | extracted cmp, cpl | met |
 | gain_stage_headroom | >= 50 mV | 92.48 | 115.2 | 51.91 | extracted cmp, cpl | met |
-| comparator_offset | >= -1 and <= 1 mV | 0.03045 to 0.1039 |  |  | extracted cmp | met |
-| comparator_pulses | <= 0 | 0 | 0 | 0 | extracted cmp | met |
-| search_below | >= 0 mV | 0.6507 |  |  | extracted cmp, core, cpl | met |
-| search_above | >= 0 mV | 0.7842 |  |  | extracted cmp, core, cpl | met |
-| response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted cmp, core, cpl | met |
-| response_downward_crest | >= 0 mV | 12.19 | 7.293 | 20.77 | extracted cmp, core, cpl | met |
-| trim_wait | >= 0 us | 132.3 | 125.3 | 144.4 | model, parameters from the extracted blocks | met |
-| trip_noise | <= 500 uV | 386 | 345 | 454.4 | model, parameters from the extracted blocks | met |
-| production_untrimmed | >= -50 and <= 50 % | -1.3 | -0.208 | -2.78 | extracted cmp, core, cpl | met |
-| production_trimmed | >= -20 and <= 20 % | -1.3 | -0.208 | -2.78 | extracted cmp, core, cpl | met |
-| production_ramp | <= 0 | 0 | 0 | 0 | extracted cmp, core, cpl | met |
+| comparator_offset | >= -1 and <= 1 mV | 0.03037 to 0.1043 |  |  | extracted cmp, ladder | met |
+| comparator_pulses | <= 0 | 0 | 0 | 0 | extracted cmp, ladder | met |
+| response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted macro | met |
+| response_downward_crest | >= 0 mV | 11.64 | 7.911 | 19.89 | extracted macro | met |
+| trim_wait | >= 0 us | 132.2 | 125.1 | 144.3 | model, parameters from the extracted macro | met |
+| trip_noise | <= 500 uV | 385.5 | 344.5 | 453.6 | model, parameters from the extracted macro | met |
 
 <!-- end of results -->
 
-The drawn core is 21865 um^2 (137.6 x 158.8 um inside its substrate tie ring), with no DRC
-error and LVS matched in the same run (`signoff/core.toml`, SIGNOFF PASS), where the gain
-stage's closed-loop gain on the extracted core is within +0.16 to +0.35% of 1 + R2/R1 at the
-three corners and its phase margin is 64.6 to 66.5 deg. The couplers, the threshold string
-and the comparator are drawn and signed off on their own too (doc/core-layout.md); the macro
-that places them is not drawn yet. The whole CI took 31.2 minutes on 8 cores. doc/core-layout.md shows the layout, doc/ci-time.md each bench's minutes in that run,
-and doc/design_review.rst the design review with the run behind each finding.
+The delivered cell howrip, the drawn macro, is 49419 um^2 (283.4 x 174.38 um inside its
+boundary, both supply rings included), with no DRC error, LVS matched and its LEF abstract
+passing signoff's lef check in the same run (`signoff/macro.toml`, SIGNOFF PASS), where it
+draws 15.07 uA at tt. Its core is 21865 um^2; the gain stage's closed-loop gain on the
+extracted core is within +0.16 to +0.35% of 1 + R2/R1 at the three corners, and its phase
+margin on the extracted macro is 64.2 to 66.1 deg. The couplers, the threshold string and
+the comparator are signed off on their own too. The whole CI took 24.3 minutes on 8 cores.
+doc/layout.md shows the layout, doc/ci-time.md each bench's minutes in that run, and
+doc/design_review.rst the design review with the run behind each finding.
 
 ## Sign-off
 
 `signoff` is a tool that this project needs (installed on the machine; `signoff help`). It
 runs every bench of `signoff/howrip.toml` at the corners of the locked limits
 (`signoff/howrip.limits.toml`, an equal copy of the lock) and judges each figure, and for
-each drawn block (`signoff/core.toml`, `cpl.toml`, `ladder.toml` and `cmp.toml`, kind
-analog) it also runs DRC, LVS and extraction with one row on that block alone. Only its
-last line SIGNOFF PASS means signed off. In the clean-clone CI run of commit 407d54e all five
-configurations ended SIGNOFF PASS. `signoff/pending` lists what is not built yet (the drawn
-macro, and the string's extraction in the macro benches) and the CI time, 31.2 minutes
-against the 30-minute aim.
+each drawn block (`signoff/core.toml`, `cpl.toml`, `ladder.toml` and `cmp.toml`) and the
+delivered cell (`signoff/macro.toml`), all of kind analog, it also runs DRC, LVS and
+extraction with one row on that block alone, and on the delivered cell the check of its LEF
+abstract. Only its last line SIGNOFF PASS means signed off. In the clean-clone CI run of
+commit b0d5e19 all six configurations ended SIGNOFF PASS. `signoff/pending` lists what is
+not met or not built yet; it holds nothing now.
 
 ## Use
 
@@ -138,7 +140,7 @@ logic's Icarus benches and `make flow` its OpenROAD flow. `make layout` draws ev
 the macro into build/layout/ (howrip.gds and howrip.lef are the delivered views), and
 `make plot` renders the layout pictures in doc/. Records too long for CI are make targets whose results are kept in
 doc/: `make mismatch` (30 mismatch samples a corner of the trim code and of the untrimmed
-trip on the extracted core, and the production step on the two samples whose codes lie
+trip on the extracted macro (its record in doc/mismatch.md is from commit 7c0c7c8, on the extracted core), and the production step on the two samples whose codes lie
 furthest from 16, doc/mismatch.md and the datasheet's spread), `make crossings` (each block's shortest bench at the crossings of
 process, supply, temperature and passives, doc/crossings.md) and `make records` (the
 model's trip against code, frequency, temperature and supply with transistor points at tt,

@@ -75,26 +75,26 @@ devices, bcs passives, 1.32 V, 85 C).
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
-| Trip amplitude, untrimmed (code 16) | 1 MHz tone, at each corner's supply and temperature | 47.94 | 49.35 | 52.29 | mV | extracted cmp, core, cpl |
-| Trip amplitude, trimmed | 1 MHz; trimmed at 27 C and 1.2 V; 0 to 85 C, 1.08 to 1.32 V | 46.46 |  | 53.44 | mV | extracted cmp, core, cpl |
-| Trip error before trim (code 16) | 1 MHz, 27 C, 1.2 V, production step | -2.78 | -1.3 | -0.208 | % | extracted cmp, core, cpl |
-| Trip error after trim | 1 MHz, 27 C, 1.2 V, production step | -2.78 | -1.3 | -0.208 | % | extracted cmp, core, cpl |
-| Trim code for a 50 mV tone | 27 C, 1.2 V, 8 mismatch samples a corner | 13 |  | 18 |  | extracted cmp, core, cpl |
-| 50 MHz trip over 1 MHz trip | code 16 | 0.6858 | 0.7789 | 1.068 | dB | extracted cmp, core, cpl |
-| 100 MHz trip over 1 MHz trip | code 16 | 0.6827 | 0.7839 | 1.049 | dB | extracted cmp, core, cpl |
-| Response time | 1 MHz tone at 1.5x its trip, trimmed code, worst start and clock phase | 1.35 | 1.35 | 1.4 | us | extracted cmp, core, cpl |
-| Response time, tone starting downward | as above, tone start phase 180 deg | 1.25 | 1.25 | 1.25 | us | extracted cmp, core, cpl |
-| Supply ripple: output shift | 60 mV p-p 1 MHz square on AVDD, SENSE quiet, code 2 | 2.852 | 4.114 | 5.493 | % | extracted cmp, core, cpl |
-| Supply ripple: flags | as above | 0 | 0 | 0 |  | extracted cmp, core, cpl |
-| Trip noise (sigma) | 1 MHz, code 16, at SENSE | 345 | 386 | 454.4 | uV | model, parameters from the extracted blocks |
-| False flags per hour | tone at 90% of the trip, 10 MHz decisions | 6.28e-30 | 6.95e-24 | 4.03e-19 |  | model, parameters from the extracted blocks |
-| Supply current, AVDD + VREF + IBIAS | 10 MHz clock, ladder included | 15.07 | 15.07 | 15.07 | uA | extracted cmp, core, cpl |
-| Model against transistors | 1 MHz trip at code 16 | 0.7868 | 2.057 | 2.057 | % | model, parameters from the extracted blocks |
-| Trim wait over hold discharge | after a fast ramp of the core rail | 125.3 | 132.3 | 144.4 | us | model, parameters from the extracted blocks |
-| Gain stage phase margin | loop broken between VDA and VD | 64.64 | 65.4 | 66.54 | deg | extracted cmp, core, cpl |
-| Comparator input offset | typical process, 1.08 and 1.32 V, 0 and 85 C | 0.03045 |  | 0.1039 | mV | extracted cmp |
+| Trip amplitude, untrimmed (code 16) | 1 MHz tone, at each corner's supply and temperature | 47.9 | 49.28 | 52.16 | mV | extracted macro |
+| Trip amplitude, trimmed | 1 MHz; trimmed at 27 C and 1.2 V; 0 to 85 C, 1.08 to 1.32 V | 46.37 |  | 53.89 | mV | extracted macro |
+| Trip error before trim (code 16) | 1 MHz, 27 C, 1.2 V, production step | -2.97 | -1.44 | -0.282 | % | extracted macro |
+| Trip error after trim | 1 MHz, 27 C, 1.2 V, production step | -2.97 | -1.44 | -0.282 | % | extracted macro |
+| Trim code for a 50 mV tone | 27 C, 1.2 V, 8 mismatch samples a corner | 14 |  | 20 |  | extracted macro |
+| 50 MHz trip over 1 MHz trip | code 16 | 0.6943 | 0.7947 | 1.095 | dB | extracted macro; cpl alone |
+| 100 MHz trip over 1 MHz trip | code 16 | 0.6784 | 0.792 | 1.065 | dB | extracted macro; cpl alone |
+| Response time | 1 MHz tone at 1.5x its trip, trimmed code, worst start and clock phase | 1.35 | 1.35 | 1.4 | us | extracted macro |
+| Response time, tone starting downward | as above, tone start phase 180 deg | 1.25 | 1.25 | 1.25 | us | extracted macro |
+| Supply ripple: output shift | 60 mV p-p 1 MHz square on AVDD, SENSE quiet, code 2 | 3.688 | 4.704 | 6.138 | % | extracted macro |
+| Supply ripple: flags | as above | 0 | 0 | 0 |  | extracted macro |
+| Trip noise (sigma) | 1 MHz, code 16, at SENSE | 344.5 | 385.5 | 453.6 | uV | model, parameters from the extracted macro |
+| False flags per hour | tone at 90% of the trip, 10 MHz decisions | 6.56e-30 | 7.7e-24 | 4.54e-19 |  | model, parameters from the extracted macro |
+| Supply current, AVDD + VREF + IBIAS | 10 MHz clock, ladder included | 15.07 | 15.07 | 15.07 | uA | extracted macro |
+| Model against transistors | 1 MHz trip at code 16 | 0.767 | 2.13 | 2.13 | % | model, parameters from the extracted macro |
+| Trim wait over hold discharge | after a fast ramp of the core rail | 125.1 | 132.2 | 144.3 | us | model, parameters from the extracted macro |
+| Gain stage phase margin | loop broken between VDA and VD | 64.16 | 64.9 | 66.12 | deg | extracted macro; cmp alone |
+| Comparator input offset | typical process, 1.08 and 1.32 V, 0 and 85 C | 0.03037 |  | 0.1043 | mV | extracted cmp, ladder |
 
-Figures from the clean-clone CI run of commit 407d54e. Min and max are taken over the corners tt, slow and fast (and over the supply and temperature points or mismatch samples of the row); typ is tt at 1.2 V and 27 C where the row has that point.
+Figures from the clean-clone CI run of commit b0d5e19. Min and max are taken over the corners tt, slow and fast (and over the supply and temperature points or mismatch samples of the row); typ is tt at 1.2 V and 27 C where the row has that point.
 
 <!-- end of characteristics -->
 
@@ -119,7 +119,7 @@ Each part is trimmed once, at 27 C and 1.2 V:
 The search picks the highest code whose trip lies below the tone, so the trimmed trip lies 0
 to 1 step (about 1.5 mV) below 50 mV at the trimming conditions. The table gives the
 production step of the sign-off run, where the logic ran in Icarus (through ngspice's
-d_cosim) against the transistor macro with its extracted core; the trips were then measured
+d_cosim) against the extracted macro; the trips were then measured
 with a static code at 27 C and 1.2 V. In that bench the logic's clock runs from the start,
 while the macro's CLK pin starts 20 clocks before the first window (the logic ignores FLAG
 until then), which shortens the simulation. The first code is from a run that starts from
@@ -131,9 +131,9 @@ raised right after it, with the logic's own 2048-clock wait.
 
 | corner | code picked | code after a fast rail ramp | trip before trim (mV) | error before trim | trip after trim (mV) | error after trim |
 |---|---|---|---|---|---|---|
-| tt | 16 | 16 | 49.35 | -1.30% | 49.35 | -1.30% |
-| slow | 16 | 16 | 49.9 | -0.21% | 49.9 | -0.21% |
-| fast | 16 | 16 | 48.61 | -2.78% | 48.61 | -2.78% |
+| tt | 16 | 16 | 49.28 | -1.44% | 49.28 | -1.44% |
+| slow | 16 | 16 | 49.86 | -0.28% | 49.86 | -0.28% |
+| fast | 16 | 16 | 48.51 | -2.97% | 48.51 | -2.97% |
 
 <!-- end of production -->
 

@@ -30,7 +30,21 @@ spacing before it is drawn.
   TopMetal1, and TopMetal2 inside the AVDD ring, so that no wire of the chip crosses the
   couplers, the core, the string or the hold nodes (design review R38).
 
-MACRO_TABLE
+| figure | value | source |
+|---|---|---|
+| macro area, inside its boundary | 49419 um^2 (283.4 x 174.38 um, both supply rings included; goal 50000 um^2) | `signoff run signoff/macro.toml`, howrip.area_um2 |
+| block areas | core 21865, each coupler 5714, string 2430, comparator 1683 um^2 | the block configurations' area figures |
+| DRC errors, LVS, LEF abstract | 0; matched; size, pins on their metals and all metal covered | `signoff run signoff/macro.toml`: drc, lvs, lef |
+| supply current, AVDD, VREF and IBIAS | 15.07 uA at tt (limit 60 uA) | the same run, macro_supply_current |
+| wiring on IN_M and IN_R | 32.0 and 34.3 fF | `signoff extract signoff/howrip.toml macro`, meas/netcap.py |
+| wiring on VO_M and VO_R | 35.2 and 34.8 fF (spread 0.38 fF) | the same |
+| wiring on VD and VTH | 26.0 and 22.1 fF | the same |
+| coupling at 1 MHz into IN_M | -0.075, -0.065 and -0.094 dB at tt, slow and fast (limit -0.1 dB) | `signoff run signoff/howrip.toml`, coupling_flat (benches/macro_ac.sp) |
+| phase margin of the gain stage, loop broken between VDA and VD | 64.9, 66.1 and 64.2 deg at tt, slow and fast (limit 60 deg) | the same run, gain_stage_stability (benches/stab.py) |
+
+Figures from the clean-clone CI run of commit b0d5e19, all from the extracted layout.
+The stability bench keeps VDA and VD apart as the leaf macro does and puts a copy of VD's
+load on VDA: the divider's and a comparator's schematics and VD's extracted wiring (26 fF).
 
 # Drawn core
 
@@ -74,7 +88,7 @@ the benches add beside the extracted netlist.
 | wiring capacitance on VO_M and VO_R | 34.89 fF and 34.76 fF (spread 0.13 fF) | the same run, hold_wiring_balance |
 | wiring capacitance on FB, YD, Y1, VDA | 19.6, 10.5, 14.2 and 10.1 fF | `signoff extract signoff/core.toml core`, meas/netcap.py |
 | closed-loop gain error on the extracted core | +0.35, +0.22 and +0.16 % at tt, slow and fast | `signoff run signoff/core.toml`, gain_stage_gain |
-| phase margin of the gain stage on the extracted core | 65.5, 66.6 and 64.8 deg at tt, slow and fast | `signoff sim signoff/howrip.toml stab` at each corner |
+| phase margin of the gain stage | 64.9, 66.1 and 64.2 deg at tt, slow and fast, now on the extracted macro (65.5, 66.6 and 64.8 deg on the extracted core alone, clean-clone CI run of c5732cc) | `signoff run signoff/howrip.toml`, gain_stage_stability |
 | planted layout fault (a DTMOS well tie on its source) | caught by LVS | `signoff run signoff/core.toml`, faults |
 
 The runs were made with spice/ota.spice's tracking
@@ -93,11 +107,11 @@ GDS, not from a simulation.
 
 | block | area | row on the block alone (tt, slow, fast), extracted | planted fault |
 |---|---|---|---|
-| cpl (each of two) | 4825 um^2 (74.0 x 65.2 um) | coupling_loss at 1 MHz: -0.071, -0.061 and -0.095 dB (limit -0.1 dB) | Rb drawn without its bends: caught by coupling_loss |
+| cpl (each of two) | 5714 um^2 (74.0 x 77.2 um) | coupling_loss at 1 MHz: -0.060, -0.051 and -0.078 dB (limit -0.1 dB) | Rb drawn without its bends: caught by coupling_loss |
 | ladder | 2430 um^2 (49.6 x 49.0 um) | ladder_tap_ratio, VTH(16)/VREF: 0.424066, 0.423968 and 0.424163 (limits 0.42322 and 0.42491) | none |
 | cmp | 1683 um^2 (45.5 x 37.0 um) | cmp_offset: +0.094, +0.034 and -0.034 mV (limit 1 mV); cmp_flag_pulses 0, 0 and 0 | INN input cap drawn 11 x 12 um: caught by LVS |
 
-Figures from the clean-clone CI run of commit 407d54e (`signoff run` on each block's configuration); every block there had DRC 0 and LVS matched.
+Figures from the clean-clone CI run of commit b0d5e19 (`signoff run` on each block's configuration); every block there had DRC 0 and LVS matched.
 
 ![coupler layout](cpl-layout.png)
 
