@@ -470,3 +470,16 @@ the wait for that reason as well.
 - Fix: O1 and O2 swap lanes centred on the axis, and the resets take CLKB on a track in each
   half (about 0.001 fF apart). Every wiring track is drawn as long as its mirror image, and
   PB keeps off INP and PN. The macro's CLK wiring must stay off the comparator's interior.
+
+## CI over its aim with the macro extracted (CI time)
+- Failed: with every macro bench on the extracted macro, clean-clone CI took 30.3 and 30.8
+  minutes (runs of 44506ef and 5e62d76). The production step began after every locked row's
+  bench, at 19 to 21 minutes, and its power-up case (2048 clocks, some 7.7 minutes alone) then
+  waited up to three minutes for a machine slot.
+- Cause: the macro transients' CPU time (about 190 CPU minutes on 8 cores) left the production
+  step no room at the end. Letting its runs start without a slot (run of c31fe1d) only made
+  them share the cores: they took 11.8 minutes and CI 30.3.
+- Fix: ngspice's KLU solver in the macro transients (about 10% faster, figures unchanged to
+  four digits but two), the production step's rows first among the project's own, and its
+  runs take the next free slot before the other benches' (benches/howrip_tb.py, first()):
+  24.3 minutes in the clean-clone run of b0d5e19 (doc/ci-time.md).
