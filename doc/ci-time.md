@@ -36,8 +36,9 @@ Three changes brought the run from 30.3 to 30.8 minutes (clean-clone runs of 445
 5e62d76) down to this: the macro benches' decks set rshunt (1 TOhm from every node to
 ground), without which the extracted macro's 75 rppd body nodes made every transient about
 four times as long (doc/design-notes.md); their transients use ngspice's KLU solver (a sweep
-run 26.6 s against 29.7 s, its waveforms within 0.03 uV; hf_100mhz at tt moved from 0.7978 to
-0.792 dB and model_agreement from 2.131 to 2.13%, every other figure stayed the same); and the
+run 26.6 s against 29.7 s, its waveforms within 0.03 uV; against the run of c31fe1d hf_50mhz
+and hf_100mhz moved by up to 0.006 dB and model_agreement by 0.001%, every other figure
+stayed the same); and the
 production step, whose power-up case is the longest run, comes first among the project's own
 rows and takes the machine's next free slot before the other benches' runs, so it starts
 at 15 minutes and ends last at 23.6 minutes. With its runs simply started without waiting

@@ -479,7 +479,8 @@ the wait for that reason as well.
 - Cause: the macro transients' CPU time (about 190 CPU minutes on 8 cores) left the production
   step no room at the end. Letting its runs start without a slot (run of c31fe1d) only made
   them share the cores: they took 11.8 minutes and CI 30.3.
-- Fix: ngspice's KLU solver in the macro transients (about 10% faster, figures unchanged to
-  four digits but two), the production step's rows first among the project's own, and its
+- Fix: ngspice's KLU solver in the macro transients (about 10% faster; hf's figures moved by
+  up to 0.006 dB and model_agreement by 0.001%, the others not at all), the production
+  step's rows first among the project's own, and its
   runs take the next free slot before the other benches' (benches/howrip_tb.py, first()):
   24.3 minutes in the clean-clone run of b0d5e19 (doc/ci-time.md).
