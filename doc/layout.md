@@ -18,13 +18,14 @@ spacing before it is drawn.
   2 um gap into the core's INM and INR tracks; VB rises in third metal in the gap and crosses
   the core's top edge, over its tie ring, in fourth metal.
 - Right: the threshold string at the top and the comparator under it, next to the digital
-  pins. VR reaches the string and PB and VD the comparator in fourth metal over the core, then
-  third metal under three fourth-metal lanes (IBIAS, VREF and VTH) between the core and the
-  column. VTH leaves the string on its right, passes down beside it (across the TRIM lines,
+  pins. VR reaches the string in fourth metal over the core; PB and VD reach the comparator
+  in fourth metal over the core, then in third metal under three fourth-metal lanes (IBIAS,
+  VREF and VTH) between the core and the column. VTH leaves the string on its right, passes down beside it (across the TRIM lines,
   which stay in second metal), over the comparator's top and down the lane to INN.
 - Pins: SENSE on the left edge (Metal5); TRIM4..0, CLK and FLAG on the right edge (Metal2);
   IBIAS and VREF on the bottom edge (Metal4); AVSS and AVDD are the two rings (TopMetal2, AVSS
-  outside). Third-metal straps join each block's supply to a via stack under its ring.
+  outside). Straps, in third metal (the replica's bottom plate in fifth), join each block's
+  supply to a via stack under its ring.
 - The LEF abstract of howrip gives its size, the pins on their metals, and obstructions on
   every metal: Metal1 to Metal5 over all but the outer 1.2 um (where only pins run), all of
   TopMetal1, and TopMetal2 inside the AVDD ring, so that no wire of the chip crosses the
@@ -42,7 +43,8 @@ spacing before it is drawn.
 | coupling at 1 MHz into IN_M | -0.075, -0.065 and -0.094 dB at tt, slow and fast (limit -0.1 dB) | `signoff run signoff/howrip.toml`, coupling_flat (benches/macro_ac.sp) |
 | phase margin of the gain stage, loop broken between VDA and VD | 64.9, 66.1 and 64.2 deg at tt, slow and fast (limit 60 deg) | the same run, gain_stage_stability (benches/stab.py) |
 
-Figures from the clean-clone CI run of commit b0d5e19, all from the extracted layout.
+Figures from the clean-clone CI run of commit b0d5e19, from the extracted layout; the wiring
+figures from `signoff extract` on the same layout, run apart from CI.
 The stability bench keeps VDA and VD apart as the leaf macro does and puts a copy of VD's
 load on VDA: the divider's and a comparator's schematics and VD's extracted wiring (26 fF).
 
