@@ -180,13 +180,14 @@ def dut_line():
 
 
 # 1 TOhm from every node to ground. The extraction leaves each rppd body a node of its own,
-# held only through 1e15 Ohm, and the 75 such nodes of the extracted macro made every macro
-# transient about four times as long (doc/design-notes.md). 1 TOhm takes 0.3 pA from a hold
-# node that IL discharges with 8 nA. The DC bench of the diode (dtmos_dc.sp), whose currents
-# are some 30 pA, runs without it.
+# held only through 1e15 Ohm, and with the 75 such nodes of the extracted macro the current
+# bench's run took 125.7 s against 31.9 s (doc/design-notes.md). 1 TOhm takes 0.3 pA from a
+# hold node that IL discharges with 10.75 nA. The DC bench of the diode (dtmos_dc.sp), whose
+# currents are some 30 pA, runs without it.
 RSHUNT = ".option rshunt=1e12"
 # KLU, ngspice's sparse solver for large matrices: a sweep run on the extracted macro took
-# 26.6 s against 29.7 s, its waveforms within 0.03 uV. Transients only: KLU breaks .noise.
+# 26.6 s against 29.7 s, its waveforms within 0.03 uV after 20 us. Transients only: KLU
+# breaks .noise.
 KLU = ".options klu"
 
 R_ON, R_OFF = "10k", "1e9"

@@ -5,16 +5,7 @@
 * conductance.
 * Figures: h1m_db (IN_M over the source at 1 MHz), corner_khz (the -3 dB high-pass corner).
 * Netlist: the leaf macro, extracted where the configuration gives its layout
-Vdd avdd 0 {vdd}
-Ib 0 ibias 1u
-Rib ibias 0 100meg
-Vref vref 0 0.6
-Vclk clk 0 0
-Vt4 t4 0 {vdd}
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
+.include $ROOT/benches/macro_quiet.inc
 Vs senses 0 dc {vsense} ac 1
 Rs senses sense 50
 XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vd vd macro

@@ -13,21 +13,16 @@ Figures: pm_deg, ugf_khz (loop crossing), t0_db (loop gain at 100 Hz), vd_wiring
 import re
 
 import howrip_tb as tb
+from meas import netcap
 
 
 def vd_wiring():
     """Farads on the macro's VD net in the extracted netlist, VDA's coupling left out."""
-    with open(tb.env("SIGNOFF_NETLIST")) as f:
-        text = f.read()
-    body = re.search(r"(?ims)^\.subckt\s+macro\s.*?^\.ends", text)
-    if body is None:
-        raise tb.BenchError("the netlist holds no cell macro")
-    total = 0.0
-    for a, b, value in re.findall(r"(?im)^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", body.group(0)):
-        nets = {a.lower(), b.lower()}
-        if "vd" in nets and "vda" not in nets:
-            total += float(value)
-    return total
+    try:
+        caps = netcap.capacitances(tb.env("SIGNOFF_NETLIST"), "macro", ["vd"], apart=["vda"])
+    except netcap.NetlistError as e:
+        raise tb.BenchError(str(e)) from None
+    return caps["vd"]
 
 
 def main():
@@ -38,17 +33,8 @@ def main():
 .include {tb.env('SIGNOFF_NETLIST')}
 .include {tb.ROOT}/spice/fb.spice
 {tb.wells()}
-Vdd avdd 0 {{vdd}}
-Ib 0 ibias 1u
-Rib ibias 0 100meg
-Vref vref 0 0.6
+.include {tb.ROOT}/benches/macro_quiet.inc
 Vs sense 0 {{vsense}}
-Vclk clk 0 0
-Vt4 t4 0 {{vdd}}
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
 XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vda vd macro
 
 * loop break

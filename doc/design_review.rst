@@ -209,7 +209,7 @@ and since the macro is drawn, the extracted macro (rows R2 and R36 to R38 name t
    * - R37 CI time with the macro extracted
      - The drawn string as some 92 units would add 40% to every macro transient, and CI would pass 39 minutes.
      - Serious
-     - The string's four outer stretches are one bent rppd piece each (layout/ladder.py); the extreme-sample trims run in make mismatch only. The extraction still left 75 rppd bodies as nodes held through 1e15 Ohm, which made each macro transient four times as long: the macro benches' decks set rshunt to 1 TOhm (doc/design-notes.md).
+     - The string's four outer stretches are one bent rppd piece each (layout/ladder.py); the extreme-sample trims run in make mismatch only. The extraction still left 75 rppd bodies as nodes held through 1e15 Ohm, with which the current bench's run took 125.7 s against 31.9 s: the macro benches' decks set rshunt to 1 TOhm (doc/design-notes.md).
      - Clean-clone CI run of b0d5e19: 24.3 minutes on 8 cores (doc/ci-time.md).
    * - R38 the LEF over the hold nodes
      - A chip wire in TopMetal2 across a hold cap's top plate adds about 0.4 fF, unequal on main and replica.

@@ -25,8 +25,9 @@ def value(text):
     return float(m.group(1)) * SCALE[m.group(2).lower()]
 
 
-def capacitances(path, subckt, nets):
-    """{net: farads} summed over the C elements of `subckt` that touch each net."""
+def capacitances(path, subckt, nets, apart=()):
+    """{net: farads} summed over the C elements of `subckt` that touch each net, those between
+    a net and one of the nets `apart` left out."""
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -34,6 +35,7 @@ def capacitances(path, subckt, nets):
         raise NetlistError(f"no netlist {path}: {e.strerror}") from None
     inside, found = False, False
     total = {n.lower(): 0.0 for n in nets}
+    skip = {n.lower() for n in apart}
     for line in lines:
         words = line.split()
         if not words:
@@ -49,8 +51,9 @@ def capacitances(path, subckt, nets):
             if len(words) < 4:
                 raise NetlistError(f"short capacitor line: {line.strip()}")
             farads = value(words[3])
-            for net in {words[1].lower(), words[2].lower()}:
-                if net in total:
+            ends = {words[1].lower(), words[2].lower()}
+            for net in ends:
+                if net in total and not ends & skip:
                     total[net] += farads
     if not found:
         raise NetlistError(f"{path}: no subcircuit {subckt}")

@@ -144,6 +144,15 @@ def test_netcap_known_sums_inside_the_subckt_only():
     assert caps["vor"] == pytest.approx(17e-15)
 
 
+def test_netcap_leaves_out_the_nets_apart():
+    path = os.path.join(CASES, "netcap_core.spice")
+    # the 5 fF between vom and vor leaves both sums, whichever of the two is kept apart
+    assert netcap.capacitances(path, "core", ["vom"], apart=["vor"])["vom"] == pytest.approx(20e-15)
+    assert netcap.capacitances(path, "core", ["vor"], apart=["VOM"])["vor"] == pytest.approx(12e-15)
+    # a net apart that touches nothing of the net changes nothing
+    assert netcap.capacitances(path, "core", ["vom"], apart=["VD"])["vom"] == pytest.approx(25e-15)
+
+
 def test_netcap_missing_and_garbled():
     with pytest.raises(netcap.NetlistError, match="no netlist"):
         netcap.capacitances(os.path.join(CASES, "no_such.spice"), "core", ["vom"])

@@ -32,18 +32,18 @@ Every bench of signoff/howrip.toml simulates the extracted macro, or a drawn blo
 its netlist column in the README says so. The drawn blocks' configurations and the delivered
 cell's (signoff/macro.toml) run beside it at a lower priority.
 
-Three changes brought the run from 30.3 to 30.8 minutes (clean-clone runs of 44506ef and
-5e62d76) down to this: the macro benches' decks set rshunt (1 TOhm from every node to
-ground), without which the extracted macro's 75 rppd body nodes made every transient about
-four times as long (doc/design-notes.md); their transients use ngspice's KLU solver (a sweep
-run 26.6 s against 29.7 s, its waveforms within 0.03 uV; against the run of c31fe1d hf_50mhz
-and hf_100mhz moved by up to 0.006 dB and model_agreement by 0.001%, every other figure
-stayed the same); and the
-production step, whose power-up case is the longest run, comes first among the project's own
-rows and takes the machine's next free slot before the other benches' runs, so it starts
-at 15 minutes and ends last at 23.6 minutes. With its runs simply started without waiting
-for a slot (run of c31fe1d) it began at 17.5 minutes but its runs, sharing the cores, took
-11.8 minutes, and CI 30.3 minutes.
+The clean-clone runs of 44506ef and 5e62d76 took 30.3 and 30.8 minutes. Two changes brought
+the run down to this: the macro transients use ngspice's KLU solver (a sweep run 26.6 s
+against 29.7 s, its waveforms within 0.03 uV; against the run of c31fe1d hf_50mhz and
+hf_100mhz moved by up to 0.006 dB and model_agreement by 0.001%, every other figure stayed
+the same), and the production step, whose power-up case is the longest run and whose rows
+come first among the project's own (already so in the run of 5e62d76), takes the machine's
+next free slot before the other benches' runs, so it starts at 15 minutes and ends last at
+23.6 minutes. With its runs simply started without waiting for a slot (run of c31fe1d) it
+began at 17.5 minutes but its runs, sharing the cores, took 11.8 minutes, and CI 30.3
+minutes. All these runs had the macro decks' rshunt (1 TOhm from every node to ground),
+without which the extracted macro's 75 rppd body nodes made the current bench's run take
+125.7 s against 31.9 s (doc/design-notes.md).
 
 Every bench keeps at most three runs of its own going (hf six, production three), and every
 ngspice run of a command bench holds one of the machine's eight slots. signoff starts the

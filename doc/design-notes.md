@@ -440,7 +440,7 @@ the wait for that reason as well.
 - Fix: the macro benches' decks (benches/howrip_tb.py) set `.option rshunt=1e12`, 1 TOhm from
   every node to ground: the current bench's run on the extracted macro took 31.9 s with it
   (34.3 s with the 75 body nodes tied through 1e9 Ohm in a copy). 1 TOhm takes about 0.3 pA
-  from a hold node that IL discharges with 8 nA.
+  from a hold node that IL discharges with 10.75 nA.
 - Failed next: with rshunt in the configuration's options, the DTMOS DC bench read n = 0.989
   instead of 1.011 at tt (its diode currents are some 30 pA, and each node's 0.3 pA leaked
   into them), and rectifier_law fell to -10.19% against its -10% limit. rshunt now stands only
@@ -454,7 +454,8 @@ the wait for that reason as well.
   coupler lost 0.1145 dB at fast. IN_M carried 31.2 fF of wiring against 24.6 fF for the core
   and the coupler apart: the macro's fourth-metal route, 2.9 fF to IN_R across the 1 um
   between the two couplers' top plates (their TopMetal1 edges face each other), and 2.3 fF to
-  the AVDD ring beside the plate.
+  AVDD, whose inner ring ran 1.2 to 1.5 um from the plate's edges (read from the totals, not
+  traced shape by shape).
 - Fix: the plate grew to 64 x 76 um along the couplers' column (the core's height was there
   to fill; the macro kept its width), 4 um between the couplers (IN_M to IN_R 1.7 fF), and
   2 um more margin on the left and 1.5 um more on top between the AVDD ring and the main
@@ -474,13 +475,13 @@ the wait for that reason as well.
 ## CI over its aim with the macro extracted (CI time)
 - Failed: with every macro bench on the extracted macro, clean-clone CI took 30.3 and 30.8
   minutes (runs of 44506ef and 5e62d76). The production step began after every locked row's
-  bench, at 19 to 21 minutes, and its power-up case (2048 clocks, some 7.7 minutes alone) then
-  waited up to three minutes for a machine slot.
-- Cause: the macro transients' CPU time (about 190 CPU minutes on 8 cores) left the production
+  bench, at 19 to 21 minutes, and its power-up case (2048 clocks: 391 s alone at tt, 463 s
+  under CI's load) then waited up to three minutes for a machine slot.
+- Cause: the macro transients' CPU time (198 and 215 CPU minutes on 8 cores) left the production
   step no room at the end. Letting its runs start without a slot (run of c31fe1d) only made
   them share the cores: they took 11.8 minutes and CI 30.3.
 - Fix: ngspice's KLU solver in the macro transients (about 10% faster; hf's figures moved by
-  up to 0.006 dB and model_agreement by 0.001%, the others not at all), the production
-  step's rows first among the project's own, and its
-  runs take the next free slot before the other benches' (benches/howrip_tb.py, first()):
+  up to 0.006 dB and model_agreement by 0.001%, the others not at all), and the production
+  step's runs take the next free slot before the other benches' (benches/howrip_tb.py,
+  first()); its rows already came first among the project's own in the run of 5e62d76:
   24.3 minutes in the clean-clone run of b0d5e19 (doc/ci-time.md).
