@@ -37,6 +37,7 @@ spacing before it is drawn.
 | block areas | core 21865, each coupler 5714, string 2430, comparator 1683 um^2 | the block configurations' area figures |
 | DRC errors, LVS, LEF abstract | 0; matched; size, pins on their metals and all metal covered | `signoff run signoff/macro.toml`: drc, lvs, lef |
 | supply current, AVDD, VREF and IBIAS | 15.07 uA at tt (limit 60 uA) | the same run, macro_supply_current |
+| the leaf macro (VDA and VD apart), as the benches simulate it | DRC 0, LVS matched | `signoff run signoff/macro.toml --only drc,lvs`, run apart from that CI run on the same layout |
 | wiring on IN_M and IN_R | 32.0 and 34.3 fF | `signoff extract signoff/howrip.toml macro`, meas/netcap.py |
 | wiring on VO_M and VO_R | 35.2 and 34.8 fF (spread 0.38 fF) | the same |
 | wiring on VD and VTH | 26.0 and 22.1 fF | the same |
