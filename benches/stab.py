@@ -6,8 +6,10 @@ point is the closed-loop one, and at AC the injection source drives VD through C
 VDA carries a copy of VD's load, so the amplifier sees its real load with the loop open: the
 divider (fb's schematic, its foot returned through CFOOT so that it draws no DC), a second
 comparator, and VD's wiring as extracted (every capacitance of the macro's VD net but the one
-to VDA, read from signoff's netlist; zero in the schematic). The macro runs at code 16 with
-the clock at rest. Return ratio T = -v(VDA)/v(VD); pm_deg = 180 + phase(T) where |T| = 1.
+to VDA, read from signoff's netlist; zero in the schematic). The delivered cell's strap
+between VDA and VD is not in the leaf: on the extracted howrip the joined net carries
+42.2 fF against 37.3 fF for VD and VDA apart here, beside the comparator's 0.22 pF input
+cap on VD. The macro runs at code 16 with the clock at rest. Return ratio T = -v(VDA)/v(VD); pm_deg = 180 + phase(T) where |T| = 1.
 Figures: pm_deg, ugf_khz (loop crossing), t0_db (loop gain at 100 Hz), vd_wiring_ff.
 """
 import re

@@ -121,7 +121,8 @@ cmpb = place("cmp", "cmp", db.DTrans(col_x - box["cmp"].left, cmp_top - box["cmp
 
 inner = main + replica + core + ladder + cmpb
 # 2 um more on the left and 1.5 um more on top keep the AVDD ring further from the main
-# coupler's top plate (IN_M): each fF there is 0.0013 dB of coupling loss; 1.4 um more on the
+# coupler's top plate (IN_M): each fF there costs about 0.0013 dB of coupling (by hand, 1 fF
+# against Cc's 7.3 pF); 1.4 um more on the
 # right for VTH, which passes down beside the string
 B = db.DBox(inner.left - MARGIN - 2.0, inner.bottom - MARGIN, inner.right + MARGIN + 1.4,
             inner.top + MARGIN + 1.5)
