@@ -97,7 +97,8 @@ build/core.spice: $(CORE_BLOCKS)
 	cat $(CORE_BLOCKS) > $@
 
 # the delivered cell with every block it holds
-MACRO_BLOCKS := $(CORE_BLOCKS) spice/cpl.spice spice/ladder.spice spice/cmp.spice spice/macro.spice
+MACRO_BLOCKS := $(CORE_BLOCKS) spice/cpl.spice spice/cpl_io.spice spice/ladder.spice spice/cmp.spice \
+  spice/corechan.spice spice/iochan.spice
 build/howrip.spice: $(MACRO_BLOCKS) spice/howrip.spice
 	@mkdir -p build
 	cat $(MACRO_BLOCKS) spice/howrip.spice > $@
@@ -108,7 +109,7 @@ plot: layout
 	  GDS=build/layout/$$b.gds PNG=doc/$$b-layout.png WIDTH=700 klayout -zz -r layout/plot.py || exit 1; \
 	done
 	GDS=build/layout/howrip.gds PNG=doc/macro-layout.png LABELS=build/layout/howrip_blocks.txt \
-	  WIDTH=1200 klayout -zz -r layout/plot.py
+	  WIDTH=1800 LABEL_SIZE=10 klayout -zz -r layout/plot.py
 
 clean:
 	rm -rf build

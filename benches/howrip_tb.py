@@ -1,23 +1,5 @@
-"""The macro's test bench: writes an ngspice deck around the macro and runs it.
-
-Used by the command benches (sweep, trip, trim, resp, hf, ripple, current). The deck
-includes signoff's header (models, corner, temperature, seed) and its netlist, which holds
-either the drawn leaf macro (signoff/howrip.toml; the deck joins its VDA and VD pins as the
-delivered cell does) or the delivered cell howrip itself (signoff/macro.toml), extracted or
-as schematic. Around the macro, as the product sees it:
-- AVDD from a source with 0.5 Ohm; an optional 1 MHz square ripple on it (10 ns edges);
-- VREF 0.6 V through 100 Ohm; IBIAS 1 uA into the pin with 100 MOhm beside it;
-- CLK 10 MHz, 0 to AVDD, 1 ns edges, through 100 Ohm; it starts at `clk_start` (low
-  before: the comparator rests in reset with its preamplifier loading VD and VTH as in
-  operation), so long settling runs are not spent on clock edges that nothing reads;
-- TRIM4..0 each pulled to AVDD or to ground through 10 kOhm (the other side 1 GOhm), with
-  50 fF on the pin: a flip-flop's output and its wire. A search changes a bit by altering
-  the two resistors, so the pin moves with a 0.5 ns edge instead of a step;
-- SENSE the core rail: DC vsense plus a tone of peak `amp` at `freq` starting at `t_on`
-  with starting phase `phase` (degrees), through 50 Ohm;
-- FLAG loaded by one sg13g2_inv_1 (the trim logic's input) and 10 fF of wiring.
-Every run starts from the DC operating point with SENSE at DC (no uic).
-"""
+"""Decks around a leaf (corechan, iochan) or the delivered cell howrip, and the runs behind
+the command benches. The sources, loads and their reasons stand beside each line of deck()."""
 import concurrent.futures
 import contextlib
 import fcntl
@@ -41,6 +23,7 @@ PROBES = {
     "clk": "v(clk)",
     "iavdd": "i(vdd)",
     "ivref": "i(vref)",
+    "flag2": "v(flag2)",
 }
 INNER = {"vd": ("vd",), "vth": ("vth",), "vom": ("xk", "vom"), "vor": ("xk", "vor"),
          "inm": ("inm",)}
@@ -58,9 +41,10 @@ def env(name):
 
 
 def corner():
-    """The corner that signoff runs: supply, temperature, sense rail."""
+    """The corner that signoff runs: supply, temperature, the two rails watched."""
     return {"vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
-            "vsense": float(os.environ.get("SIGNOFF_VSENSE") or env("SIGNOFF_VDD"))}
+            "vsense": float(os.environ.get("SIGNOFF_VSENSE") or env("SIGNOFF_VDD")),
+            "vio": float(os.environ.get("SIGNOFF_VIO") or 3.3)}
 
 
 # the kit's corner libraries that a mismatch sample reads from their *_mismatch sections
@@ -123,45 +107,101 @@ def falling(clk_start, k):
 
 
 def wells():
-    """The drawn core's n-well junctions on its hold nodes and pair sources.
+    """The drawn core's n-well junctions on its hold nodes and pair sources, in every channel
+    of the cell.
 
     The MOS model and the extraction both leave them out, so they are added beside the
-    macro from the sizes that layout/core.py drew.
+    cell from the sizes that layout/core.py drew.
     """
     path = os.path.join(ROOT, "build", "layout", "core_wells.spice")
     if not os.path.exists(path):
         raise BenchError(f"{path} is missing: run make layout")
-    nodes = " ".join(node("xk", *n.split(".")) for n in ("vom", "vor", "xa.sa", "xa.sb"))
-    return f".include {path}\nXWELLS {nodes} 0 core_wells"
+    lines = [f".include {path}"]
+    chans = ("core", "io") if dut()[0] == "howrip" else (channel(),)
+    judged = list(_JUDGED)
+    try:
+        for k, ch in enumerate(chans):
+            _JUDGED[:] = [ch]
+            nodes = " ".join(node("xk", *n.split(".")) for n in ("vom", "vor", "xa.sa", "xa.sb"))
+            lines.append(f"XWELLS{k} {nodes} 0 core_wells")
+    finally:
+        _JUDGED[:] = judged
+    return "\n".join(lines)
 
 
 _DUT = []
 
+# the leaves, the channel that each holds, and its instance in the delivered cell
+LEAVES = {"corechan": ("core", "xc"), "iochan": ("io", "xi")}
+# the rail each channel watches (a corner parameter) and its trimmed trip at the sense pin:
+# the I/O coupler divides by 4/11, so 137.5 mV there gives the core channel's 50 mV at IN
+RAIL = {"core": "vsense", "io": "vio"}
+TARGET = {"core": 0.050, "io": 0.1375}
+# the delivered cell's joined VD net of each channel
+VD_NET = {"core": "vd", "io": "vdio"}
+_JUDGED = []
+
 
 def dut():
-    """(cell, prefix, flat) of the cell that signoff's netlist holds: the leaf macro or the
-    delivered howrip (whose macro is instance xm), and whether it is extracted, which makes
-    it flat with x1/n named x1_n."""
+    """(cell, flat) of the cell that signoff's netlist holds: a leaf (corechan or iochan) or
+    the delivered howrip, and whether it is extracted, which makes it flat with x1/n named
+    x1_n."""
     if not _DUT:
         with open(env("SIGNOFF_NETLIST")) as f:
             text = f.read().lower()
-        if re.search(r"(?m)^\.subckt\s+macro\s", text):
-            cell, prefix = "macro", []
-        elif re.search(r"(?m)^\.subckt\s+howrip\s", text):
-            cell, prefix = "howrip", ["xm"]
-        else:
-            raise BenchError("the netlist holds neither the cell macro nor howrip")
-        flat = re.search(r"\b" + "_".join(prefix + ["xk", "vom"]) + r"\b", text) is not None
-        _DUT.append((cell, prefix, flat))
+        found = [c for c in ("howrip", "corechan", "iochan")
+                 if re.search(rf"(?m)^\.subckt\s+{c}\s", text)]
+        if not found:
+            raise BenchError("the netlist holds neither a leaf (corechan, iochan) nor howrip")
+        if found[0] != "howrip" and len(found) > 1:
+            raise BenchError("the netlist holds both leaves and no howrip")
+        cell = found[0]
+        inner = ["xc", "xk", "vom"] if cell == "howrip" else ["xk", "vom"]
+        flat = re.search(r"\b" + "_".join(inner) + r"\b", text) is not None
+        _DUT.append((cell, flat))
     return _DUT[0]
 
 
+def judge(channel):
+    """The channel that the bench judges on the delivered cell: its nets are the deck's
+    sense, ibias, t4..t0 and flag, the other channel's sense2, ibias2, u4..u0 and flag2."""
+    if channel not in RAIL:
+        raise BenchError(f"no channel {channel}")
+    _JUDGED[:] = [channel]
+
+
+def channel():
+    """The judged channel: a leaf's own, or on howrip the one that judge() chose (core by
+    default)."""
+    cell = dut()[0]
+    if cell in LEAVES:
+        return LEAVES[cell][0]
+    return _JUDGED[0] if _JUDGED else "core"
+
+
+def target():
+    """The judged channel's trimmed trip at its sense pin, V peak."""
+    return TARGET[channel()]
+
+
+def scale():
+    """Sense-pin amplitude over the core channel's for the same rectified output."""
+    return TARGET[channel()] / TARGET["core"]
+
+
 def node(*path):
-    """The ngspice name of a net inside the macro, from its schematic path (xk, vom)."""
-    cell, prefix, flat = dut()
-    if cell == "macro" and path == ("vd",):
-        return "vd"          # a port: the bench's own net, which joins VDA and VD
-    return "xdut." + ("_" if flat else ".").join(prefix + list(path))
+    """The ngspice name of a net inside the judged channel, from its schematic path in the
+    leaf (xk, vom)."""
+    cell, flat = dut()
+    if cell in LEAVES:
+        if path == ("vd",):
+            return "vd"      # a port: the bench's own net, which joins VDA and VD
+        return "xdut." + ("_" if flat else ".").join(path)
+    ch = channel()
+    if path == ("vd",):
+        return "xdut." + VD_NET[ch]
+    return "xdut." + ("_" if flat else ".").join([LEAVES["iochan" if ch == "io" else "corechan"][1]]
+                                                  + list(path))
 
 
 def probe(name):
@@ -174,9 +214,15 @@ def probe(name):
 
 
 def dut_line():
-    """The instance under test: the leaf macro with VDA and VD joined, or howrip."""
-    pins = "avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag"
-    return f"XDUT {pins} vd vd macro" if dut()[0] == "macro" else f"XDUT {pins} howrip"
+    """The instance under test: a leaf with VDA and VD joined, or howrip with the judged
+    channel on the deck's first set of nets."""
+    cell = dut()[0]
+    if cell in LEAVES:
+        return f"XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vd vd {cell}"
+    own, other = ("sense", "ibias", "t4 t3 t2 t1 t0", "flag"), ("sense2", "ibias2", "u4 u3 u2 u1 u0", "flag2")
+    core, io = (own, other) if channel() == "core" else (other, own)
+    return (f"XDUT avdd 0 {core[0]} {core[1]} vref clk {core[2]} {core[3]} "
+            f"{io[0]} {io[1]} {io[2]} {io[3]} howrip")
 
 
 # 1 TOhm from every node to ground. The extraction leaves each rppd body a node of its own,
@@ -190,6 +236,8 @@ RSHUNT = ".option rshunt=1e12"
 # breaks .noise.
 KLU = ".options klu"
 
+# a trim pin is a flip-flop's output and its wire: 10 kOhm to one rail, 1 GOhm to the other,
+# 50 fF. A search alters the two resistors, so the pin moves with a 0.5 ns edge, not a step
 R_ON, R_OFF = "10k", "1e9"
 
 
@@ -206,12 +254,37 @@ def trim_alter(bit, value):
     return [f"alter rtu{bit} = {up}", f"alter rtd{bit} = {dn}"]
 
 
+def other_pins(code, amp=0.0, freq=1.1e6, sense=None):
+    """The other channel of howrip: its rail (a tone of peak `amp` at `freq` where asked, or
+    the source `sense` on node senses2), bias, static trim pins at `code` and flag load."""
+    rail = RAIL["io" if channel() == "core" else "core"]
+    if sense is None:
+        sense = f"Vs2 senses2 0 DC {{{rail}}}"
+        if amp:
+            sense += f" SIN({{{rail}}} {amp:g} {freq:g} 0 0 0)"
+    trims = []
+    for i, bit in enumerate(code_bits(code)):
+        up, dn = (R_ON, R_OFF) if bit else (R_OFF, R_ON)
+        k = 4 - i
+        trims.append(f"Rou{k} avdd u{k} {up}\nRod{k} u{k} 0 {dn}\nXCU{k} u{k} 0 cparasitic c=50f")
+    return "\n".join([sense, "Rs2 senses2 sense2 50", "Ib2 0 ibias2 1u", "Rib2 ibias2 0 100meg",
+                      "XLD2 flag2b flag2 avdd 0 sg13g2_inv_1", "XWF2 flag2 0 cparasitic c=10f"]
+                     + trims)
+
+
 def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_start=0.0,
          ripple_pp=0.0, ripple_delay=0.0, probes=("flag", "vd", "vth", "vom", "vor"),
-         control="", tstep=None, analysis=None, trims=None, sense=None, klu=None):
+         control="", tstep=None, analysis=None, trims=None, sense=None, klu=None, other=None,
+         clock=None):
     """The text of one run's deck. `control` goes into .control after the transient, or
     after `analysis` where that replaces it. `trims` and `sense`, where given, replace the
-    static TRIM pins (nodes t4..t0) and the SENSE source (node senses). `klu` sets ngspice's
+    static TRIM pins (nodes t4..t0) and the SENSE source (node senses) of the judged channel;
+    on howrip `other` holds the keyword arguments of other_pins() (code 16, quiet, by
+    default). The clock starts at `clk_start`, low before it, so that the comparator rests in
+    reset with its preamplifier loading VD and VTH as in operation and long settling runs
+    spend no steps on edges that nothing reads. `clock`, where given, replaces the CLK source
+    (node clks). The run starts from the DC operating point, the tones at their DC level, and
+    never from uic. `klu` sets ngspice's
     KLU solver; by default it serves the transient of this deck and no other analysis."""
     # 20 points a tone period at most (a 50 MHz margin moved 0.14 mV at VD against 50 points),
     # 25 ns at 1 MHz (a settled margin moved 0.02 mV at VD against 10 ns), and 1 ns at least:
@@ -227,15 +300,22 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
                 f"{ripple_delay:g} 10n 10n 490n 1u)")
     else:
         avdd = "Vdd avdds 0 DC {vdd}"
+    rail = RAIL[channel()]
     if sense is None:
-        sense = "Vs senses 0 DC {vsense}"
+        sense = f"Vs senses 0 DC {{{rail}}}"
         if amp and (t_on or phase):
             # a tone switched on at t_on at the given phase (a step of amp*sin(phase) there);
             # ngspice's SIN would hold amp*sin(phase) from t = 0 instead
-            sense = (f"Bs senses 0 V = vsense + (time >= {t_on:g} ? {amp:g}*sin(6.283185307*"
+            sense = (f"Bs senses 0 V = {rail} + (time >= {t_on:g} ? {amp:g}*sin(6.283185307*"
                      f"{freq:g}*(time - {t_on:g}) + {math.radians(phase):.9g}) : 0)")
         elif amp:
-            sense += f" SIN({{vsense}} {amp:g} {freq:g} 0 0 0)"
+            sense += f" SIN({{{rail}}} {amp:g} {freq:g} 0 0 0)"
+    if dut()[0] == "howrip":
+        pair = other_pins(**{"code": 16, **(other or {})})
+    elif other:
+        raise BenchError("a leaf has no other channel")
+    else:
+        pair = ""
     saves = " ".join(probe(p) for p in probes)
     # A mismatch sample's draws follow the order of the devices in the deck, so the macro
     # comes before the trim pins' drivers (standard cells in the production step): it then
@@ -251,16 +331,20 @@ def deck(title, hdr, code, tstop, amp=0.0, freq=1e6, phase=0.0, t_on=0.0, clk_st
 Rdd avdds avdd 0.5
 Vref vrefs 0 0.6
 Rref vrefs vref 100
+* 1 uA into the bias pin
 Ib 0 ibias 1u
 Rib ibias 0 100meg
-Vclk clks 0 PULSE(0 {{vdd}} {clk_start:g} 1n 1n 49n {CLK_PERIOD:g})
+* 10 MHz, 1 ns edges
+{clock or f"Vclk clks 0 PULSE(0 {{vdd}} {clk_start:g} 1n 1n 49n {CLK_PERIOD:g})"}
 Rclk clks clk 100
 {sense}
 Rs senses sense 50
 {dut_line()}
+* the trim logic's input and its wire
 XLD flagb flag avdd 0 sg13g2_inv_1
 XWF flag 0 cparasitic c=10f
 {trims}
+{pair}
 .save {saves}
 .control
 {analysis or f"tran {tmax:g} {tstop:g} 0 {tmax:g}"}
@@ -390,7 +474,7 @@ def wave_run(name, text_kwargs, probes):
 
 
 def tone_run(name, hdr, code, amp, freq=1e6, settle=30e-6, window=3e-6, phase=0.0,
-             vdd=1.2, probes=("flag", "vd", "vth")):
+             vdd=1.2, probes=("flag", "vd", "vth"), other=None):
     """One settled tone run: margin (V) and flag count over the window after `settle`.
 
     The clock starts 5 periods before the window, so the comparator and its SR latch are
@@ -400,7 +484,8 @@ def tone_run(name, hdr, code, amp, freq=1e6, settle=30e-6, window=3e-6, phase=0.
     clk_start = settle - 5 * CLK_PERIOD
     tstop = settle + window
     t, w = wave_run(name, dict(title=name, hdr=hdr, code=code, tstop=tstop, amp=amp,
-                               freq=freq, phase=phase, clk_start=clk_start), probes)
+                               freq=freq, phase=phase, clk_start=clk_start, other=other),
+                    probes)
     n = int(round(window / CLK_PERIOD))
     rise = [rising(clk_start, 5 + k) for k in range(n)]
     fall = [falling(clk_start, 5 + k) for k in range(n - 1)]

@@ -4,11 +4,11 @@
 * at rest, VDA and VD joined as in the delivered cell. Small-signal: the diode at its quiet
 * conductance.
 * Figures: h1m_db (IN_M over the source at 1 MHz), corner_khz (the -3 dB high-pass corner).
-* Netlist: the leaf macro, extracted where the configuration gives its layout
+* Netlist: the leaf corechan, extracted where the configuration gives its layout
 .include $ROOT/benches/macro_quiet.inc
 Vs senses 0 dc {vsense} ac 1
 Rs senses sense 50
-XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vd vd macro
+XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vd vd corechan
 .save v(xdut.inm)
 .control
 op

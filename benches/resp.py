@@ -67,7 +67,7 @@ def crest(t, vd, vth, t0):
 
 def main():
     c = tb.corner()
-    code = trimsearch.search(0.050)
+    code = trimsearch.search(tb.target())
     hdr = tb.header()
     t_trip, _, _ = sweep.find_trip(hdr, code, c["vdd"], tag="resp_trip")
     amp = 1.5 * t_trip

@@ -1,8 +1,10 @@
-"""ripple: a 60 mV peak-to-peak 1 MHz square with 10 ns edges on AVDD, SENSE quiet, code 2.
+"""ripple: a 60 mV peak-to-peak 1 MHz square with 10 ns edges on AVDD, the sense pin quiet,
+code 2, on the channel that the netlist holds.
 
 Two runs, the square's edges at two phases against CLK (on a rising edge, and a quarter
 period later), each 12 us from the DC operating point with the clock running. A third run
-gives the base, a 50 mV-peak 1 MHz tone (the trimmed trip) with AVDD quiet.
+gives the base, a 1 MHz tone at the trimmed trip (50 mV peak on SENSE, 137.5 mV on SENSEIO)
+with AVDD quiet.
 Figures:
   shift_pct     peak of |VD - VD quiet| over both runs (edge spikes included), as a share of
                 VD at trip less VD quiet, where the replica is subtracted and the comparator
@@ -27,7 +29,7 @@ def main():
 
     def one(name, delay):
         if name == "ripple_base":
-            return tb.tone_run(name, hdr, CODE, 0.050, vdd=c["vdd"],
+            return tb.tone_run(name, hdr, CODE, tb.target(), vdd=c["vdd"],
                                probes=("flag", "vd", "vth", "vom", "vor"))
         return tb.wave_run(name, dict(title=name, hdr=hdr, code=CODE, tstop=TSTOP,
                                       ripple_pp=0.060, ripple_delay=delay),

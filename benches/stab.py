@@ -1,4 +1,4 @@
-"""stab: phase margin of the gain stage's loop on the macro, broken between its VDA and VD pins.
+"""stab: phase margin of the gain stage's loop on a leaf (corechan or iochan), broken between its VDA and VD pins.
 
 The delivered cell joins VDA (the amplifier's output) and VD (the divider's top, the
 comparator's input) with one strap; here LBRK (1 MH) joins them at DC only, so the operating
@@ -21,7 +21,10 @@ from meas import netcap
 def vd_wiring():
     """Farads on the macro's VD net in the extracted netlist, VDA's coupling left out."""
     try:
-        caps = netcap.capacitances(tb.env("SIGNOFF_NETLIST"), "macro", ["vd"], apart=["vda"])
+        cell = tb.dut()[0]
+        if cell not in tb.LEAVES:
+            raise tb.BenchError(f"stab opens the loop on a leaf, not on {cell}")
+        caps = netcap.capacitances(tb.env("SIGNOFF_NETLIST"), cell, ["vd"], apart=["vda"])
     except netcap.NetlistError as e:
         raise tb.BenchError(str(e)) from None
     return caps["vd"]
@@ -30,14 +33,15 @@ def vd_wiring():
 def main():
     wiring = vd_wiring()
     pb = tb.node("pb")
-    deck = f"""* stab on the macro
+    cell = tb.dut()[0]
+    deck = f"""* stab on the leaf {cell}
 {tb.header()}
 .include {tb.env('SIGNOFF_NETLIST')}
 .include {tb.ROOT}/spice/fb.spice
 {tb.wells()}
 .include {tb.ROOT}/benches/macro_quiet.inc
-Vs sense 0 {{vsense}}
-XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vda vd macro
+Vs sense 0 {{{tb.RAIL[tb.channel()]}}}
+XDUT avdd 0 sense ibias vref clk t4 t3 t2 t1 t0 flag vda vd {cell}
 
 * loop break
 LBRK vda vd 1e6

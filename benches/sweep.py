@@ -1,6 +1,7 @@
-"""sweep: the main function. A 1 MHz tone through 50 Ohm, swept in amplitude at trim code 16.
+"""sweep: the main function. A 1 MHz tone through 50 Ohm, swept in amplitude at trim code 16,
+on the channel that the netlist holds (on howrip the core channel, the I/O rail quiet).
 
-Figure: trip_mv, the untrimmed trip amplitude (tone peak at the SENSE source), interpolated
+Figure: trip_mv, the untrimmed trip amplitude (tone peak at the SENSE or SENSEIO source), interpolated
 from the settled margin VD - VTH at the comparator's decision edges at a few amplitudes and
 confirmed by FLAG 1.5 to 3% below (no flag) and 1.5 to 3% above (flags): the nearest runs
 on either side serve where they lie there, else two more runs are made. Where FLAG disagrees with the
@@ -14,9 +15,13 @@ from meas import trip
 CODE = 16
 
 
-def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=(0.045, 0.060), settle=30e-6,
+def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=None, settle=30e-6,
               window=3e-6):
-    """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts."""
+    """Trip amplitude (V) at `code` and `freq`, with the confirming flag counts. The first two
+    amplitudes are the core channel's 45 and 60 mV at the judged channel's sense pin unless
+    `start` gives them."""
+    if start is None:
+        start = (0.045 * tb.scale(), 0.060 * tb.scale())
     pts, runs = [], {}
 
     def run_all(amps):

@@ -3,6 +3,9 @@ import csv
 import tomllib
 
 
+WHOLE = {"howrip": "howrip", "corechan": "core channel", "iochan": "I/O channel"}
+
+
 def rows_of(config):
     """The [[spec]] rows of a configuration and of the files it includes, by name."""
     with open(config, "rb") as f:
@@ -94,13 +97,15 @@ def netlists_of(config):
             used = set(cells)
         blocks = sorted(drawn & used)
         if bench["name"] in MODEL_BENCHES:
-            out[bench["name"]] = "model, parameters from the extracted macro"
+            out[bench["name"]] = "model, parameters from the extracted core channel"
         elif "command" in bench and not cells:
             out[bench["name"]] = "RTL"
-        elif "macro" in blocks:
-            # the macro whole, and a drawn block alone where a part of the bench needs one
-            alone = [b for b in blocks if b != "macro"]
-            out[bench["name"]] = "extracted macro" + (f"; {', '.join(alone)} alone" if alone else "")
+        elif set(blocks) & set(WHOLE):
+            # a leaf or the delivered cell whole, and a drawn block alone where a part of the
+            # bench needs one
+            whole = [b for b in blocks if b in WHOLE][0]
+            alone = [b for b in blocks if b not in WHOLE]
+            out[bench["name"]] = f"extracted {WHOLE[whole]}" + (f"; {', '.join(alone)} alone" if alone else "")
         else:
             out[bench["name"]] = f"extracted {', '.join(blocks)}" if blocks else "schematic"
     return out

@@ -485,3 +485,48 @@ the wait for that reason as well.
   step's runs take the next free slot before the other benches' (benches/howrip_tb.py,
   first()); its rows already came first among the project's own in the run of 5e62d76:
   24.3 minutes in the clean-clone run of b0d5e19 (doc/ci-time.md).
+
+## The rectifier law's error at fast (rect, bias, cpl; rectifier bench, design review R48)
+- Failed: rectifier_law reads -9.78% at fast on the extracted macro (`signoff sim
+  signoff/howrip.toml rectifier --corner fast` at commit 2950b30), 0.22% inside its 10% limit,
+  and -8.37% at tt in the same kind of run. The worst amplitude is 25 mV, where the measured
+  4.235 mV stands against 4.694 mV from (1) with the DC bench's n = 1.0145. The figures below
+  are for that amplitude at fast. Each comes from one factor removed at a time, first from a
+  copy of that run's extracted deck, then from decks around the schematics of spice/rect.spice,
+  spice/bias.spice and spice/cpl.spice with 128 fF of estimated gate, wiring and well loads on
+  each hold node, which read -8.09% as they stand.
+- Cause: the input tone reaches the hold node directly. The DTMOS's source-to-well junction
+  and gate overlap put 11.7 fF between IN and OUT against 0.535 pF on OUT (both from the
+  diode's small-signal admittances at the quiet point, schematic), so about 2.2% of the tone
+  rides on VO in phase and the diode sees a smaller swing. The parts, in the order taken out:
+  - The drawn IN_M wiring beside VO_M, 5.5 fF in the extraction, makes -1.95%. A copy of the
+    extracted netlist without that one capacitor reads -7.84%.
+  - The extracted macro's other loads, against the schematic blocks' estimates, make +0.25%.
+  - The sinks' finite output resistance, with VO_M standing higher than VO_R, makes -0.54%.
+    Ideal equal sinks at the bias block's IL read -7.55%.
+  - The coupler, with its harmonics and loading on IN_M, makes -0.28%. An ideal source on IN_M
+    reads -7.27%. Vp is read at IN_M, so the coupler's 0.094 dB loss is already out of it.
+  - The hold node at 1 MHz makes -5.12%. With 30 pF more on each hold node, settled for
+    800 us, the deck reads -2.15%. An exponential diode with the DC bench's n and Is and the
+    same 0.535 pF splits this part into the in-phase feedthrough of the 11.7 fF, -4.13%, and
+    the discharge by IL + Is between crests, -1.23%, of which Is (Is/IL = 0.053) makes 0.15%.
+  - The diode's slope factor at the tone's currents makes -2.26%. On the schematic diode alone
+    n rises from 1.014 at 1.6 nA (the DC bench's 40 mV point) to 1.023 at IL and to 1.033 and
+    1.040 at the 20 and 28 nA of the 25 mV tone's crest. Formula (1) meets the large-cap run's
+    4.692 mV with n = 1.036. The rise was not split between moderate inversion and series
+    resistance.
+  - The measurement makes +0.11% (the exponential diode with 30 pF, read with the bench's
+    25 ns step and 3 us window). A 2.5 ns step, or a 60 us settle with a 10 us window, moved
+    the schematic deck's figure by 0.02% or less.
+
+  These sum to -9.79%. phit enters the bench and meas.rectifier alike at 85 C, and the
+  extracted macro without a tone reads VO_M - VO_R = -0.02 uV, so neither the temperature nor
+  the replica adds a part. At tt the schematic deck reads -6.93% and its large-cap run -1.60%
+  (-8.09% and -2.15% at fast), so the feedthrough and the discharge make most of the error at
+  every corner. On the extracted leaf corechan the crossings read -9.78% at fast_hot_low
+  and -8.42% at ff_wcs, where the wcs cap loads the hold node more (`signoff sim
+  crossings/crossings.toml rectifier` at each).
+- Fix: none in the circuit yet. Recommended for the next layout: route IN_M away from VO_M,
+  which takes back up to 1.95% and costs no response time. A larger hold cap shrinks both
+  hold-node parts (0.7 pF more on each hold node read -4.91% on the schematic deck), but it
+  slows the attack that response_downward_start depends on, so it is not proposed.
