@@ -6,7 +6,7 @@ B ?= sweep
 C ?= tt
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN_BLOCKS := cpl ladder cmp
+DRAWN_BLOCKS := cpl cpl_io ladder cmp
 CORE_BLOCKS := spice/rect.spice spice/bias.spice spice/ota.spice spice/fb.spice spice/core.spice
 
 .PHONY: bench test pytest signoff sim deps clean layout plot mismatch crossings results records logic flow datasheet
@@ -88,6 +88,7 @@ results:
 layout: build/core.spice build/howrip.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cpl.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cpl_io.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/ladder.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/cmp.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/howrip.py
