@@ -20,16 +20,17 @@ XCM sio inm vb 0 cpl_io
 XRM inm vom 0 rect
 XCR 0 inr vb 0 cpl_io
 XRR inr vor 0 rect
-.save v(inm) v(vom) v(sios)
+.save v(inm) v(vom) v(sios) i(vvb)
 .tran 20n {hold + 30u}
 
 .control
 op
 * the clamp is read by its diodes' names, so this deck runs on the schematic
-let clamp_leak_na = -(@d.xcm.xdcl.d1[id] + @d.xcm.xdcl.d2[id] + @d.xcm.xdcl.d3[id]) * 1e9
+* VB feeds both diodes' IL and both clamps' leakage
+let vb_na = -i(vvb) * 1e9
 let in_quiet_v = v(inm)
 echo "in_quiet_v = $&in_quiet_v"
-echo "clamp_leak_na = $&clamp_leak_na"
+echo "vb_na = $&vb_na"
 run
 let gap = abs(v(vom) - v(inm))
 let in_min_v = vecmin(v(inm))

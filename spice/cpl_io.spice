@@ -35,11 +35,12 @@ XCX IN SIG cap_cmim w=3.6u l=5.9u
 XRB IN VB AVSS rhigh w=0.5u l=20u b=9    ; 668 kOhm as in cpl, 400 squares folded in 10 legs
 
 * clamp: a falling I/O rail pulls IN k*3.6 V = 1.31 V below VB. A thick-oxide NMOS with its
-* gate and far side on AVSS holds IN near -0.47 V at fast, 85 C and -0.61 V at slow, 0 C, and
-* leaks 15 pA at fast, 85 C. The kit's dantenna clamped as well, but its diode model stores
-* 0.7 us of charge in forward conduction and stalled the power-down runs at fast.
+* gate and far side on AVSS holds IN at -0.46 V at fast, 85 C and -0.55 V at tt
+* (benches/cpl_io_step.sp), and leaks 15 pA at fast, 85 C. The kit's dantenna clamped as
+* well, but its diode model stores 0.7 us of charge in forward conduction and stalled the
+* power-down runs.
 * Hazard: a fall soon after a rise finds the hold node still charged by the rise. With 5 us
-* between them (benches/cpl_io_step.sp, hold=5u) OUT - IN reached 1.61 V at fast with the
-* diode clamp, past the 1.32 V held here though inside the 1.65 V VGS limit
+* between them (hold=5u) OUT - IN reaches 1.52 V at fast, past the 1.32 V held here though
+* inside the 1.65 V VGS limit
 XMCL AVSS AVSS IN AVSS sg13_hv_nmos w=2u l=0.45u ng=1    ; off at 0.45 V with the gate at AVSS
 .ends cpl_io
