@@ -5,9 +5,9 @@ Two runs from the operating point: VIO from 0 V to the corner's vio in 1 us (up)
 vio to 0 V in 1 us (down), the step starting at T_STEP. SENSE carries a 1 MHz tone at 0.9
 times the core channel's trimmed trip (45 mV) from t = 0 to the end of FLAG's window, both
 channels at code 16. The comparators are clocked only in the windows that are judged, since
-the latches' decisions take most of the run's steps: FLAG from 1 us before the step to 12 us
-after it (the I/O coupler's IN is back within 0.1 V of VB by then), FLAGIO from 195 to 200
-us after it (the trim logic waits 204.8 us).
+the latches' decisions take most of the run's steps: FLAG from 0.5 us before the step to
+10 us after it, by when the I/O coupler's IN has come back to within 0.21 V of VB at slow
+from its 0.9 V step, and FLAGIO from 197 to 200 us after it (the trim logic waits 204.8 us).
 Figures:
   in_low_v, in_high_v  lowest and highest IN of the I/O couplers, main and replica
   diode_v      largest hold node less IN of the I/O channel's DTMOS diodes (their gate to
@@ -21,8 +21,8 @@ from meas import trip, wave
 
 T_STEP = 35e-6
 RAMP = 1e-6
-CORE_WINDOW = (-1e-6, 12e-6)
-IO_WINDOW = (195e-6, 200e-6)
+CORE_WINDOW = (-0.5e-6, 10e-6)
+IO_WINDOW = (197e-6, 200e-6)
 TSTOP = T_STEP + IO_WINDOW[1] + 0.2e-6
 TONE = 0.9 * tb.TARGET["core"]
 # The judged margins are some 10% of the trip's, far above what the step moves, and between

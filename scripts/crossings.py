@@ -21,13 +21,18 @@ def main(values_csv, out):
     lines = ["# Crossings", "",
              "Each block's shortest bench at the crossings of process, supply, temperature and",
              "passives that the operating ranges allow beyond the three sign-off corners, on the",
-             f"schematic. Made by `make crossings` (`signoff run {CONFIG}`) at commit {commit};",
-             "this file is written by scripts/crossings.py from that run.", "",
-             "| corner | process | supply | temperature | resistors and caps |",
-             "|---|---|---|---|---|"]
+             "extracted layouts: the drawn blocks alone, the core channel's leaf corechan, and",
+             "the delivered cell howrip for the I/O rail's power-up. Made by `make crossings`",
+             f"(`signoff run {CONFIG}`) at commit {commit}; this file is written by",
+             "scripts/crossings.py from that run. A row that names its crossings is blank at the",
+             "others.", "",
+             "| corner | process | supply | I/O rail | temperature | resistors and caps |",
+             "|---|---|---|---|---|---|"]
     with open(CONFIG, "rb") as f:
         for c in tomllib.load(f)["corner"]:
-            lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} V | {c['temp']:g} C | {c['res']} |")
+            rail = c.get("params", {}).get("vio")
+            lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} V | "
+                         f"{f'{rail:g} V' if rail else '-'} | {c['temp']:g} C | {c['res']} |")
     lines += ["", "| row | limit | " + " | ".join(corners) + " |",
               "|---|---|" + "---|" * len(corners)]
     missed = []
@@ -36,7 +41,9 @@ def main(values_csv, out):
         cells = []
         for corner in corners:
             points = got.get(corner)
-            if not points:
+            if corner not in row.get("corners", corners):
+                cells.append("")
+            elif not points:
                 cells.append("not measured")
             else:
                 text = table.cell(row, points)
@@ -45,7 +52,7 @@ def main(values_csv, out):
                 if not ok:
                     missed.append(f"{name} at {corner}")
         lines.append(f"| {name} | {table.limit_text(row)} | " + " | ".join(cells) + " |")
-    unmeasured = sum(1 for name in rows for corner in corners
+    unmeasured = sum(1 for name, row in rows.items() for corner in row.get("corners", corners)
                      if not values.get(name, {}).get(corner))
     if missed or unmeasured:
         lines += ["", f"Missed: {', '.join(missed) or 'none'}; cells not measured: {unmeasured}."]
