@@ -2,21 +2,28 @@
 
 howrip is a supply-ripple detector macro on IHP SG13G2. It raises FLAG when the peak AC
 ripple on a 1.2 V digital core rail passes a trimmed 50 mV, so that firmware can slow the
-clock before a brown-out reaches the DC level. The ripple is rectified by a DTMOS diode in
+clock before a brown-out reaches the DC level. A second channel watches the 3.3 V I/O rail
+(3.0 to 3.6 V) and raises FLAGIO when its ripple passes a trimmed 137.5 mV, the same 4.2% of
+its rail: its coupler divides the rail's ripple by 4/11, so its rectifier sees the core
+channel's 50 mV. The ripple is rectified by a DTMOS diode in
 weak inversion, and a matched replica with the same load current and no input is subtracted,
 so the rectified output follows the rectifier law dV = n*phit*ln I0(Vp/(n*phit)) whatever the
 diode's load current. A gain stage makes VD = G*(VR + dV), and a clocked comparator compares
 VD with one of 32 taps of a resistor string chosen by the trim code.
 
-The analog blocks are transistor schematics, each drawn by a klayout.db script, and the
-macro that places and wires them is drawn too: every macro bench simulates the extracted
-macro, and an integrator gets its GDS (cell howrip) and LEF abstract from `make layout`. The trim search is synthesisable SystemVerilog (`rtl/howrip_trim.sv`), checked in
+The analog blocks are transistor schematics, each drawn by a klayout.db script. Each channel
+is a drawn leaf (corechan, iochan) that places and wires its blocks, and the delivered cell
+howrip holds both side by side: every bench of a channel simulates that channel's extracted
+leaf, the benches between the channels the extracted howrip, and an integrator gets its GDS
+and LEF abstract from `make layout`. The trim search is synthesisable SystemVerilog (`rtl/howrip_trim.sv`), checked in
 Icarus and taken through the kit's stock OpenROAD flow on sg13g2_stdcell. A Python model
 (`model/`) predicts the trip from the rectifier equation with parameters from block
 simulations at each corner, and estimates its noise. The datasheet is doc/datasheet.md.
 Everything not met or not built is listed in `signoff/pending`.
 
 ## Block diagram
+
+The core channel (leaf corechan):
 
     SENSE --[cpl main]--INM--[rect main]--VOM--+              VREF
                           |                    |                |
@@ -27,9 +34,20 @@ Everything not met or not built is listed in `signoff/pending`.
     IBIAS --[bias]-- IL sinks --+----+ , PB (gain stage, comparator)
                  (core = rect x2, bias, ota, fb; drawn)
 
+The I/O channel (leaf iochan) is the same leaf with the dividing coupler, its own core,
+string and comparator:
+
+    SENSEIO --[cpl_io main]--INM--[core]--VD--[cmp]--FLAGIO
+                (Cc : Cs = 4 : 7)  |  IBIASIO    | VTH, CLK
+    AVSS    --[cpl_io rep ]--INR---+         [ladder]<--TRIMIO4..0, VREF
+
+The two leaves share AVDD, AVSS, VREF and CLK only, so neither channel's currents reach the
+other's VB, VR or VTH.
+
 | block | file | content |
 |---|---|---|
 | cpl | spice/cpl.spice, layout/cpl.py | cap_cmim 7.3 pF, 64 x 76 um (bottom plate on SIG) into IN, rhigh 668 kOhm to VB |
+| cpl_io | spice/cpl_io.spice, layout/cpl_io.py | eleven equal cap_cmim strips 4.91 x 70 um in one common-centroid row: Cc four from SIG to IN, Cs seven from IN to AVSS (5.74 pF), a 32 fF cap_cmim that restores k = 4/11 against IN's other loads, rhigh 668 kOhm to VB, and a thick-oxide NMOS clamp on IN |
 | rect | spice/rect.spice | DTMOS diode (sg13_lv_pmos 10u/2.5u in two fingers, gate, drain and n-well on OUT) with a 0.54 pF hold cap |
 | bias | spice/bias.spice | IBIAS 1 uA into a cascoded NMOS diode, two 10.75 nA IL sinks, PB for the gain stage and the comparator |
 | ota | spice/ota.spice | differential-difference amplifier: two PMOS pairs folded into NMOS cascodes whose sources sit at an NMOS diode's Vgs, PMOS second stage, indirect compensation |
@@ -37,12 +55,13 @@ Everything not met or not built is listed in `signoff/pending`.
 | ladder | spice/ladder.spice, layout/ladder.py | rppd string from VREF (150 kOhm) with VB 0.45 V, VR 30 mV and 32 taps through a 5-level tree of NMOS switches, written by spice/gen_ladder.py |
 | cmp | spice/cmp.spice, layout/cmp.py | PMOS preamplifier biased from PB, StrongARM latch, SR latch and clock buffer, with equal cap_cmim on both inputs |
 | core | spice/core.spice, layout/core.py | rect x2, bias, ota and fb, drawn common-centroid with dummies |
-| macro | spice/macro.spice, layout/howrip.py | the drawn leaf: every block and the wires between them, VDA and VD as separate pins |
-| howrip | spice/howrip.spice, layout/howrip.py | the delivered cell: macro with VDA and VD joined, its GDS and LEF abstract |
+| corechan | spice/corechan.spice, layout/howrip.py | the core channel's drawn leaf: its blocks and the wires between them, VDA and VD as separate pins |
+| iochan | spice/iochan.spice, layout/howrip.py | the I/O channel's drawn leaf: corechan with cpl_io for cpl, drawn by the same code |
+| howrip | spice/howrip.spice, layout/howrip.py | the delivered cell: both leaves in shared rings, each with VDA and VD joined, its GDS and LEF abstract |
 
 ## Pins
 
-Their places on the cell's edges and metals are in the datasheet's pins table.
+Their places on the cell's edges and metals are in doc/layout.md.
 
 | pin | direction | description |
 |---|---|---|
@@ -54,6 +73,10 @@ Their places on the cell's edges and metals are in the datasheet's pins table.
 | CLK | input | 10 MHz comparator clock, AVDD level |
 | TRIM4..TRIM0 | input | static trim code, TRIM4 the MSB |
 | FLAG | output | high for each clock cycle in which the rectified ripple's crest is above the trip, so near the trip a pulse train at the ripple's frequency (doc/datasheet.md, Reading FLAG); it changes a few ns after a rising CLK edge and holds for the cycle, so a reader samples it on the falling edge |
+| SENSEIO | input | the monitored I/O rail, 3.0 to 3.6 V |
+| IBIASIO | input | 1 uA into the pin, the I/O channel's bias; at zero the channel is off and FLAGIO undefined |
+| TRIMIO4..TRIMIO0 | input | the I/O channel's static trim code, TRIMIO4 the MSB |
+| FLAGIO | output | as FLAG, for the I/O rail; after a step of the I/O rail it can stay high for some tens of us while the hold node discharges (doc/datasheet.md) |
 
 ## Results
 
@@ -105,27 +128,27 @@ says schematics only.
 
 <!-- end of results -->
 
-The delivered cell howrip, the drawn macro, is 49419 um^2 (283.4 x 174.38 um inside its
-boundary, both supply rings included), with no DRC error, LVS matched and its LEF abstract
-passing signoff's lef check in the same run (`signoff/macro.toml`, SIGNOFF PASS), where it
-draws 15.07 uA at tt. Its core is 21865 um^2; the gain stage's closed-loop gain on the
-extracted core is within +0.16 to +0.35% of 1 + R2/R1 at the three corners, and its phase
-margin on the extracted macro is 64.2 to 66.1 deg. The couplers, the threshold string and
-the comparator are signed off on their own too. The whole CI took 24.3 minutes on 8 cores.
-doc/layout.md shows the layout, doc/ci-time.md each bench's minutes in that run, and
-doc/design_review.rst the design review with the run behind each finding.
+The delivered cell howrip is 98800 um^2 (566.58 x 174.38 um inside its boundary, the shared
+supply rings included) and holds the leaves corechan (49419 um^2) and iochan (49939 um^2),
+with no DRC error, LVS matched on all three and its LEF abstract passing signoff's lef check
+(`signoff/macro.toml`, SIGNOFF PASS), where both channels draw CICUR uA at tt. The I/O coupler alone divides by 4/11 within CIRATIO at the
+three corners (`signoff/cpl_io.toml`). The whole CI took CIWALL minutes on 8 cores, over its
+30-minute aim (signoff/pending). doc/layout.md shows the layout, doc/ci-time.md each bench's
+minutes in that run, and doc/design_review.rst the design review with the run behind each
+finding.
 
 ## Sign-off
 
 `signoff` is a tool that this project needs (installed on the machine; `signoff help`). It
 runs every bench of `signoff/howrip.toml` at the corners of the locked limits
 (`signoff/howrip.limits.toml`, an equal copy of the lock) and judges each figure, and for
-each drawn block (`signoff/core.toml`, `cpl.toml`, `ladder.toml` and `cmp.toml`) and the
-delivered cell (`signoff/macro.toml`), all of kind analog, it also runs DRC, LVS and
-extraction with one row on that block alone, and on the delivered cell the check of its LEF
-abstract. Only its last line SIGNOFF PASS means signed off. In the clean-clone CI run of
-commit b0d5e19 all six configurations ended SIGNOFF PASS. `signoff/pending` lists what is
-not met or not built yet; it holds nothing now.
+each drawn block (`signoff/core.toml`, `cpl.toml`, `cpl_io.toml`, `ladder.toml` and
+`cmp.toml`) and the delivered cell (`signoff/macro.toml`, with both leaves), all of kind
+analog, it also runs DRC, LVS and extraction with rows on that block alone, and on the
+delivered cell the check of its LEF abstract. Only its last line SIGNOFF PASS means signed off. In the clean-clone CI run of
+commit CIRUN all seven configurations ended SIGNOFF PASS. `signoff/pending` lists what is
+not met or not built yet: the CI time, and the modes for firmware with the records and the
+datasheet that are remade with them.
 
 ## Use
 
@@ -151,12 +174,12 @@ need matplotlib, which `make records` installs.
 ## Layout of the tree
 
 - `spice/`: one block a file (the ladder is written by `spice/gen_ladder.py`).
-- `layout/`: one script a drawn block (`core.py`, `cpl.py`, `ladder.py`, `cmp.py`, with the
-  drawing functions of `parts.py`), `howrip.py` for the macro and its LEF abstract, and
-  `plot.py`, which renders them.
+- `layout/`: one script a drawn block (`core.py`, `cpl.py`, `cpl_io.py`, `ladder.py`,
+  `cmp.py`, with the drawing functions of `parts.py`), `howrip.py` for both leaves, the
+  delivered cell and its LEF abstract, and `plot.py`, which renders them.
 - `benches/`: plain ngspice decks (`*.sp`) and command benches (`*.py`); `howrip_tb.py`
-  writes the macro decks and `trimsearch.py` runs the trim search on the transistors by the
-  trim logic's rule.
+  writes the decks around a leaf or the delivered cell and `trimsearch.py` runs the trim
+  search on the transistors by the trim logic's rule.
 - `meas/`: the measurements (tone peak, trip from margins and flags, formula (1)), tested in
   `tests/`.
 - `model/`: the model of the trip (the rectifier equation, the gain stage's response, the

@@ -530,3 +530,49 @@ the wait for that reason as well.
   which takes back up to 1.95% and costs no response time. A larger hold cap shrinks both
   hold-node parts (0.7 pF more on each hold node read -4.91% on the schematic deck), but it
   slows the attack that response_downward_start depends on, so it is not proposed.
+
+## The I/O coupler's capacitance and division (cpl_io; cpl_io_ac)
+- Failed: eleven units making the core coupler's 7.3 pF did not fit the footprint that the I/O
+  leaf leaves its coupler (77.3 x 77.2 um with Rb, the clamp, the dummies and the tie ring),
+  and with eleven equal units alone io_ratio read -0.97% at tt and -1.27% at fast (limit 1%),
+  on the extracted coupler.
+- Cause: bottom plates wider than 5 um keep 0.6 um apart (M5.f), which puts 1.8 um between
+  units wherever a SIG plate meets an AVSS plate, and the kit's cap cell lets its TopMetal1
+  overhang the MIM from 4.92 um wide up. On IN, the rectifier's 23 fF, 15 fF of drawn wiring to
+  AVSS and the loss through Rb and the diode at 1 MHz lower k by about 1%.
+- Fix: strips 4.91 x 70 um (Cc + Cs 5.74 pF, still above 8 Ch_eff), with Rb beside them under
+  the right dummy's plate, and a 32 fF cap_cmim from IN to SIG that lifts k by 1%: io_ratio
+  +0.02, +0.16 and -0.29% at tt, slow and fast (`signoff run signoff/cpl_io.toml`, extracted).
+
+## The clamp's diode model stalled the I/O rail's power-down (cpl_io; power_up_io)
+- Failed: with the kit's dantenna (n+ to the substrate) as IN's clamp, the power-down run on
+  the schematic howrip at tt stopped twice with 'timestep too small' at the diode and finished
+  only with the trapezoidal rule; on the extracted howrip it ran 18 minutes without finishing,
+  and the coupler's own step bench did not finish at fast in 12 minutes.
+- Cause: the diode's model (darea and dperim in the kit's diodes.lib) carries a 0.7 us transit
+  time, so the forward-biased clamp stores charge that the solver resolves in ever smaller
+  steps; the model's own header says that it was fitted in reverse.
+- Fix: a thick-oxide NMOS (sg13_hv_nmos 2u/0.45u, gate and far side on AVSS) clamps IN through
+  its channel and junction with no stored charge. The power-down run on the extracted howrip
+  finishes in about 3.5 minutes at tt with IN down to -0.54 V, and the clamp leaks 15 pA at
+  fast, 85 C (VB's current with and without it, schematic).
+
+## The power-up bench's clocked windows (power_up_io)
+- Failed: with the comparators clocked from 2 us before the I/O rail's step to 30 us after it,
+  the power-up run took 4.3 minutes on the schematic howrip at tt, which priced the row's six
+  runs at more than 26 CPU-minutes a CI run before extraction.
+- Cause: the latches' decisions take about 50 time points a clock, so the 370 clocked periods
+  made over 80% of the run's time points; the 1 MHz tone and the quiet stretches ran at
+  100 ns steps.
+- Fix: FLAG is judged from 0.5 us before the step to 10 us after it (IN is back within 0.21 V
+  of VB by then at slow, from its 0.9 V step) and FLAGIO from 197 to 200 us after it; the tone on SENSE stops after
+  FLAG's window. With FLAG's window to 12 us and FLAGIO's from 195 us, each run took 3.3
+  minutes on the extracted howrip in a whole sign-off run, and the bench was still CI's
+  largest I/O bench (doc/ci-time.md).
+
+## Leaf pins renamed before the wiring checks (howrip layout)
+- Failed: the first drawing of the I/O leaf stopped with 'TRIMIO4 meets TRIM4'.
+- Cause: the I/O leaf's pin names were applied before the spacing check, so a pin looked like
+  another net than its own wire.
+- Fix: the checks use the drawn net's name, and the leaf's pin name is applied only when the
+  pin is recorded.
