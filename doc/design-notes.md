@@ -576,3 +576,11 @@ the wait for that reason as well.
   another net than its own wire.
 - Fix: the checks use the drawn net's name, and the leaf's pin name is applied only when the
   pin is recorded.
+
+## Unequal windows in the crosstalk bench (crosstalk)
+- Failed: with a 3 us window in the quiet run and 10 us in the run with the other input's
+  tone, to save clocked steps, the I/O channel's shift at fast read 0.10 code steps against
+  0.021 with 10 us in both (`signoff sim signoff/howrip.toml crosstalk --corner fast`).
+- Cause: the settled margin still drifts by some 0.4 mV over 10 us, so the longer window's
+  largest margin is higher with no tone on the other input at all.
+- Fix: both runs keep the same 10 us window, a whole period of the 100 kHz beat.

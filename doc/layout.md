@@ -88,7 +88,7 @@ coupler, a core, a string or a hold node (design review R38).
 | DRC errors, LVS, LEF abstract | 0 and matched on howrip, corechan and iochan; the LEF's size, pins on their metals and all metal covered | the same run (SIGNOFF PASS): drc, lvs, lef |
 | supply current, both channels | 30.12 uA at tt (limit 60 uA) | the same run, supply_current_both, on the extracted howrip |
 | wiring on IN_M and IN_R, corechan | 32.04 and 34.25 fF | `signoff extract signoff/macro.toml corechan`, meas/netcap.py |
-| wiring on IN_M and IN_R, iochan | 58.65 and 60.57 fF, of which 45.31 fF is cpl_io's own | `signoff extract signoff/macro.toml iochan` and `signoff extract signoff/cpl_io.toml cpl_io`, meas/netcap.py |
+| wiring on IN_M and IN_R, iochan | 59.10 and 61.02 fF, of which 45.75 fF is cpl_io's own | `signoff extract signoff/macro.toml iochan` and `signoff extract signoff/cpl_io.toml cpl_io`, meas/netcap.py |
 | wiring on VO_M and VO_R | 35.22 and 34.84 fF in corechan, 35.23 and 34.84 fF in iochan | the same extractions |
 | wiring on VD and VTH, each leaf | 25.96 and 22.11 fF | the same |
 | wiring on VD joined to VDA in howrip | 42.21 fF in each channel | `signoff extract signoff/macro.toml howrip`, meas/netcap.py |
