@@ -581,6 +581,7 @@ the wait for that reason as well.
 - Failed: with a 3 us window in the quiet run and 10 us in the run with the other input's
   tone, to save clocked steps, the I/O channel's shift at fast read 0.10 code steps against
   0.021 with 10 us in both (`signoff sim signoff/howrip.toml crosstalk --corner fast`).
-- Cause: the settled margin still drifts by some 0.4 mV over 10 us, so the longer window's
-  largest margin is higher with no tone on the other input at all.
+- Cause: with no tone on the other input the largest margin over 10 us stands some 0.4 mV
+  above the largest over the first 3 us (read from the two runs' shifts), so the window's
+  length, not the other channel, made most of the figure.
 - Fix: both runs keep the same 10 us window, a whole period of the 100 kHz beat.
