@@ -46,6 +46,16 @@ def find_trip(hdr, code, vdd, freq=1e6, tag="sweep", start=None, settle=30e-6,
     for _ in range(3):
         if any(m < 0 for _, m in pts) and any(m >= 0 for _, m in pts):
             break
+        (a0, m0), (a1, m1) = sorted(pts, key=lambda p: abs(p[1]))[:2]
+        if step > 1.03 and m0 != m1 and (m1 - m0) / (a1 - a0) > 0:
+            # a wide start missed far off (a planted fault's trip, say): the margin is convex
+            # in the amplitude, so the chord's zero lies at or above the trip; run it and a
+            # point 10% under it, which bracket the trip unless the curvature is strong (the
+            # faulted I/O coupler's chord lands 6% above its trip)
+            zero = a0 - m0 * (a1 - a0) / (m1 - m0)
+            if zero > 0:
+                run_all([zero * 0.9, zero])
+                continue
         if all(m < 0 for _, m in pts):
             hi *= step
             at(hi)
