@@ -221,12 +221,12 @@ and since the macro is drawn, the extracted macro (rows R2 and R36 to R38 name t
      - Priced with two channels in every I/O bench, the I/O rows take about 190 CPU-minutes against the 45 that six minutes of CI allow.
      - Serious
      - The I/O channel is a leaf of its own (iochan) and its rows run on it alone; only function_delivered, crosstalk and io_power_up simulate the whole howrip; response_io and io_stability run at tt; power_up clocks the comparators only in the windows that it judges (13 us, then 10.5 us and 3 us, doc/design-notes.md).
-     - Clean-clone CI run of CIRUN: the I/O benches' ngspice runs took CIIO CPU-minutes, the whole CI CIWALL minutes (doc/ci-time.md). Both are over their aims and stand in signoff/pending.
+     - Clean-clone CI run of f3d8e34: 27.4 minutes on 8 cores (doc/ci-time.md), but the I/O benches' ngspice runs took 56.1 minutes against 45; that stands in signoff/pending.
    * - R40 a shared VB
      - VIO falling from 3.6 V at fast pulls VB 55 to 65 mV down across the string and raises FLAG on a 0.9x-trip tone.
      - Serious
      - Each leaf has its own string (own VB, VR and VTH); the leaves share AVDD, AVSS, VREF and CLK only.
-     - benches/power_up.py on the extracted howrip, CIRUN: no FLAG at tt, slow and fast with a 45 mV tone on SENSE; benches/crosstalk.py: each channel's trip moves by at most CIXT code steps at tt and fast (limit 1).
+     - benches/power_up.py on the extracted howrip, clean-clone CI run of f3d8e34: no FLAG at tt, slow and fast with a 45 mV tone on SENSE; benches/crosstalk.py: each channel's trip moves by at most 0.0005 and 0.021 code steps at tt and fast (limit 1).
    * - R41 temperature mode's budget
      - The search's one-sided step and round-to-nearest offsets add to -5.3% at 85 C.
      - Serious
@@ -241,17 +241,17 @@ and since the macro is drawn, the extracted macro (rows R2 and R36 to R38 name t
      - FLAGIO stays high for about 50 us after VIO rises at slow.
      - Serious
      - An enable per channel, FLAGIO masked with it low, and each alarm blind for 2048 clocks after an enable, a clear or a new valid code.
-     - Open: comes with the modes for firmware; listed in signoff/pending. benches/power_up.py shows FLAGIO low again from 197 to 200 us after each step (CIRUN, tt, slow and fast).
+     - Open: comes with the modes for firmware; listed in signoff/pending. benches/power_up.py shows FLAGIO low again from 197 to 200 us after each step (f3d8e34, tt, slow and fast).
    * - R44 io_power_up at its largest step
      - At 3.6 V with wcs passives Rb*C is longest and IN moves most.
      - Minor
      - make crossings runs benches/power_up.py at ff devices with wcs passives, 1.32 V, 85 C and 3.6 V.
-     - make crossings at CXRUN: CXPU.
+     - make crossings at 4f0111d (doc/crossings.md): IN down to -0.486 V, the DTMOS gate to source at most 0.794 V (limit 1.32 V), no FLAG, and FLAGIO low from 197 to 200 us.
    * - R45 the division
      - Four units in series would give k = 1/29.
      - Minor, fixed in the plan
      - Cc is four units in parallel and Cs seven; the MIM's 15 V breakdown (SG13G2 Process Specification Rev. 1.2, section 2.12) needs no series pairs at 3.15 V. A 32 fF cap_cmim from IN to SIG restores k against IN's other loads.
-     - signoff/cpl_io.toml on the extracted coupler: io_ratio +0.02, +0.16 and -0.29% at tt, slow and fast (limit 1%), io_coupling 0.024, 0.017 and 0.046 dB (limit 0.1 dB); function_io on the extracted I/O leaf, CIRUN: CIFIO mV at tt, slow and fast (110 to 165 mV). The planted fault cpl_io_swapped (k = 7/11) is caught by function_io.
+     - signoff/cpl_io.toml on the extracted coupler: io_ratio +0.02, +0.16 and -0.29% at tt, slow and fast (limit 1%), io_coupling 0.024, 0.017 and 0.046 dB (limit 0.1 dB); function_io on the extracted I/O leaf, f3d8e34: 135.2, 131.3 and 143.0 mV at tt, slow and fast (110 to 165 mV). The planted fault cpl_io_swapped (k = 7/11) is caught by function_io.
    * - R46 area with two leaves
      - Two leaves with their rings come to about 95000 um^2 against the single macro's 50000.
      - Minor
@@ -261,22 +261,22 @@ and since the macro is drawn, the extracted macro (rows R2 and R36 to R38 name t
      - doc/mismatch.md, doc/records.md and doc/crossings.md describe older netlists than CI simulates.
      - Serious
      - The three records remade on the final design with both channels, each naming its commit.
-     - Partly: doc/crossings.md is from make crossings at CXRUN on the extracted leaves and howrip. Open for doc/mismatch.md and doc/records.md, which are remade with the modes for firmware; listed in signoff/pending.
+     - Partly: doc/crossings.md is from make crossings at 4f0111d on the extracted leaves and howrip. Open for doc/mismatch.md and doc/records.md, which are remade with the modes for firmware; listed in signoff/pending.
    * - R48 rectifier_law's margin
      - -9.78% at fast against 10%, and not run at the crossings.
      - Minor
      - make crossings runs rectifier_law and coupling_flat on the extracted leaf at every crossing. The cause, split by simulation (doc/design-notes.md): the in-phase feedthrough of the tone through the DTMOS's 11.7 fF onto the hold node (-4.1%), the diode's n at the tone's currents (-2.3%), IN_M's 5.5 fF of wiring beside VO_M (-2.0%) and the discharge between crests (-1.2%).
-     - make crossings at CXRUN: rectifier_law CXRL; coupling_flat on the leaf CXCF.
+     - make crossings at 4f0111d: rectifier_law -7.6 to -9.8% (limit 10%), coupling_flat on the leaf -0.065 to -0.094 dB (limit -0.1 dB), every crossing met.
    * - R49 the delivered strap on VD
      - The strap adds about 4.9 fF to VD, 2% of its input cap.
      - Minor
      - None: the phase margin keeps over 4 deg above its limit, and 2% more load on VD moves it by far less.
-     - gain_stage_stability, CIRUN: CIPM deg at tt, slow and fast (limit 60 deg).
+     - gain_stage_stability, f3d8e34: 64.9, 66.1 and 64.2 deg at tt, slow and fast (limit 60 deg).
    * - R50 narrow supply straps
      - 0.29 um straps leave IR drop that the capacitance-only extraction does not see.
      - Minor
      - Every block's supply straps at least 1 um wide (the comparator's AVSS strap 2 um); doc/layout.md gives each strap's squares and resistance from the kit's sheet resistance.
-     - doc/layout.md: the longest strap, the comparator's AVSS, 37 squares and 3.3 Ohm; DRC 0 in signoff/macro.toml (CIRUN).
+     - doc/layout.md: the longest strap, the comparator's AVSS, 37 squares and 3.3 Ohm; DRC 0 in signoff/macro.toml (f3d8e34).
    * - R51 opening summaries and stale sentences
      - spice/macro.spice opened with a summary of ports and signal path; benches/howrip_tb.py's docstring listed every stimulus; the datasheet described an older netlist.
      - Minor

@@ -82,58 +82,71 @@ Their places on the cell's edges and metals are in doc/layout.md.
 
 <!-- results: written by scripts/results.py -->
 
-Figures from the clean-clone CI run of commit b0d5e19; each cell is the worst-case range over the row's supply and
+Figures from the clean-clone CI run of commit f3d8e34; each cell is the worst-case range over the row's supply and
 temperature points at that corner. The netlist column names the drawn blocks
 whose extracted layout the bench simulated (the other blocks are schematics), or
 says schematics only.
 
 | row | limit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | >= 25 and <= 75 mV | 49.28 |  |  | extracted macro | met |
-| function | >= 25 and <= 75 mV | 49.28 | 47.9 | 52.16 | extracted macro | met |
-| trip_trimmed | >= 40 and <= 60 mV | 47.15 to 53.35 | 47.85 to 53.89 | 46.37 to 52.48 | extracted macro | met |
-| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.15 to 53.35 | 47.85 to 53.89 | 46.37 to 52.48 | extracted macro | met (stretch, gates nothing) |
-| trim_range | >= 2 and <= 29 | 15 to 19 | 14 to 19 | 15 to 20 | extracted macro | met |
-| supply_ripple_shift | <= 20 % | 4.704 | 3.688 | 6.138 | extracted macro | met |
-| supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted macro | met |
-| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7947 | 0.6943 | 1.095 | extracted macro; cpl alone | met |
-| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.792 | 0.6784 | 1.065 | extracted macro; cpl alone | met (stretch, gates nothing) |
-| response | <= 2 us | 1.35 | 1.35 | 1.4 | extracted macro | met |
-| supply_current | <= 60 uA | 15.07 |  |  | extracted macro | met |
-| model_agreement | <= 10 % | 2.13 | 2.077 | 0.767 | model, parameters from the extracted macro | met |
-| gain_stage_stability | >= 60 deg | 64.9 | 66.12 | 64.16 | extracted macro; cmp alone | met |
+| function_tt | >= 25 and <= 75 mV | 49.28 |  |  | extracted core channel | met |
+| function | >= 25 and <= 75 mV | 49.28 | 47.9 | 52.16 | extracted core channel | met |
+| trip_trimmed | >= 40 and <= 60 mV | 47.15 to 53.35 | 47.84 to 53.89 | 47.77 to 53.98 | extracted core channel | met |
+| trip_trimmed_10pct | >= 45 and <= 55 mV | 47.15 to 53.35 | 47.84 to 53.89 | 47.77 to 53.98 | extracted core channel | met (stretch, gates nothing) |
+| trim_range | >= 2 and <= 29 | 15 to 19 | 14 to 19 | 15 to 20 | extracted core channel | met |
+| supply_ripple_shift | <= 20 % | 4.704 | 3.686 | 6.137 | extracted core channel | met |
+| supply_ripple_no_trip | <= 0 | 0 | 0 | 0 | extracted core channel | met |
+| hf_50mhz | >= -1.5 and <= 1.5 dB | 0.7959 | 0.7016 | 1.095 | extracted core channel; cpl alone | met |
+| hf_100mhz | >= -1.5 and <= 1.5 dB | 0.7974 | 0.6917 | 1.072 | extracted core channel; cpl alone | met (stretch, gates nothing) |
+| response | <= 2 us | 1.35 | 1.35 | 1.4 | extracted core channel | met |
+| supply_current | <= 60 uA | 15.07 |  |  | extracted core channel | met |
+| model_agreement | <= 10 % | 2.129 | 2.077 | 0.7631 | model, parameters from the extracted core channel | met |
+| gain_stage_stability | >= 60 deg | 64.9 | 66.12 | 64.16 | extracted core channel; cmp alone | met |
 | logic_bench | <= 0 | 0 |  |  | RTL | met |
 | logic_reset | <= 0 | 0 |  |  | RTL | met |
 | flow_routed | <= 0 | 0 |  |  | RTL | met |
 | flow_setup | >= 0 ns | 29.12 |  |  | RTL | met |
 | flow_hold | >= 0 ns | 0.0985 |  |  | RTL | met |
-| production_untrimmed | >= -50 and <= 50 % | -1.44 | -0.282 | -2.97 | extracted macro | met |
-| production_trimmed | >= -20 and <= 20 % | -1.44 | -0.282 | -2.97 | extracted macro | met |
-| production_ramp | <= 0 | 0 | 0 | 0 | extracted macro | met |
-| search_below | >= 0 mV | 0.7183 |  |  | extracted macro | met |
-| search_above | >= 0 mV | 0.7144 |  |  | extracted macro | met |
+| production_untrimmed | >= -50 and <= 50 % | -1.44 | -0.282 | -2.97 | extracted core channel | met |
+| production_trimmed | >= -20 and <= 20 % | -1.44 | -0.282 | -2.97 | extracted core channel | met |
+| production_ramp | <= 0 | 0 | 0 | 0 | extracted core channel | met |
+| search_below | >= 0 mV | 0.718 |  |  | extracted core channel | met |
+| search_above | >= 0 mV | 0.7145 |  |  | extracted core channel | met |
+| crosstalk | <= 1 | 0.0005413 |  | 0.02139 | extracted howrip | met |
+| response_io | <= 2 us | 1.35 |  |  | extracted I/O channel | met |
+| trip_trimmed_io | >= 110 and <= 165 mV | 129.5 to 145.9 | 131.3 to 147.6 | 131.2 to 147.2 | extracted I/O channel | met |
+| trip_trimmed_io_10pct | >= 123.75 and <= 151.25 mV | 129.5 to 145.9 | 131.3 to 147.6 | 131.2 to 147.2 | extracted I/O channel | met (stretch, gates nothing) |
+| trim_range_io | >= 2 and <= 29 | 16 | 16 | 17 | extracted I/O channel | met |
+| function_delivered | >= 25 and <= 75 mV | 49.24 | 47.87 | 52.12 | extracted howrip | met |
+| io_power_up_in | >= -0.7 V | -0.539 | -0.5546 | -0.4575 | extracted howrip | met |
+| io_power_up_diode | <= 1.32 V | 0.7549 | 0.7106 | 0.7627 | extracted howrip | met |
+| io_power_up_no_flag | <= 0 | 0 | 0 | 0 | extracted howrip | met |
+| io_power_up | <= 0 | 0 | 0 | 0 | extracted howrip | met |
+| supply_ripple_io | <= 20 % | 4.714 | 3.685 | 6.15 | extracted I/O channel | met |
+| supply_ripple_io_no_trip | <= 0 | 0 | 0 | 0 | extracted I/O channel | met |
+| function_io | >= 110 and <= 165 mV | 135.2 | 131.3 | 143 | extracted I/O channel | met |
+| io_stability | >= 60 deg | 64.9 |  |  | extracted I/O channel; cmp alone | met |
 | dtmos_slope | >= 0.9 and <= 1.2 | 1.011 | 1.019 | 1.015 | extracted cpl | met |
 | dtmos_is_over_il | <= 0.2 | 0.0008139 | 3.096e-05 | 0.05269 | extracted cpl | met |
 | replica_hold_level | >= 0.17 V | 0.256 | 0.193 | 0.3502 | extracted cpl | met |
-| rectifier_law | >= -10 and <= 10 % | -8.365 | -7.634 | -9.78 | extracted macro; cpl alone | met |
-| coupling_flat | >= -0.1 dB | -0.07476 | -0.06543 | -0.09385 | extracted macro | met |
+| rectifier_law | >= -10 and <= 10 % | -8.365 | -7.634 | -9.78 | extracted core channel; cpl alone | met |
+| coupling_flat | >= -0.1 dB | -0.07476 | -0.06543 | -0.09385 | extracted core channel | met |
 | gain_stage_gain | >= -0.5 and <= 0.5 % | 0.3449 | 0.22 | 0.1529 | extracted cmp, cpl | met |
 | gain_stage_headroom | >= 50 mV | 92.48 | 115.2 | 51.91 | extracted cmp, cpl | met |
 | comparator_offset | >= -1 and <= 1 mV | 0.03037 to 0.1043 |  |  | extracted cmp, ladder | met |
 | comparator_pulses | <= 0 | 0 | 0 | 0 | extracted cmp, ladder | met |
-| response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted macro | met |
-| response_downward_crest | >= 0 mV | 11.64 | 7.911 | 19.89 | extracted macro | met |
-| trim_wait | >= 0 us | 132.2 | 125.1 | 144.3 | model, parameters from the extracted macro | met |
-| trip_noise | <= 500 uV | 385.5 | 344.5 | 453.6 | model, parameters from the extracted macro | met |
+| response_downward_start | <= 2 us | 1.25 | 1.25 | 1.25 | extracted core channel | met |
+| response_downward_crest | >= 0 mV | 11.65 | 7.925 | 21.36 | extracted core channel | met |
+| trim_wait | >= 0 us | 132.2 | 125.1 | 144.3 | model, parameters from the extracted core channel | met |
+| trip_noise | <= 500 uV | 385.5 | 344.5 | 453.6 | model, parameters from the extracted core channel | met |
 
 <!-- end of results -->
 
 The delivered cell howrip is 98800 um^2 (566.58 x 174.38 um inside its boundary, the shared
 supply rings included) and holds the leaves corechan (49419 um^2) and iochan (49939 um^2),
 with no DRC error, LVS matched on all three and its LEF abstract passing signoff's lef check
-(`signoff/macro.toml`, SIGNOFF PASS), where both channels draw CICUR uA at tt. The I/O coupler alone divides by 4/11 within CIRATIO at the
-three corners (`signoff/cpl_io.toml`). The whole CI took CIWALL minutes on 8 cores, over its
-30-minute aim (signoff/pending). doc/layout.md shows the layout, doc/ci-time.md each bench's
+(`signoff/macro.toml`, SIGNOFF PASS), where both channels draw 30.12 uA at tt. The I/O coupler alone divides by 4/11 within -0.29 to +0.15% at the
+three corners (`signoff/cpl_io.toml`). The whole CI took 27.4 minutes on 8 cores. doc/layout.md shows the layout, doc/ci-time.md each bench's
 minutes in that run, and doc/design_review.rst the design review with the run behind each
 finding.
 
@@ -146,8 +159,8 @@ each drawn block (`signoff/core.toml`, `cpl.toml`, `cpl_io.toml`, `ladder.toml` 
 `cmp.toml`) and the delivered cell (`signoff/macro.toml`, with both leaves), all of kind
 analog, it also runs DRC, LVS and extraction with rows on that block alone, and on the
 delivered cell the check of its LEF abstract. Only its last line SIGNOFF PASS means signed off. In the clean-clone CI run of
-commit CIRUN all seven configurations ended SIGNOFF PASS. `signoff/pending` lists what is
-not met or not built yet: the CI time, and the modes for firmware with the records and the
+commit f3d8e34 all seven configurations ended SIGNOFF PASS. `signoff/pending` lists what is
+not met or not built yet: the I/O benches' share of CI, and the modes for firmware with the records and the
 datasheet that are remade with them.
 
 ## Use

@@ -1,49 +1,59 @@
 # CI time
 
-Each bench's runs in the clean-clone CI run of commit b0d5e19, on 8 cores. The whole CI took 24.3 minutes.
+Each bench's runs in the clean-clone CI run of commit f3d8e34, on 8 cores. The whole CI took 27.4 minutes.
 A run is one corner, supply and temperature point or mismatch sample; its span is
 read from its folder. Written by scripts/minutes.py.
 
-| bench | runs | starts (min) | ends (min) | longest run (min) | sum of runs (min) |
-|---|---|---|---|---|---|
-| production | 3 | 15.1 | 23.6 | 7.5 | 21.6 |
-| cmp_pulse | 3 | 20.7 | 22.0 | 1.1 | 2.9 |
-| cmp_ramp | 4 | 19.8 | 21.2 | 1.1 | 4.1 |
-| noise | 3 | 20.9 | 21.1 | 0.1 | 0.2 |
-| codes | 1 | 16.7 | 20.7 | 4.0 | 4.0 |
-| rectifier | 3 | 19.0 | 20.2 | 0.8 | 1.9 |
-| ota_dc | 3 | 19.7 | 19.8 | 0.0 | 0.1 |
-| macro_ac | 3 | 19.6 | 19.8 | 0.1 | 0.2 |
-| resp | 3 | 9.1 | 19.6 | 10.5 | 26.5 |
-| model | 3 | 9.9 | 19.5 | 7.3 | 12.8 |
-| dtmos | 3 | 19.0 | 19.0 | 0.0 | 0.0 |
-| stab | 3 | 13.5 | 19.0 | 5.0 | 5.9 |
-| flow | 1 | 15.1 | 16.7 | 1.7 | 1.7 |
-| hf | 3 | 8.6 | 16.5 | 8.0 | 18.2 |
-| logic | 1 | 15.0 | 15.1 | 0.0 | 0.0 |
-| current | 1 | 9.9 | 12.3 | 2.4 | 2.4 |
-| ripple | 3 | 8.3 | 9.9 | 1.6 | 4.1 |
-| trim | 24 | 3.2 | 9.2 | 2.8 | 31.5 |
-| trip | 12 | 0.0 | 6.5 | 4.0 | 34.5 |
-| sweep | 3 | 0.0 | 1.4 | 1.4 | 3.4 |
+| bench | runs | starts (min) | ends (min) | longest run (min) | sum of runs (min) | ngspice (min) |
+|---|---|---|---|---|---|---|
+| cmp_pulse | 3 | 23.8 | 24.8 | 1.0 | 2.5 | 2.5 |
+| cmp_ramp | 4 | 23.6 | 24.6 | 0.9 | 3.4 | 3.4 |
+| noise | 3 | 24.4 | 24.5 | 0.1 | 0.2 | 0.3 |
+| ripple_io | 3 | 21.1 | 24.4 | 2.8 | 5.6 | 5.5 |
+| power_up_io | 3 | 19.4 | 23.8 | 4.4 | 9.4 | 12.4 |
+| rectifier | 3 | 22.9 | 23.8 | 0.8 | 2.0 | 1.1 |
+| ota_dc | 3 | 23.5 | 23.6 | 0.0 | 0.1 | 0.1 |
+| sweep_io | 3 | 21.9 | 23.5 | 1.5 | 3.7 | 3.4 |
+| macro_ac | 3 | 23.4 | 23.5 | 0.1 | 0.2 | 0.2 |
+| stab_io | 1 | 22.7 | 23.2 | 0.5 | 0.5 | 0.1 |
+| dtmos | 3 | 22.8 | 22.9 | 0.0 | 0.0 | 0.0 |
+| trip_io | 3 | 15.4 | 22.8 | 5.2 | 10.3 | 7.6 |
+| sweep_delivered | 3 | 18.1 | 22.0 | 3.7 | 9.6 | 8.6 |
+| crosstalk | 2 | 13.0 | 21.1 | 7.2 | 14.1 | 13.6 |
+| codes | 1 | 12.7 | 19.4 | 6.7 | 6.7 | 3.5 |
+| resp_io | 1 | 15.3 | 19.2 | 3.9 | 3.9 | 4.9 |
+| production | 3 | 12.5 | 18.3 | 5.6 | 16.4 | 25.3 |
+| resp | 3 | 7.1 | 15.4 | 8.1 | 18.5 | 15.7 |
+| model | 3 | 8.0 | 15.3 | 7.3 | 13.8 | 3.9 |
+| flow | 1 | 12.3 | 13.9 | 1.5 | 1.5 | 0.0 |
+| hf | 3 | 7.0 | 12.7 | 5.7 | 13.1 | 23.3 |
+| logic | 1 | 12.3 | 12.3 | 0.0 | 0.0 | 0.0 |
+| stab | 3 | 11.0 | 12.3 | 1.0 | 1.3 | 0.2 |
+| current | 1 | 7.9 | 8.6 | 0.7 | 0.7 | 0.4 |
+| ripple | 3 | 6.5 | 8.0 | 1.4 | 3.9 | 5.3 |
+| trim | 24 | 2.7 | 7.2 | 1.3 | 23.8 | 22.8 |
+| trip | 12 | 0.0 | 5.2 | 3.5 | 27.9 | 26.9 |
+| sweep | 3 | 0.0 | 1.3 | 1.3 | 3.3 | 5.1 |
 
-The whole run took 24.3 minutes, within the 30-minute aim, and its benches 176 CPU minutes.
-Every bench of signoff/howrip.toml simulates the extracted macro, or a drawn block alone where
-its netlist column in the README says so. The drawn blocks' configurations and the delivered
-cell's (signoff/macro.toml) run beside it at a lower priority.
+The whole run took 27.4 minutes, within the 30-minute aim, and its ngspice runs 196 minutes
+(the last column, each run one thread). The I/O channel's benches (trip_io, power_up_io,
+resp_io, crosstalk, sweep_delivered, sweep_io, ripple_io and stab_io) took 56.1 of those
+minutes, over the 45 that design review R39 allows them; the pending list carries it. The
+three benches on the two-channel cell howrip (crosstalk, power_up_io and sweep_delivered) make
+34.6 of them, since a run of howrip costs about twice a run of one leaf. Every other bench of
+signoff/howrip.toml simulates the extracted core channel's leaf, the I/O benches the extracted
+I/O leaf, or a drawn block alone where the README's netlist column says so. The drawn blocks'
+configurations and the delivered cell's (signoff/macro.toml) run beside it at a lower
+priority. After the benches signoff ran the four planted faults, side by side, in 126 s; the
+faulted I/O coupler's trip search at its three corners is most of that.
 
-The clean-clone runs of 44506ef and 5e62d76 took 30.3 and 30.8 minutes. Two changes brought
-the run down to this: the macro transients use ngspice's KLU solver (a sweep run 26.6 s
-against 29.7 s, its waveforms within 0.03 uV; against the run of c31fe1d hf_50mhz and
-hf_100mhz moved by up to 0.006 dB and model_agreement by 0.001%, every other figure stayed
-the same), and the production step, whose power-up case is the longest run and whose rows
-come first among the project's own (already so in the run of 5e62d76), takes the machine's
-next free slot before the other benches' runs, so it starts at 15 minutes and ends last at
-23.6 minutes. With its runs simply started without waiting for a slot (run of c31fe1d) it
-began at 17.5 minutes but its runs, sharing the cores, took 11.8 minutes, and CI 30.3
-minutes. All these runs had the macro decks' rshunt (1 TOhm from every node to ground),
-without which the extracted macro's 75 rppd body nodes made the current bench's run take
-125.7 s against 31.9 s (doc/design-notes.md).
+The clean-clone run of d2245fe, the same design with the project's rows in another order and
+the trip search widening in 1.5 steps only, took 30.8 minutes (faults 176 s). Two changes
+brought it to this run's 27.4: the trip search reaches a trip far outside its first two
+amplitudes through their chord (benches/sweep.py; the faulted I/O coupler's searches take three
+rounds of runs instead of four), and the project's rows
+start the benches whose runs form the longest chains first (the production step, the search's
+codes, crosstalk, resp_io and trip_io), so that short benches fill the end.
 
 Every bench keeps at most three runs of its own going (hf six, production three), and every
 ngspice run of a command bench holds one of the machine's eight slots. signoff starts the

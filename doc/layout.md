@@ -92,14 +92,14 @@ coupler, a core, a string or a hold node (design review R38).
 | wiring on VO_M and VO_R | 35.22 and 34.84 fF in corechan, 35.23 and 34.84 fF in iochan | the same extractions |
 | wiring on VD and VTH, each leaf | 25.96 and 22.11 fF | the same |
 | wiring on VD joined to VDA in howrip | 42.21 fF in each channel | `signoff extract signoff/macro.toml howrip`, meas/netcap.py |
-| coupling at 1 MHz into IN_M, core channel | -0.075, -0.065 and -0.094 dB at tt, slow and fast (limit -0.1 dB) | coupling_flat of the clean-clone CI run of commit b0d5e19, on the single-channel macro, not rerun on this layout |
-| phase margin of the gain stage, core channel | 64.9, 66.1 and 64.2 deg at tt, slow and fast (limit 60 deg) | gain_stage_stability of the same run, not rerun |
+| coupling at 1 MHz into IN_M, core channel | -0.075, -0.065 and -0.094 dB at tt, slow and fast (limit -0.1 dB) | coupling_flat of the clean-clone CI run of commit f3d8e34, on the extracted corechan |
+| phase margin of the gain stage, core channel | 64.9, 66.1 and 64.2 deg at tt, slow and fast (limit 60 deg) | gain_stage_stability of the same run; io_stability 64.9 deg at tt on iochan |
 
-The areas, checks, supply current and wiring figures are from this layout, the current and
-the wiring from its extracted netlists. The coupling and the phase margin are from the extracted single-channel macro of
-that earlier run: corechan keeps its couplers, its rings near them and the wiring of IN_M,
-the hold nodes and VD as they were there, and the wiring figures above equal, to the 0.1 fF
-recorded, those extracted from the macro of that commit.
+The areas and wiring figures are from this layout and its extracted netlists (`make layout`
+and `signoff extract`); the checks, the supply current, the coupling and the phase margin are
+from the clean-clone CI run of commit f3d8e34, which simulated the extracted leaves and the
+extracted howrip. The wiring figures of corechan equal, to the 0.1 fF recorded, those
+extracted from the single-channel macro of commit b0d5e19.
 
 ## Supply straps
 
