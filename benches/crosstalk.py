@@ -1,5 +1,6 @@
 """crosstalk: how far each channel's 1 MHz trip moves when the other input carries a 1.1 MHz
-tone at 1.5 times its own trip, on the delivered cell, both channels at code 16.
+tone at 1.5 times its own trimmed trip (75 mV on SENSE, 206 mV on SENSEIO), on the delivered
+cell, both channels at code 16.
 
 For each channel, two runs with a 1 MHz tone at its trimmed trip (50 mV on SENSE, 137.5 mV
 on SENSEIO): the other input quiet, then carrying its tone, each from the operating point

@@ -41,10 +41,10 @@ def env(name):
 
 
 def corner():
-    """The corner that signoff runs: supply, temperature, the two rails watched."""
+    """The corner that signoff runs: supply, temperature, sense rail. The I/O rail reaches the
+    decks only as the header's vio parameter."""
     return {"vdd": float(env("SIGNOFF_VDD")), "temp": float(env("SIGNOFF_TEMP")),
-            "vsense": float(os.environ.get("SIGNOFF_VSENSE") or env("SIGNOFF_VDD")),
-            "vio": float(os.environ.get("SIGNOFF_VIO") or 3.3)}
+            "vsense": float(os.environ.get("SIGNOFF_VSENSE") or env("SIGNOFF_VDD"))}
 
 
 # the kit's corner libraries that a mismatch sample reads from their *_mismatch sections

@@ -25,9 +25,9 @@ CORE_WINDOW = (-0.5e-6, 10e-6)
 IO_WINDOW = (197e-6, 200e-6)
 TSTOP = T_STEP + IO_WINDOW[1] + 0.2e-6
 TONE = 0.9 * tb.TARGET["core"]
-# The judged margins are some 10% of the trip's, far above what the step moves, and between
-# the windows neither the tone nor the clock runs: 100 ns at most, shorter where ngspice's
-# error control needs it
+# The tone sits 6 to 14% under the core channel's trip at code 16 (47.9 to 52.2 mV at the
+# three corners), far beyond what a 100 ns step moves, and between the windows neither the
+# tone nor the clock runs: 100 ns at most, shorter where ngspice's error control needs it
 STEP = 100e-9
 TONE_END = T_STEP + CORE_WINDOW[1] + 1e-6
 
