@@ -282,3 +282,8 @@ and since the macro is drawn, the extracted macro (rows R2 and R36 to R38 name t
      - Minor
      - spice/corechan.spice (once macro.spice) and spice/iochan.spice open with their title line; the test bench's sources are explained beside each line of its deck. The datasheet is remade with the modes for firmware.
      - Read in the files; the datasheet is open and listed in signoff/pending.
+   * - R52 rail fall after a fast rise
+     - The charged main hold node can put over 1.65 V VGS across the DTMOS.
+     - Serious
+     - The datasheet asks that the rail stay up until the node discharges.
+     - No bench runs this sequence.

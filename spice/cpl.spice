@@ -14,4 +14,5 @@ XCC IN SIG cap_cmim w=64u l=76u
 * bcs and its temperature coefficient, cmim -10%); the same IL*Rb drop (7.2 mV) on main and
 * replica cancels
 XRB IN VB AVSS rhigh w=0.5u l=20u b=9    ; 668 kOhm, 400 squares folded in 10 legs
+* as in cpl_io, the core rail falling soon after a fast rise can take the DTMOS past 1.65 V VGS
 .ends cpl

@@ -67,13 +67,13 @@ Their places on the cell's edges and metals are in doc/layout.md.
 |---|---|---|
 | AVDD | supply | 1.08 to 1.32 V, 0 to 85 C |
 | AVSS | supply | ground |
-| SENSE | input | the monitored core rail |
+| SENSE | input | the monitored core rail. After a fast rise it should stay up until the main hold node has discharged, because a fall before then can put more than the 1.65 V VGS rating across the DTMOS diode (doc/datasheet.md, Known behaviour) |
 | IBIAS | input | 1 uA into the pin |
 | VREF | input | 0.6 V reference, about 4 uA |
 | CLK | input | 10 MHz comparator clock, AVDD level |
 | TRIM4..TRIM0 | input | static trim code, TRIM4 the MSB |
 | FLAG | output | high for each clock cycle in which the rectified ripple's crest is above the trip, so near the trip a pulse train at the ripple's frequency (doc/datasheet.md, Reading FLAG); it changes a few ns after a rising CLK edge and holds for the cycle, so a reader samples it on the falling edge |
-| SENSEIO | input | the monitored I/O rail, 3.0 to 3.6 V |
+| SENSEIO | input | the monitored I/O rail, 3.0 to 3.6 V. The I/O power-up rows hold for a rise or a fall in 1 us. As on SENSE, after a fast rise the rail should stay up until the main hold node has discharged |
 | IBIASIO | input | 1 uA into the pin, the I/O channel's bias; at zero the channel is off and FLAGIO undefined |
 | TRIMIO4..TRIMIO0 | input | the I/O channel's static trim code, TRIMIO4 the MSB |
 | FLAGIO | output | as FLAG, for the I/O rail; after a step of the I/O rail it can stay high for some tens of us while the hold node discharges (doc/datasheet.md) |
@@ -141,6 +141,10 @@ says schematics only.
 | trip_noise | <= 500 uV | 385.5 | 344.5 | 453.6 | model, parameters from the extracted core channel | met |
 
 <!-- end of results -->
+
+io_power_up_in and io_power_up_diode are judged in two runs, a rise of the I/O rail from 0 V
+and a fall from its settled level, each in 1 us (benches/power_up.py). They are not claimed
+for faster edges.
 
 The delivered cell howrip is 98800 um^2 (566.58 x 174.38 um inside its boundary, the shared
 supply rings included) and holds the leaves corechan (49419 um^2) and iochan (49939 um^2),

@@ -205,6 +205,9 @@ second way: a bit is kept if FLAG is high at any falling edge of a 16-clock wind
 - After a fast power-up ramp of the core rail the main hold node is charged high and
   discharges at IL/Ch_eff, so FLAG stays high for tens of microseconds (at most 64 to 84 us
   over the corners by the model). The trim logic's 2048-clock wait covers it.
+- A fall of the core rail soon after a fast rise finds the main hold node still charged, and
+  can put more than the kit's 1.65 V VGS rating across the main DTMOS diode. The rail should
+  stay up until the hold node has discharged.
 - Trimmed at 27 C, the trip moves with temperature through phit at a fixed threshold: the
   model gives -4.3% at 0 C and +9.5% at 85 C at tt (doc/records.md); supply moves it by
   0.6% at most.

@@ -585,3 +585,14 @@ the wait for that reason as well.
   above the largest over the first 3 us (read from the two runs' shifts), so the window's
   length, not the other channel, made most of the figure.
 - Fix: both runs keep the same 10 us window, a whole period of the 100 kHz beat.
+
+## A rail falling soon after a fast rise (cpl, cpl_io; no bench)
+- Failed: in transient runs of the extracted leaves corechan and iochan at fast, which no bench
+  repeats, a rail that fell soon after a fast rise put more than the kit's 1.65 V VGS rating
+  across the main DTMOS diode, on both channels.
+- Cause: the rise charges the main hold node through the diode, and only IL discharges it,
+  over tens of microseconds. A fall before then pulls IN below ground while the hold node is
+  still high.
+- Fix: none in the circuit. The datasheet (Known behaviour) and the pin table ask that the
+  rail stay up until the hold node has discharged, and the I/O power-up rows are stated for
+  the 1 us edges that they are judged with.
